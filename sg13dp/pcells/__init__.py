@@ -1,0 +1,29 @@
+# ------------------------------------------------------------------------
+# __init__.py  the sg13dp PCell library
+# ------------------------------------------------------------------------
+import klayout.db as db
+
+from sg13dp.pcells.mos_stack import MosStack
+from sg13dp.pcells.xor2 import Xor2
+
+CELLS = {"sg13dp_xor2_1": Xor2}
+
+_library = None
+
+
+class Sg13dpLibrary(db.Library):
+    def __init__(self):
+        super().__init__()
+        self.description = "sg13dp datapath cells"
+        self.layout().register_pcell("mos_stack", MosStack())
+        for name, pcell in CELLS.items():
+            self.layout().register_pcell(name, pcell())
+        self.register("sg13dp")
+
+
+def library():
+    """Register the library once per process."""
+    global _library
+    if _library is None:
+        _library = Sg13dpLibrary()
+    return _library

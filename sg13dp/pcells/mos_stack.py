@@ -1,0 +1,308 @@
+# ------------------------------------------------------------------------
+# mos_stack.py  primitive MOS stack, the only device generator
+# ------------------------------------------------------------------------
+"""One MOS stack with straight vertical gates and shared strips.
+
+The stack origin is the lower left corner of its Activ.  Strip i lies left
+of gate i, so a stack of nf gates has nf + 1 strips, each carrying one net.
+"""
+
+import math
+
+import klayout.db as db
+
+from sg13dp import tech
+from sg13dp.tech import RULES
+
+TYPES = ("nmos", "pmos")
+TAPS = ("none", "bottom", "top")
+GATE_CONTACTS = ("none", "above", "below")
+
+
+class StackError(ValueError):
+    """A parameter set that cannot be drawn legally."""
+
+
+def _grid(value):
+    return round(value / tech.GRID) * tech.GRID
+
+
+def _list(value, count, default, name):
+    if value is None or value == [] or value == "":
+        return [default] * count
+    if isinstance(value, str):
+        value = value.split()
+    value = list(value)
+    if len(value) != count:
+        raise StackError(f"{name} needs {count} entries, got {len(value)}")
+    return value
+
+
+def _number(text, name):
+    try:
+        return float(text)
+    except (TypeError, ValueError):
+        raise StackError(f"{name} entry {text!r} is not a number") from None
+
+
+class Stack:
+    """Checked parameters and derived positions of one stack, in um."""
+
+    def __init__(self, type="nmos", w=0.5, l=tech.L_MIN, nf=1, nets=None,
+                 contacts=None, strips=None, contact_dx=None,
+                 contact_margin=(RULES["Cnt.c"], RULES["Cnt.c"]),
+                 gate_contacts=None, gate_contact_gap=RULES["Cnt.e"],
+                 gate_contact_dx=None, tap="none", tap_gap=0.33,
+                 tap_span=None):
+        if type not in TYPES:
+            raise StackError(f"type {type!r} is not one of {', '.join(TYPES)}")
+        if tap not in TAPS:
+            raise StackError(f"tap {tap!r} is not one of {', '.join(TAPS)}")
+        if isinstance(nf, float) and not nf.is_integer():
+            raise StackError(f"nf {nf} is not a whole number")
+        nf = int(nf)
+        if nf < 1:
+            raise StackError(f"nf {nf}: a stack needs at least one finger")
+        if w < RULES["Act.a"] - 1e-9:
+            raise StackError(f"finger width {w} um is under Act.a ({RULES['Act.a']} um)")
+        if not tech.on_grid(w):
+            raise StackError(f"finger width {w} um is off the {tech.GRID} um grid")
+        if l < tech.L_MIN - 1e-9:
+            raise StackError(f"gate length {l} um is under Gat.a ({tech.L_MIN} um)")
+        if not tech.on_grid(l):
+            raise StackError(f"gate length {l} um is off the {tech.GRID} um grid")
+
+        self.type, self.w, self.l, self.nf, self.tap = type, w, l, nf, tap
+        self.nets = [str(n) for n in _list(nets, nf + 1, "", "nets")]
+        flags = _list(contacts, nf + 1, "1", "contacts")
+        self.contacts = [str(f).lower() in ("1", "true", "yes") for f in flags]
+
+        # strip widths, gate edge to gate edge or gate edge to Activ edge
+        self.strips = []
+        for i, width in enumerate(_list(strips, nf + 1, "", "strips")):
+            end = i in (0, nf)
+            least = (tech.END_CONTACTED if end else tech.STRIP_CONTACTED) \
+                if self.contacts[i] else (tech.END_PLAIN if end else tech.STRIP_PLAIN)
+            width = least if width in ("", None) else _number(width, "strips")
+            if width < least - 1e-9:
+                raise StackError(f"strip {i} is {width} um wide, under the {least:.2f} um it needs")
+            if not tech.on_grid(width):
+                raise StackError(f"strip {i} width {width} um is off the grid")
+            self.strips.append(width)
+        self.contact_dx = [_number(d, "contact_dx") for d in
+                           _list(contact_dx, nf + 1, 0.0, "contact_dx")]
+
+        self.contact_margin = tuple(contact_margin)
+        if min(self.contact_margin) < RULES["Cnt.c"] - 1e-9:
+            raise StackError(f"contact margin under Cnt.c ({RULES['Cnt.c']} um)")
+        span = w - sum(self.contact_margin)
+        if any(self.contacts) and span < RULES["Cnt.a"] - 1e-9:
+            raise StackError(f"finger width {w} um leaves no room for a contact")
+
+        self.gate_contacts = [str(g) for g in _list(gate_contacts, nf, "none", "gate_contacts")]
+        for g in self.gate_contacts:
+            if g not in GATE_CONTACTS:
+                raise StackError(f"gate contact {g!r} is not one of {', '.join(GATE_CONTACTS)}")
+        if gate_contact_gap < RULES["Cnt.e"] - 1e-9:
+            raise StackError(f"gate contact gap under Cnt.e ({RULES['Cnt.e']} um)")
+        self.gate_contact_gap = gate_contact_gap
+        self.gate_contact_dx = [_number(d, "gate_contact_dx") for d in
+                                _list(gate_contact_dx, nf, 0.0, "gate_contact_dx")]
+        self.tap_gap = tap_gap
+        self.tap_span = tuple(tap_span) if tap_span else None
+        if tap != "none" and tap_gap < RULES["Act.b"] - 1e-9:
+            raise StackError(f"tap gap under Act.b ({RULES['Act.b']} um)")
+        self._place()
+
+    # --------------------------------------------------------------------
+    # Positions
+    # --------------------------------------------------------------------
+    def _place(self):
+        x = 0.0
+        self.gate_x = []        # gate left edges
+        self.strip_x = []       # strip (left, right)
+        for i in range(self.nf + 1):
+            self.strip_x.append((x, x + self.strips[i]))
+            x += self.strips[i]
+            if i < self.nf:
+                self.gate_x.append(x)
+                x += self.l
+        self.length = x
+
+    def gate_center(self, i):
+        return self.gate_x[i] + self.l / 2
+
+    def contact_x(self, i):
+        """Left edge of strip i's contact column."""
+        left, right = self.strip_x[i]
+        half = RULES["Cnt.a"] / 2
+        if i == 0 and self.nf > 0:
+            centre = self.gate_x[0] - RULES["Cnt.f"] - half
+        elif i == self.nf:
+            centre = self.gate_x[-1] + self.l + RULES["Cnt.f"] + half
+        else:
+            centre = (left + right) / 2
+        x0 = _grid(centre - half + self.contact_dx[i])
+        if x0 < left + (RULES["Cnt.c"] if i == 0 else RULES["Cnt.f"]) - 1e-9 or \
+           x0 + RULES["Cnt.a"] > right - (RULES["Cnt.c"] if i == self.nf else RULES["Cnt.f"]) + 1e-9:
+            raise StackError(f"contact of strip {i} does not fit its strip")
+        return x0
+
+    def contact_y(self):
+        """Bottom edges of the contacts in one column."""
+        bottom, top = self.contact_margin[0], self.w - self.contact_margin[1]
+        size, pitch = RULES["Cnt.a"], RULES["Cnt.a"] + RULES["Cnt.b"]
+        count = int(math.floor((top - bottom - size) / pitch + 1e-9)) + 1
+        used = size + (count - 1) * pitch
+        start = _grid(bottom + (top - bottom - used) / 2)
+        return [start + k * pitch for k in range(count)]
+
+    def column_box(self, i):
+        """Metal1 over strip i's contacts, (x0, y0, x1, y1)."""
+        x0 = self.contact_x(i)
+        ys = self.contact_y()
+        cap = RULES["M1.c1"]
+        return (x0, ys[0] - cap, x0 + RULES["Cnt.a"], ys[-1] + RULES["Cnt.a"] + cap)
+
+    def gate_contact_box(self, i):
+        """Contact on gate i, (x0, y0, x1, y1), or None."""
+        side = self.gate_contacts[i]
+        if side == "none":
+            return None
+        size = RULES["Cnt.a"]
+        x0 = _grid(self.gate_center(i) - size / 2 + self.gate_contact_dx[i])
+        y0 = self.w + self.gate_contact_gap if side == "above" else -self.gate_contact_gap - size
+        return (x0, y0, x0 + size, y0 + size)
+
+
+# ========================================================================
+# Drawing
+# ========================================================================
+def _box(cell, layer, x0, y0, x1, y1):
+    cell.shapes(layer).insert(db.Box(tech.to_dbu(x0), tech.to_dbu(y0),
+                                     tech.to_dbu(x1), tech.to_dbu(y1)))
+
+
+def draw(layout, cell, stack):
+    """Draw one stack into cell with its Activ origin at (0, 0)."""
+    layer = {name: layout.layer(*getattr(tech, name)) for name in
+             ("ACTIV", "GATPOLY", "CONT", "METAL1", "PSD", "NWELL")}
+    s = stack
+    _box(cell, layer["ACTIV"], 0, 0, s.length, s.w)
+
+    cap = RULES["Gat.c"]
+    for i in range(s.nf):
+        _box(cell, layer["GATPOLY"], s.gate_x[i], -cap, s.gate_x[i] + s.l, s.w + cap)
+
+    # source and drain contacts
+    ys = s.contact_y()
+    for i in range(s.nf + 1):
+        if not s.contacts[i]:
+            continue
+        x0 = s.contact_x(i)
+        for y0 in ys:
+            _box(cell, layer["CONT"], x0, y0, x0 + RULES["Cnt.a"], y0 + RULES["Cnt.a"])
+        _box(cell, layer["METAL1"], *s.column_box(i))
+
+    # gate contacts with their poly pads
+    enc, cnt_cap = RULES["Cnt.d"], RULES["M1.c1"]
+    for i in range(s.nf):
+        box = s.gate_contact_box(i)
+        if box is None:
+            continue
+        x0, y0, x1, y1 = box
+        _box(cell, layer["CONT"], x0, y0, x1, y1)
+        pad = (min(x0 - enc, s.gate_x[i]), y0 - enc, max(x1 + enc, s.gate_x[i] + s.l), y1 + enc)
+        _box(cell, layer["GATPOLY"], *pad)
+        if s.gate_contacts[i] == "above":
+            _box(cell, layer["GATPOLY"], s.gate_x[i], s.w, s.gate_x[i] + s.l, pad[3])
+        else:
+            _box(cell, layer["GATPOLY"], s.gate_x[i], pad[1], s.gate_x[i] + s.l, 0)
+        _box(cell, layer["METAL1"], x0 - cnt_cap, y0, x1 + cnt_cap, y1)
+
+    # implants and wells
+    if s.type == "pmos":
+        _box(cell, layer["PSD"], -RULES["pSD.c"], -RULES["pSD.i"],
+             s.length + RULES["pSD.c"], s.w + RULES["pSD.i"])
+        _box(cell, layer["NWELL"], -RULES["NW.c"], -RULES["NW.c"],
+             s.length + RULES["NW.c"], s.w + RULES["NW.c"])
+
+    if s.tap != "none":
+        _draw_tap(layout, cell, s, layer)
+
+
+def _draw_tap(layout, cell, s, layer):
+    x0, x1 = s.tap_span if s.tap_span else (0.0, s.length)
+    h = tech.TAP_H
+    y0 = -s.tap_gap - h if s.tap == "bottom" else s.w + s.tap_gap
+    _box(cell, layer["ACTIV"], x0, y0, x1, y0 + h)
+    size = RULES["Cnt.a"]
+    yc = y0 + (h - size) / 2
+    # one contact per site from the span's left end, as abutting cells repeat it
+    cx = x0 + tech.SITE_W / 2
+    while cx + size / 2 <= x1 - RULES["Cnt.c"] + 1e-9:
+        _box(cell, layer["CONT"], cx - size / 2, yc, cx + size / 2, yc + size)
+        cx += tech.SITE_W
+    if s.tap == "bottom" and s.type == "nmos":
+        enc = RULES["pSD.c1"]
+        _box(cell, layer["PSD"], x0 - tech.PSD_EXT, y0 - enc, x1 + tech.PSD_EXT, y0 + h + enc)
+    if s.tap == "top" and s.type == "pmos":
+        enc = RULES["NW.e"]
+        _box(cell, layer["NWELL"], x0 - enc, y0 - enc, x1 + enc, y0 + h + enc)
+
+
+# ========================================================================
+# PCell
+# ========================================================================
+class MosStack(db.PCellDeclarationHelper):
+    """PCell wrapper of Stack; list parameters are space-separated strings."""
+
+    def __init__(self):
+        super().__init__()
+        self.param("type", self.TypeString, "Type", default="nmos",
+                   choices=[(t, t) for t in TYPES])
+        self.param("w", self.TypeDouble, "Finger width (um)", default=0.5)
+        self.param("l", self.TypeDouble, "Gate length (um)", default=tech.L_MIN)
+        self.param("nf", self.TypeInt, "Fingers", default=1)
+        self.param("nets", self.TypeString, "Strip nets", default="")
+        self.param("contacts", self.TypeString, "Contacted strips (1/0)", default="")
+        self.param("strips", self.TypeString, "Strip widths (um)", default="")
+        self.param("contact_dx", self.TypeString, "Contact shifts (um)", default="")
+        self.param("contact_bottom", self.TypeDouble, "Contact margin, bottom", default=RULES["Cnt.c"])
+        self.param("contact_top", self.TypeDouble, "Contact margin, top", default=RULES["Cnt.c"])
+        self.param("gate_contacts", self.TypeString, "Gate contacts", default="")
+        self.param("gate_contact_gap", self.TypeDouble, "Gate contact gap", default=RULES["Cnt.e"])
+        self.param("gate_contact_dx", self.TypeString, "Gate contact shifts", default="")
+        self.param("tap", self.TypeString, "Tap", default="none",
+                   choices=[(t, t) for t in TAPS])
+        self.param("tap_gap", self.TypeDouble, "Tap gap", default=0.33)
+        self.param("tap_span", self.TypeString, "Tap span x0 x1", default="")
+
+    def display_text_impl(self):
+        return f"mos_stack {self.type} nf={self.nf} w={self.w}"
+
+    def stack(self):
+        return stack_from_params({name: getattr(self, name) for name in PARAMS})
+
+    def produce_impl(self):
+        draw(self.layout, self.cell, self.stack())
+
+
+PARAMS = ("type", "w", "l", "nf", "nets", "contacts", "strips", "contact_dx",
+          "contact_bottom", "contact_top", "gate_contacts", "gate_contact_gap",
+          "gate_contact_dx", "tap", "tap_gap", "tap_span")
+
+
+def stack_from_params(p):
+    """Stack from the PCell's string-valued parameters."""
+    span = p.get("tap_span") or ""
+    return Stack(type=p["type"], w=p["w"], l=p["l"], nf=p["nf"],
+                 nets=p.get("nets") or None, contacts=p.get("contacts") or None,
+                 strips=p.get("strips") or None, contact_dx=p.get("contact_dx") or None,
+                 contact_margin=(p.get("contact_bottom", RULES["Cnt.c"]),
+                                 p.get("contact_top", RULES["Cnt.c"])),
+                 gate_contacts=p.get("gate_contacts") or None,
+                 gate_contact_gap=p.get("gate_contact_gap", RULES["Cnt.e"]),
+                 gate_contact_dx=p.get("gate_contact_dx") or None,
+                 tap=p.get("tap", "none"), tap_gap=p.get("tap_gap", 0.33),
+                 tap_span=[_number(v, "tap_span") for v in span.split()] or None)

@@ -113,6 +113,9 @@ class Stack:
         if tap != "none" and tap_gap < RULES["Act.b"] - 1e-9:
             raise StackError(f"tap gap under Act.b ({RULES['Act.b']} um)")
         self._place()
+        for i in range(nf + 1):
+            if self.contacts[i]:
+                self.contact_x(i)
 
     # --------------------------------------------------------------------
     # Positions

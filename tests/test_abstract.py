@@ -1,0 +1,117 @@
+# ------------------------------------------------------------------------
+# test_abstract.py  LEF abstract writer
+# ------------------------------------------------------------------------
+import pytest
+
+from cases.layouts import row_cell
+from sg13dp import tech
+from sg13dp.abstract import AbstractError, abstract, read_ports
+
+PORTS = [("A", "INPUT"), ("Y", "OUTPUT"), ("VDD", "INOUT"), ("VSS", "INOUT")]
+
+
+def test_good_cell_gives_pins_and_obstruction(tmp_path):
+    gds = row_cell(tmp_path / "ok.gds", metal=[(1.3, 0.6, 1.46, 1.2)])
+    lef = abstract(gds, "case_buf", PORTS)
+    assert "SIZE 1.92 BY 3.78 ;" in lef
+    assert "SITE CoreSite ;" in lef
+    pin_a = lef[lef.index("PIN A"):lef.index("END A")]
+    assert "DIRECTION INPUT ;" in pin_a and "LAYER Metal1 ;" in pin_a
+    assert "RECT 0.335 1.345 1.105 1.555 ;" in pin_a
+    assert "USE GROUND ;" in lef[lef.index("PIN VSS"):]
+    obs = lef[lef.index("OBS"):]
+    assert "RECT 1.3 0.6 1.46 1.2 ;" in obs
+    assert [line.split()[1] for line in lef.splitlines() if line.startswith("  PIN")] == \
+        ["A", "Y", "VDD", "VSS"]
+
+
+def test_pin_on_wrong_metal_fails(tmp_path):
+    pins = {"A": (tech.METAL2_PIN, (0.335, 1.345, 1.105, 1.555)),
+            "Y": (tech.METAL1_PIN, (0.335, 2.155, 1.585, 2.365)),
+            "VSS": (tech.METAL1_PIN, (0, -0.22, 1.92, 0.22)),
+            "VDD": (tech.METAL1_PIN, (0, 3.56, 1.92, 4.0))}
+    texts = {net: ((spec[0], 25), ((b[0] + b[2]) / 2, (b[1] + b[3]) / 2))
+             for net, (spec, b) in pins.items()}
+    gds = row_cell(tmp_path / "m2.gds", pins=pins, texts=texts)
+    with pytest.raises(AbstractError, match="not on Metal1"):
+        abstract(gds, "case_buf", PORTS)
+
+
+def test_pin_shape_without_drawn_metal_fails(tmp_path):
+    gds = row_cell(tmp_path / "bare.gds")
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(gds)
+    cell = layout.cell("case_buf")
+    cell.shapes(layout.layer(*tech.METAL1_PIN)).insert(db.Box(1105, 1345, 1300, 1555))
+    layout.write(gds)
+    with pytest.raises(AbstractError, match="not covered by drawn Metal1"):
+        abstract(gds, "case_buf", PORTS)
+
+
+def test_missing_label_fails(tmp_path):
+    gds = row_cell(tmp_path / "nolabel.gds",
+                   texts={"Y": (tech.METAL1_TEXT, (1.0, 2.26)),
+                          "VSS": (tech.METAL1_TEXT, (0.9, 0.0)),
+                          "VDD": (tech.METAL1_TEXT, (0.9, 3.78))})
+    with pytest.raises(AbstractError, match="port A has no label"):
+        abstract(gds, "case_buf", PORTS)
+
+
+def test_label_off_its_pin_fails(tmp_path):
+    gds = row_cell(tmp_path / "offpin.gds",
+                   texts={"A": (tech.METAL1_TEXT, (1.7, 1.45)),
+                          "Y": (tech.METAL1_TEXT, (1.0, 2.26)),
+                          "VSS": (tech.METAL1_TEXT, (0.9, 0.0)),
+                          "VDD": (tech.METAL1_TEXT, (0.9, 3.78))})
+    with pytest.raises(AbstractError, match="label A has no Metal1 pin shape"):
+        abstract(gds, "case_buf", PORTS)
+
+
+def test_garbled_gds_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + bytes(range(256)) * 4)
+    with pytest.raises(AbstractError, match="cannot read"):
+        abstract(str(path), "case_buf", PORTS)
+
+
+def test_truncated_gds_fails(tmp_path):
+    good = row_cell(tmp_path / "whole.gds")
+    data = open(good, "rb").read()
+    path = tmp_path / "cut.gds"
+    path.write_bytes(data[: len(data) // 2])
+    with pytest.raises(AbstractError):
+        abstract(str(path), "case_buf", PORTS)
+
+
+def test_missing_gds_and_cell_fail(tmp_path):
+    with pytest.raises(AbstractError, match="cannot read"):
+        abstract(str(tmp_path / "none.gds"), "case_buf", PORTS)
+    gds = row_cell(tmp_path / "ok.gds")
+    with pytest.raises(AbstractError, match="has no cell"):
+        abstract(gds, "other", PORTS)
+
+
+def test_off_site_width_fails(tmp_path):
+    import klayout.db as db
+    gds = row_cell(tmp_path / "wide.gds")
+    layout = db.Layout()
+    layout.read(gds)
+    cell = layout.cell("case_buf")
+    cell.shapes(layout.layer(*tech.PR_BOUNDARY)).clear()
+    cell.shapes(layout.layer(*tech.PR_BOUNDARY)).insert(db.Box(0, 0, 1930, 3780))
+    layout.write(gds)
+    with pytest.raises(AbstractError, match="whole number of sites"):
+        abstract(gds, "case_buf", PORTS)
+
+
+def test_read_ports(tmp_path):
+    good = tmp_path / "good.v"
+    good.write_text("module c (A, B, X);\n  input A, B;\n  output X;\nendmodule\n")
+    assert read_ports(str(good)) == ("c", [("A", "INPUT"), ("B", "INPUT"), ("X", "OUTPUT")])
+    bad = tmp_path / "bad.v"
+    bad.write_text("module c (A, X);\n  input A;\nendmodule\n")
+    with pytest.raises(AbstractError, match="no direction for X"):
+        read_ports(str(bad))
+    with pytest.raises(AbstractError, match="cannot read"):
+        read_ports(str(tmp_path / "none.v"))

@@ -1,0 +1,103 @@
+# ------------------------------------------------------------------------
+# test_mos_stack.py  the primitive stack: geometry and refusals
+# ------------------------------------------------------------------------
+import klayout.db as db
+import pytest
+
+from sg13dp import pcells, tech
+from sg13dp.pcells.mos_stack import Stack, StackError, draw
+
+
+def _gates(stack):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("stack")
+    draw(layout, cell, stack)
+    return _layer_gates(layout, cell)
+
+
+def _layer_gates(layout, cell):
+    def region(spec):
+        return db.Region(cell.begin_shapes_rec(layout.layer(*spec)))
+    return (region(tech.GATPOLY) & region(tech.ACTIV)).merged()
+
+
+@pytest.mark.parametrize("nf,w,contacts", [(1, 0.15, "0 0"), (3, 0.5, ""), (6, 1.01, "")])
+def test_gate_count_and_total_width(nf, w, contacts):
+    gates = _gates(Stack(type="nmos", w=w, nf=nf, contacts=contacts or None))
+    assert gates.count() == nf
+    boxes = [p.bbox() for p in gates.each()]
+    assert all(b.width() == tech.to_dbu(tech.L_MIN) for b in boxes)
+    assert sum(b.height() for b in boxes) == tech.to_dbu(nf * w)
+
+
+def test_pcell_from_the_library_draws_the_same_gates():
+    pcells.library()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    variant = layout.create_cell("mos_stack", "sg13dp",
+                                 {"type": "pmos", "w": 0.8, "nf": 4,
+                                  "nets": "a b a b a"})
+    gates = _layer_gates(layout, variant)
+    assert gates.count() == 4
+    assert sum(p.bbox().height() for p in gates.each()) == tech.to_dbu(3.2)
+
+
+def test_pmos_draws_well_and_implant_nmos_neither():
+    for kind, expect in (("pmos", True), ("nmos", False)):
+        layout = db.Layout()
+        cell = layout.create_cell("s")
+        draw(layout, cell, Stack(type=kind, w=0.5, nf=2))
+        for spec in (tech.NWELL, tech.PSD):
+            shapes = db.Region(cell.begin_shapes_rec(layout.layer(*spec)))
+            assert shapes.is_empty() != expect, (kind, spec)
+
+
+def test_uncontacted_strip_gets_no_contact():
+    layout = db.Layout()
+    cell = layout.create_cell("s")
+    stack = Stack(type="nmos", w=0.5, nf=2, nets="a m b", contacts="1 0 1")
+    draw(layout, cell, stack)
+    contacts = db.Region(cell.begin_shapes_rec(layout.layer(*tech.CONT)))
+    middle = stack.strip_x[1]
+    probe = db.Region(db.Box(tech.to_dbu(middle[0]), -1000, tech.to_dbu(middle[1]), 2000))
+    assert (contacts & probe).is_empty()
+    assert contacts.count() == 2 * len(stack.contact_y())
+
+
+# ========================================================================
+# Refusals, each with the legal value just inside the limit
+# ========================================================================
+LEGAL = {"type": "nmos", "w": 0.5, "nf": 2}
+
+CASES = [
+    ("finger under Act.a", {"w": 0.145, "contacts": "0 0 0"}, {"w": 0.15, "contacts": "0 0 0"}),
+    ("finger off grid", {"w": 0.302}, {"w": 0.305}),
+    ("length under Gat.a", {"l": 0.125}, {"l": 0.13}),
+    ("length off grid", {"l": 0.132}, {"l": 0.135}),
+    ("zero fingers", {"nf": 0}, {"nf": 1}),
+    ("fractional fingers", {"nf": 1.5}, {"nf": 1.0}),
+    ("unknown type", {"type": "nokit_fet"}, {"type": "pmos"}),
+    ("nets count", {"nets": "a b"}, {"nets": "a b c"}),
+    ("contacted strip too narrow", {"strips": "0.34 0.375 0.34"}, {"strips": "0.34 0.38 0.34"}),
+    ("plain strip too narrow", {"contacts": "1 0 1", "strips": "0.34 0.175 0.34"},
+     {"contacts": "1 0 1", "strips": "0.34 0.18 0.34"}),
+    ("end strip too narrow", {"strips": "0.335 0.38 0.34"}, {"strips": "0.34 0.38 0.34"}),
+    ("contact margin under Cnt.c", {"contact_margin": (0.065, 0.07)},
+     {"contact_margin": (0.07, 0.07)}),
+    ("no room for a contact", {"w": 0.295}, {"w": 0.30}),
+    ("gate contact gap under Cnt.e", {"gate_contacts": "above none", "gate_contact_gap": 0.135},
+     {"gate_contacts": "above none", "gate_contact_gap": 0.14}),
+    ("unknown gate contact side", {"gate_contacts": "left none"}, {"gate_contacts": "below none"}),
+    ("tap gap under Act.b", {"tap": "bottom", "tap_gap": 0.205}, {"tap": "bottom", "tap_gap": 0.21}),
+    ("unknown tap", {"tap": "side"}, {"tap": "top"}),
+    ("contact pushed onto the gate", {"contact_dx": "0 0.005 0"}, {"contact_dx": "0 0 0"}),
+    ("end contact pushed off Activ", {"contact_dx": "-0.005 0 0"}, {"contact_dx": "0 0 0"}),
+]
+
+
+@pytest.mark.parametrize("name,bad,good", CASES, ids=[c[0] for c in CASES])
+def test_refuses_illegal_and_accepts_the_limit(name, bad, good):
+    with pytest.raises(StackError):
+        Stack(**{**LEGAL, **bad})
+    Stack(**{**LEGAL, **good})

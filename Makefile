@@ -45,7 +45,7 @@ views: build
 # Sign-off and tests
 # ========================================================================
 signoff: build
-	signoff run signoff/sg13dp.toml | tee build/signoff.out
+	TIMEFORMAT='signoff run: %R s wall'; time signoff run signoff/sg13dp.toml | tee build/signoff.out
 
 test: $(VENV)/ready
 	$(PY) -m pytest -q

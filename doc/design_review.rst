@@ -1,0 +1,172 @@
+.. ------------------------------------------------------------------------
+.. design_review.rst  findings against the sg13dp plan and their state
+.. ------------------------------------------------------------------------
+
+================
+1. Design review
+================
+
+The plan was reviewed once before any design work. Each finding below gives
+the case that fails, its severity, the fix taken into the plan and the row,
+check or test that is to catch it. Where that part is not built yet, the
+table names the part that will carry it, and the item stands on
+``signoff/pending``.
+
+1.1 Findings of the plan review
+-------------------------------
+
+The thirteen findings and their state are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A drive-1 strobe gate feeding UP and DN directly sees 40 to 60 fF per
+       pin, so EN to Y is 350 to 390 ps and the driver gets a 200 ps ramp.
+     - blocking
+     - The driver buffers UP and DN inside, each pin at most 10 fF, and the
+       strobe gate is sized for that load (area goal 14 sites). Recorded as a
+       deviation from the paper.
+     - Spec rows driver_cin_up, driver_cin_dn, slice_strobe_typ. The driver
+       and slice benches are not written yet (pending).
+   * - 2
+     - Rising bits launched by ENB and falling bits by EN make the skew
+       depend on how a bench aligns two sources.
+     - serious
+     - One strobe port, EN; each strobe gate makes its own complement.
+     - Spec rows slice_skew_typ, slice_skew_slow, slice_strobe_typ on the
+       slice bench (pending).
+   * - 3
+     - A 10 % mismatch row allows 15 ps (typical) against a 10 ps skew row.
+     - blocking
+     - Mismatch rows in ps (10 ps typical and fast, 15 ps slow) and a skew
+       budget of 10 + 3 + 2 ps, with shielded bus lines.
+     - Spec rows driver_mismatch_typ, driver_mismatch_slow, slice_skew_typ,
+       slice_skew_slow, slice_skew_goal (pending). See also case 3 of 1.2.
+   * - 4
+     - With Cb cut, a probe of the inner node n9 crashes under a layout
+       fault, and the old boost figure did not move with Cb.
+     - serious
+     - n5 and n9 carry text labels in the driver's top cell, and driver_boost
+       is the depth of n5 below VSS during a pull-up into 1 pF.
+     - Fault driver_cap_cut failing spec:driver_boost, with the driver
+       (pending as release1:fault:driver_cap_cut).
+   * - 5
+     - The paper's body ties forward-bias junctions at every edge, a PNPN
+       path from VDD to VSS through the tub.
+     - serious
+     - The ties are kept and the forward bias, junction currents and
+       n5 - n9 are measured and reported; the driver study adds a safe-ties
+       copy and a plain buffer.
+     - Stretch rows driver_forward, driver_n9_peak, driver_n5_trough and the
+       driver study (pending).
+   * - 6
+     - A -0.45 V trough row let 1.72 V onto the oxide at 1.32 V.
+     - serious
+     - Trough row at -0.33 V and Cb sized for a 0.2 to 0.33 V dip; the
+       stress row binds at every supply and load.
+     - Spec rows driver_stress, driver_n5_trough (pending).
+   * - 7
+     - A sum bit changing while EN is high starts a pull-up with Cb half
+       restored.
+     - serious
+     - Strobe protocol: SB changes only while EN is low, EN low for t_rest
+       before each strobe, delay rows after exactly t_rest.
+     - The driver bench's held time and the slice bench's toggle case
+       (pending). See also case 1 of 1.2.
+   * - 8
+     - The abstract step wrote lef/ in place, so the rebuilt check compared a
+       file with itself.
+     - serious
+     - Every view is written under build/; only ``make views`` copies into
+       lef/, lib/ and verilog/.
+     - The rebuilt item of every signoff run, now on lef/*.lef; Liberty and
+       Verilog join it with the characteriser.
+   * - 9
+     - 6,100 characterisation runs do not fit 60 minutes on two cores.
+     - blocking
+     - Budget in CPU-minutes; side states screened at one point and the full
+       table run for the slowest, about 2,400 runs.
+     - CI timed on eight cores and pinned to two, in ``doc/budget.rst``; the
+       characteriser's count comes with it.
+   * - 10
+     - A 0.16 um wire on Metal1 track 1 lies 0.12 um from the VSS rail.
+     - minor
+     - Signals use tracks 2 to 7 only.
+     - DRC of every cell and of the abutment rows, and
+       ``sg13dp/conventions.py`` in the unit tests, which fails any signal
+       Metal1 on track 1 or 8.
+   * - 11
+     - Fourteen gate columns of the mirror adder need 7.56 um against a
+       16-site goal, with no room for contacts.
+     - serious
+     - Goal of 18 sites (32.6592 um2); gates are not tied to the Metal2 grid
+       and keep 0.51 um across a contacted strip.
+     - Goal sg13dp_fa_1.area_um2 (pending until the adder is drawn).
+   * - 12
+     - A carry-cell goal of 16.2918 um2 is 8.98 sites.
+     - minor
+     - Goal of 8 sites (14.5152 um2).
+     - Goal sg13dp_gp_1.area_um2 (pending until the cell is drawn).
+   * - 13
+     - The extracted driver has no device for its tub junctions.
+     - serious
+     - The driver benches add the kit's isolbox diode between n5, n9 and VSS,
+       sized from the drawn tub.
+     - A deck test for the isolbox line, with the driver (pending). See also
+       case 4 of 1.2.
+
+1.2 Cases from the second review
+--------------------------------
+
+Four cases were raised by a second reading of the plan and the
+specification. Each holds for the plan as written. None could be simulated
+yet, because neither the driver nor the slice exists, so each rule is
+written into the description of its part (``doc/jdriver.rst``) and each case
+stands on ``signoff/pending`` until its bench runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - No.
+     - Case
+     - Rule taken
+     - State
+   * - 1
+     - The strobe protocol gives no least EN high time. At the slow corner
+       with 2 pF, a 200 ps strobe can end before Y passes the threshold of X3,
+       and the keeper then pulls Y back.
+     - A least EN high time is stated beside t_rest, taken at the slow corner
+       and the largest allowed load with the resistive bus, and a slice logic
+       bench strobes with exactly that pulse.
+     - not built yet, listed as release1:case:en_min_high
+   * - 2
+     - The driver's Liberty load index reaches 4 pF while the stress bench
+       stops at 2 pF, and a longer low time on Y lets Cb pull n5 lower.
+     - The stress bench also runs at 3 and 4 pF and must hold 1.65 V there;
+       otherwise Y's max_capacitance in the driver's Liberty is the largest
+       load the stress bench met.
+     - not built yet, listed as release1:case:stress_load
+   * - 3
+     - The four skew patterns differ by only 0.1 pF of coupled load between
+       lines; 0x15 to 0xEA puts 0.8 pF on one rising line and 1.2 pF on
+       another, about 20 ps apart, and even 0.1 pF costs more than the 2 ps
+       share.
+     - The skew patterns add 0x15 to 0xEA and back, the coupling share is
+       worked out from them, and the driver's mismatch and output resistance
+       targets are set from that before its layout starts.
+     - not built yet, listed as release1:case:skew_patterns
+   * - 4
+     - Only the driver benches add the isolbox diode; the slice benches and
+       the characteriser simulate tubs with no junction capacitance.
+     - The isolbox diode, once per driver tub, goes into the slice bench
+       decks and the driver's characterisation decks too, and the deck test
+       covers both.
+     - not built yet, listed as release1:case:tub_junctions

@@ -1,0 +1,57 @@
+# sg13dp
+
+sg13dp is a pitch-matched datapath cell library for the IHP SG13G2 process at
+1.2 V. Every cell is generated in Python as a KLayout PCell from one primitive,
+`mos_stack`, and every view is rebuilt from source and signed off on each
+landing. The cells abut the kit's own `sg13g2_stdcell` cells on the kit's
+CoreSite rows.
+
+## Cells
+
+The first release holds the cells below. Only the XOR2 is drawn so far; the
+rest stand on the open list, `signoff/pending`.
+
+| Cell | Function | Sites | State |
+|---|---|---|---|
+| sg13dp_xor2_1 | X = A ^ B | 8 | drawn, DRC, LVS, LEF and abutment clean |
+| sg13dp_xnor2_1 | X = !(A ^ B) | | not drawn |
+| sg13dp_fa_1 | mirror full adder | | not drawn |
+| sg13dp_gp_1 | carry generate/propagate | | not drawn |
+| sg13dp_updn_1 | strobe gate | | not drawn |
+| sg13dp_jdriver | latched bus driver (block) | | not drawn |
+| sg13dp_slice8 | 8-bit slice (block) | | not drawn |
+
+## Use
+
+Two commands do all the set-up on a fresh machine:
+
+    make          # build every view into build/ and run signoff
+    make test     # unit tests, then the same build and signoff
+
+`make views` copies the freshly built LEF from `build/lef/` into `lef/`;
+no other step writes into the committed view folders.
+
+## Tools
+
+The build needs Python 3.10 or later (the Makefile makes its own venv with
+KLayout's Python module and pytest) and, for sign-off, the tools of the
+machine image: `signoff`, KLayout, Magic, Netgen and ngspice, with the
+IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+
+`signoff` is the project's sign-off command and is not part of this
+repository. Its last line is the verdict. Only `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means that everything that failed is on `signoff/pending`,
+which lists every part of the first release that is not built or not met
+yet. No release is cut while that list holds a row.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| sg13dp/ | tech.py (layers and rules), pcells/ (mos_stack and one module per cell), layout.py (GDS), abstract.py (LEF), conventions.py (pin access check) |
+| cells/ | hand-written schematics (CELL.spice) and Verilog functions (CELL.func.v) |
+| signoff/ | sg13dp.toml, the locked sg13dp.limits.toml, pending |
+| lef/ | committed LEF, copied from build/ by `make views` |
+| doc/ | conventions, datasheet, design review, budget |
+| tests/ | pytest tests; cases/ holds the layouts they write |
+| .ci/run | installs, tests, builds and signs off |

@@ -51,7 +51,7 @@ PMOS Activ          y = 2.06 um or higher                   NW.c (0.31 um inside
 PMOS Activ          y = 3.30 um or lower                    pSD.i (0.30 um of pSD past the gate)
 NMOS Activ          y = 0.48 um or higher                   pSD.j (0.30 um from the tap pSD at 0.18 um)
 NMOS Activ          y = 1.44 um or lower                    NW.d (0.31 um outside the NWell)
-nSD                 not drawn                               N+ Activ is Activ outside pSD (section 4.2)
+nSD                 not drawn                               N+ Activ is Activ outside pSD (Layout Rules, section 4.2)
 =================== ======================================= ============================================
 
 1.3 Routing tracks and pins

@@ -86,7 +86,7 @@ The thirteen findings and their state are listed in the following table.
      - serious
      - Every view is written under build/; only ``make views`` copies into
        lef/, lib/ and verilog/.
-     - The rebuilt item of every signoff run, now on lef/*.lef; Liberty and
+     - The rebuilt item of every signoff run, now on ``lef/*.lef``; Liberty and
        Verilog join it with the characteriser.
    * - 9
      - 6,100 characterisation runs do not fit 60 minutes on two cores.

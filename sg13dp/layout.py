@@ -22,6 +22,8 @@ def write_cell(name, path):
     layout.delete_cell(top.cell_index())
     static.name = name
     static.flatten(-1, True)
+    if static.bbox().empty():
+        raise SystemExit(f"{name} came out empty; its PCell raised an error")
     for index in [c.cell_index() for c in layout.each_cell() if c.cell_index() != static.cell_index()]:
         if layout.is_valid_cell_index(index):
             layout.delete_cell(index)

@@ -101,3 +101,13 @@ def test_refuses_illegal_and_accepts_the_limit(name, bad, good):
     with pytest.raises(StackError):
         Stack(**{**LEGAL, **bad})
     Stack(**{**LEGAL, **good})
+
+
+def test_row_cell_refuses_before_klayout_can_swallow_the_error():
+    from sg13dp.pcells.row import RowCell
+    pcells.library()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    row = RowCell(layout, layout.create_cell("c"), 4)
+    with pytest.raises(StackError, match="under Act.a"):
+        row.stack(0.5, 0.48, type="nmos", w=0.1, nf=1, contacts="0 0")

@@ -5,6 +5,8 @@
 
 The stack origin is the lower left corner of its Activ.  Strip i lies left
 of gate i, so a stack of nf gates has nf + 1 strips, each carrying one net.
+KLayout turns an exception in produce_impl into an empty cell and a printed
+message, so callers build a Stack first, which raises StackError.
 """
 
 import math

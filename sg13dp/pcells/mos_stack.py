@@ -20,6 +20,11 @@ TYPES = ("nmos", "pmos")
 TAPS = ("none", "bottom", "top")
 GATE_CONTACTS = ("none", "above", "below")
 
+# least gap between the device Activ and its tap Activ: an nmos tap's pSD
+# (pSD.c1 past its Activ) keeps pSD.j from the gates, and a pmos stack's
+# pSD (pSD.i past the gates) keeps pSD.d1 from the N+ tap
+TAP_GAP = max(RULES["pSD.c1"] + RULES["pSD.j"], RULES["pSD.i"] + RULES["pSD.d1"])
+
 
 class StackError(ValueError):
     """A parameter set that cannot be drawn legally."""
@@ -112,12 +117,30 @@ class Stack:
                                 _list(gate_contact_dx, nf, 0.0, "gate_contact_dx")]
         self.tap_gap = tap_gap
         self.tap_span = tuple(tap_span) if tap_span else None
-        if tap != "none" and tap_gap < RULES["Act.b"] - 1e-9:
-            raise StackError(f"tap gap under Act.b ({RULES['Act.b']} um)")
+        if tap != "none" and tap_gap < TAP_GAP - 1e-9:
+            raise StackError(f"tap gap {tap_gap} um is under {TAP_GAP} um "
+                             "(pSD.j for nmos, pSD.i + pSD.d1 for pmos)")
         self._place()
         for i in range(nf + 1):
             if self.contacts[i]:
                 self.contact_x(i)
+        self._check_gate_pads()
+
+    def _check_gate_pads(self):
+        space = RULES["Gat.b"]
+        for i in range(self.nf):
+            pad = self.gate_pad(i)
+            if pad is None:
+                continue
+            for j in (i - 1, i + 1):
+                if not 0 <= j < self.nf:
+                    continue
+                other = self.gate_pad(j) if self.gate_contacts[j] == self.gate_contacts[i] else None
+                left, right = (other[0], other[2]) if other else (self.gate_x[j], self.gate_x[j] + self.l)
+                gap = left - pad[2] if j > i else pad[0] - right
+                if gap < space - 1e-9:
+                    raise StackError(f"contact pad of gate {i} lies {gap:.3f} um from gate {j}, "
+                                     f"under Gat.b ({space} um)")
 
     # --------------------------------------------------------------------
     # Positions
@@ -179,6 +202,16 @@ class Stack:
         y0 = self.w + self.gate_contact_gap if side == "above" else -self.gate_contact_gap - size
         return (x0, y0, x0 + size, y0 + size)
 
+    def gate_pad(self, i):
+        """GatPoly pad around gate i's contact, joined to the gate, or None."""
+        box = self.gate_contact_box(i)
+        if box is None:
+            return None
+        x0, y0, x1, y1 = box
+        enc = RULES["Cnt.d"]
+        return (min(x0 - enc, self.gate_x[i]), y0 - enc,
+                max(x1 + enc, self.gate_x[i] + self.l), y1 + enc)
+
 
 # ========================================================================
 # Drawing
@@ -210,14 +243,14 @@ def draw(layout, cell, stack):
         _box(cell, layer["METAL1"], *s.column_box(i))
 
     # gate contacts with their poly pads
-    enc, cnt_cap = RULES["Cnt.d"], RULES["M1.c1"]
+    cnt_cap = RULES["M1.c1"]
     for i in range(s.nf):
         box = s.gate_contact_box(i)
         if box is None:
             continue
         x0, y0, x1, y1 = box
         _box(cell, layer["CONT"], x0, y0, x1, y1)
-        pad = (min(x0 - enc, s.gate_x[i]), y0 - enc, max(x1 + enc, s.gate_x[i] + s.l), y1 + enc)
+        pad = s.gate_pad(i)
         _box(cell, layer["GATPOLY"], *pad)
         if s.gate_contacts[i] == "above":
             _box(cell, layer["GATPOLY"], s.gate_x[i], s.w, s.gate_x[i] + s.l, pad[3])
@@ -248,10 +281,11 @@ def _draw_tap(layout, cell, s, layer):
     while cx + size / 2 <= x1 - RULES["Cnt.c"] + 1e-9:
         _box(cell, layer["CONT"], cx - size / 2, yc, cx + size / 2, yc + size)
         cx += tech.SITE_W
-    if s.tap == "bottom" and s.type == "nmos":
+    # substrate tap is P+ in PWell, well tap N+ in NWell
+    if s.type == "nmos":
         enc = RULES["pSD.c1"]
         _box(cell, layer["PSD"], x0 - tech.PSD_EXT, y0 - enc, x1 + tech.PSD_EXT, y0 + h + enc)
-    if s.tap == "top" and s.type == "pmos":
+    else:
         enc = RULES["NW.e"]
         _box(cell, layer["NWELL"], x0 - enc, y0 - enc, x1 + enc, y0 + h + enc)
 

@@ -33,7 +33,7 @@ total                                            100            55 min
 
 The runs below are whole ``.ci/run`` calls on a fresh clone of main with an
 empty HOME, on the 8-core development machine on 2026-12-19. Their only
-built cell is sg13dp_xor2_1; there is no characterisation, routed block or
+built cell is sg13dp_xor2_1. There is no characterisation, routed block or
 specification bench yet, so the spec, liberty, arcs and routed checks end at
 once. The clone had no ``../shared/lock`` beside it, so the lock check had
 nothing to compare.
@@ -46,7 +46,7 @@ B    d255321              2 (0, 1)  37.7 s       23.8 s           52 tests, 0.4 
 ==== ==================== ========= ============ ================ ==============
 
 In run B the signoff run spent 20 s in DRC, 21 s in the logic check and 23 s
-in abutment, which run side by side; LVS, extraction and the LEF check took
+in abutment, which run side by side. LVS, extraction and the LEF check took
 about 1 s each. The rest of CI is the venv install (about 10 s) and the
 layout and LEF build (under 2 s).
 

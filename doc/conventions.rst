@@ -37,8 +37,8 @@ sg13dp cells.
 1.2 Wells and implants
 ----------------------
 
-The well and implant edges are the same in every cell, so neighbouring cells
-merge them.
+The well and implant edges below are the same in every cell, so neighbouring
+cells merge them.
 
 =================== ======================================= ============================================
 Item                Value                                   Source
@@ -76,7 +76,8 @@ text on 8/25 in the top cell.
 1.4 Devices
 -----------
 
-Gates are straight and vertical and are not tied to the Metal2 grid.
+Gates are straight and vertical and are not tied to the Metal2 grid. Their
+spacing is set by the rules in the table below.
 
 ===================================== ========== ==================================
 Item                                  Value      Source

@@ -32,7 +32,7 @@ A NOR2 makes n1 = !(A | B), and an AOI21 gives X = !(A B | n1). In the
 AOI21's pull-up the n1 device sits at the VDD side, with A and B in parallel
 between it and X, so every gate column carries one NMOS and one PMOS on a
 straight gate and both diffusions run unbroken. All NMOS are 0.75 um wide and
-all PMOS 1.01 um, with L = 0.13 um (sg13_lv devices).
+all PMOS 1.01 um, with L = 0.13 um (sg13_lv devices). The devices are listed below.
 
 ====== ====== ==== ====== ======== ==========
 Device Gate   Type Drain  Source   W (um)

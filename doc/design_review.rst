@@ -39,7 +39,7 @@ The thirteen findings and their state are listed in the following table.
      - Rising bits launched by ENB and falling bits by EN make the skew
        depend on how a bench aligns two sources.
      - serious
-     - One strobe port, EN; each strobe gate makes its own complement.
+     - One strobe port, EN. Each strobe gate makes its own complement.
      - Spec rows slice_skew_typ, slice_skew_slow, slice_strobe_typ on the
        slice bench (pending).
    * - 3
@@ -62,14 +62,14 @@ The thirteen findings and their state are listed in the following table.
        path from VDD to VSS through the tub.
      - serious
      - The ties are kept and the forward bias, junction currents and
-       n5 - n9 are measured and reported; the driver study adds a safe-ties
+       n5 - n9 are measured and reported. The driver study adds a safe-ties
        copy and a plain buffer.
      - Stretch rows driver_forward, driver_n9_peak, driver_n5_trough and the
        driver study (pending).
    * - 6
      - A -0.45 V trough row let 1.72 V onto the oxide at 1.32 V.
      - serious
-     - Trough row at -0.33 V and Cb sized for a 0.2 to 0.33 V dip; the
+     - Trough row at -0.33 V and Cb sized for a 0.2 to 0.33 V dip. The
        stress row binds at every supply and load.
      - Spec rows driver_stress, driver_n5_trough (pending).
    * - 7
@@ -84,16 +84,16 @@ The thirteen findings and their state are listed in the following table.
      - The abstract step wrote lef/ in place, so the rebuilt check compared a
        file with itself.
      - serious
-     - Every view is written under build/; only ``make views`` copies into
+     - Every view is written under build/, and only ``make views`` copies into
        lef/, lib/ and verilog/.
-     - The rebuilt item of every signoff run, now on ``lef/*.lef``; Liberty and
+     - The rebuilt item of every signoff run, now on ``lef/*.lef``. Liberty and
        Verilog join it with the characteriser.
    * - 9
      - 6,100 characterisation runs do not fit 60 minutes on two cores.
      - blocking
-     - Budget in CPU-minutes; side states screened at one point and the full
+     - Budget in CPU-minutes, side states screened at one point and the full
        table run for the slowest, about 2,400 runs.
-     - CI timed on eight cores and pinned to two, in ``doc/budget.rst``; the
+     - CI timed on eight cores and pinned to two, in ``doc/budget.rst``. The
        characteriser's count comes with it.
    * - 10
      - A 0.16 um wire on Metal1 track 1 lies 0.12 um from the VSS rail.
@@ -106,7 +106,7 @@ The thirteen findings and their state are listed in the following table.
      - Fourteen gate columns of the mirror adder need 7.56 um against a
        16-site goal, with no room for contacts.
      - serious
-     - Goal of 18 sites (32.6592 um2); gates are not tied to the Metal2 grid
+     - Goal of 18 sites (32.6592 um2). Gates are not tied to the Metal2 grid
        and keep 0.51 um across a contacted strip.
      - Goal sg13dp_fa_1.area_um2 (pending until the adder is drawn).
    * - 12
@@ -129,7 +129,8 @@ Four cases were raised by a second reading of the plan and the
 specification. Each holds for the plan as written. None could be simulated
 yet, because neither the driver nor the slice exists, so each rule is
 written into the description of its part (``doc/jdriver.rst``) and each case
-stands on ``signoff/pending`` until its bench runs.
+stands on ``signoff/pending`` until its bench runs. The cases are listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -150,13 +151,13 @@ stands on ``signoff/pending`` until its bench runs.
    * - 2
      - The driver's Liberty load index reaches 4 pF while the stress bench
        stops at 2 pF, and a longer low time on Y lets Cb pull n5 lower.
-     - The stress bench also runs at 3 and 4 pF and must hold 1.65 V there;
-       otherwise Y's max_capacitance in the driver's Liberty is the largest
+     - The stress bench also runs at 3 and 4 pF and must hold 1.65 V there.
+       Otherwise Y's max_capacitance in the driver's Liberty is the largest
        load the stress bench met.
      - not built yet, listed as release1:case:stress_load
    * - 3
      - The four skew patterns differ by only 0.1 pF of coupled load between
-       lines; 0x15 to 0xEA puts 0.8 pF on one rising line and 1.2 pF on
+       lines, while 0x15 to 0xEA puts 0.8 pF on one rising line and 1.2 pF on
        another, about 20 ps apart, and even 0.1 pF costs more than the 2 ps
        share.
      - The skew patterns add 0x15 to 0xEA and back, the coupling share is
@@ -164,8 +165,8 @@ stands on ``signoff/pending`` until its bench runs.
        targets are set from that before its layout starts.
      - not built yet, listed as release1:case:skew_patterns
    * - 4
-     - Only the driver benches add the isolbox diode; the slice benches and
-       the characteriser simulate tubs with no junction capacitance.
+     - Only the driver benches add the isolbox diode, so the slice benches
+       and the characteriser simulate tubs with no junction capacitance.
      - The isolbox diode, once per driver tub, goes into the slice bench
        decks and the driver's characterisation decks too, and the deck test
        covers both.

@@ -77,7 +77,7 @@ CASES = [
     ("length off grid", {"l": 0.132}, {"l": 0.135}),
     ("zero fingers", {"nf": 0}, {"nf": 1}),
     ("fractional fingers", {"nf": 1.5}, {"nf": 1.0}),
-    ("unknown type", {"type": "nokit_fet"}, {"type": "pmos"}),
+    ("unknown type", {"type": "jfet"}, {"type": "pmos"}),
     ("nets count", {"nets": "a b"}, {"nets": "a b c"}),
     ("contacted strip too narrow", {"strips": "0.34 0.375 0.34"}, {"strips": "0.34 0.38 0.34"}),
     ("plain strip too narrow", {"contacts": "1 0 1", "strips": "0.34 0.175 0.34"},

@@ -8,7 +8,7 @@ CoreSite rows.
 
 ## Cells
 
-The first release holds the cells below. Only the XOR2 is drawn so far; the
+The first release holds the cells below. Only the XOR2 is drawn so far, and the
 rest stand on the open list, `signoff/pending`.
 
 | Cell | Function | Sites | State |
@@ -28,8 +28,8 @@ Two commands do all the set-up on a fresh machine:
     make          # build every view into build/ and run signoff
     make test     # unit tests, then the same build and signoff
 
-`make views` copies the freshly built LEF from `build/lef/` into `lef/`;
-no other step writes into the committed view folders.
+`make views` copies the freshly built LEF from `build/lef/` into `lef/`.
+No other step writes into the committed view folders.
 
 ## Tools
 
@@ -39,7 +39,7 @@ machine image: `signoff`, KLayout, Magic, Netgen and ngspice, with the
 IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 
 `signoff` is the project's sign-off command and is not part of this
-repository. Its last line is the verdict. Only `SIGNOFF PASS` is signed off;
+repository. Its last line is the verdict. Only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`,
 which lists every part of the first release that is not built or not met
 yet. No release is cut while that list holds a row.
@@ -53,5 +53,5 @@ yet. No release is cut while that list holds a row.
 | signoff/ | sg13dp.toml, the locked sg13dp.limits.toml, pending |
 | lef/ | committed LEF, copied from build/ by `make views` |
 | doc/ | conventions, datasheet, design review, budget |
-| tests/ | pytest tests; cases/ holds the layouts they write |
+| tests/ | pytest tests, with the layouts they write in cases/ |
 | .ci/run | installs, tests, builds and signs off |

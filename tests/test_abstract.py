@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------
 # test_abstract.py  LEF abstract writer
 # ------------------------------------------------------------------------
+import klayout.db as db
 import pytest
 
 from cases.layouts import row_cell
@@ -37,14 +38,20 @@ def test_pin_on_wrong_metal_fails(tmp_path):
         abstract(gds, "case_buf", PORTS)
 
 
-def test_pin_shape_without_drawn_metal_fails(tmp_path):
-    gds = row_cell(tmp_path / "bare.gds")
-    import klayout.db as db
+def _edit(gds, spec, box, clear=False):
+    """Add box on layer spec of the case cell, after clearing it if asked."""
     layout = db.Layout()
     layout.read(gds)
-    cell = layout.cell("case_buf")
-    cell.shapes(layout.layer(*tech.METAL1_PIN)).insert(db.Box(1105, 1345, 1300, 1555))
+    shapes = layout.cell("case_buf").shapes(layout.layer(*spec))
+    if clear:
+        shapes.clear()
+    shapes.insert(box)
     layout.write(gds)
+
+
+def test_pin_shape_without_drawn_metal_fails(tmp_path):
+    gds = row_cell(tmp_path / "bare.gds")
+    _edit(gds, tech.METAL1_PIN, db.Box(1105, 1345, 1300, 1555))
     with pytest.raises(AbstractError, match="not covered by drawn Metal1"):
         abstract(gds, "case_buf", PORTS)
 
@@ -93,14 +100,8 @@ def test_missing_gds_and_cell_fail(tmp_path):
 
 
 def test_off_site_width_fails(tmp_path):
-    import klayout.db as db
     gds = row_cell(tmp_path / "wide.gds")
-    layout = db.Layout()
-    layout.read(gds)
-    cell = layout.cell("case_buf")
-    cell.shapes(layout.layer(*tech.PR_BOUNDARY)).clear()
-    cell.shapes(layout.layer(*tech.PR_BOUNDARY)).insert(db.Box(0, 0, 1930, 3780))
-    layout.write(gds)
+    _edit(gds, tech.PR_BOUNDARY, db.Box(0, 0, 1930, 3780), clear=True)
     with pytest.raises(AbstractError, match="whole number of sites"):
         abstract(gds, "case_buf", PORTS)
 

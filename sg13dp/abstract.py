@@ -101,7 +101,9 @@ def abstract(gds, cell_name, ports):
         while not iterator.at_end():
             shape = iterator.shape()
             if shape.is_text():
-                texts.setdefault(shape.text_string, shape.text.transformed(iterator.trans()).position())
+                if shape.text_string in texts:
+                    raise AbstractError(f"port {shape.text_string} is labelled twice")
+                texts[shape.text_string] = shape.text.transformed(iterator.trans()).position()
             iterator.next()
 
     # text on any other layer is a port drawn on the wrong metal
@@ -126,6 +128,8 @@ def abstract(gds, cell_name, ports):
             raise AbstractError(f"label {name} has no Metal1 pin shape under it")
         if not (shape - metal).is_empty():
             raise AbstractError(f"pin shape of {name} is not covered by drawn Metal1")
+        if not (shape & covered).is_empty():
+            raise AbstractError(f"pin shape of {name} is shared with another port")
         covered += shape
         body.append(_pin(name, direction, _rects(shape, dbu)))
 

@@ -116,3 +116,22 @@ def test_read_ports(tmp_path):
         read_ports(str(bad))
     with pytest.raises(AbstractError, match="cannot read"):
         read_ports(str(tmp_path / "none.v"))
+
+
+def test_label_given_twice_fails(tmp_path):
+    gds = row_cell(tmp_path / "twice.gds")
+    layout = db.Layout()
+    layout.read(gds)
+    layout.cell("case_buf").shapes(layout.layer(*tech.METAL1_TEXT)).insert(
+        db.Text("A", db.Trans(db.Vector(900, 1450))))
+    layout.write(gds)
+    with pytest.raises(AbstractError, match="labelled twice"):
+        abstract(gds, "case_buf", PORTS)
+
+
+def test_two_ports_on_one_pin_shape_fail(tmp_path):
+    gds = row_cell(tmp_path / "short.gds")
+    _edit(gds, tech.METAL1_PIN, db.Box(335, 1345, 545, 2365))
+    _edit(gds, tech.METAL1, db.Box(335, 1345, 545, 2365))
+    with pytest.raises(AbstractError, match="shared with another port"):
+        abstract(gds, "case_buf", PORTS)

@@ -35,14 +35,16 @@ The runs below are whole ``.ci/run`` calls on a fresh clone of main with an
 empty HOME, on the 8-core development machine on 2026-12-19. Their only
 built cell is sg13dp_xor2_1. There is no characterisation, routed block or
 specification bench yet, so the spec, liberty, arcs and routed checks end at
-once. The clone had no ``../shared/lock`` beside it, so the lock check had
-nothing to compare.
+once. Runs A and B had no ``../shared/lock`` beside the clone, so their lock
+check had nothing to compare. Run C had a copy of it, as CI has, and ran with
+CI=true and no standard input.
 
 ==== ==================== ========= ============ ================ ==============
 Run  Commit               Cores     CI wall      signoff run      pytest
 ==== ==================== ========= ============ ================ ==============
 A    23e915a              8         21.3 s       8.3 s            52 tests, 0.3 s
 B    d255321              2 (0, 1)  37.7 s       23.8 s           52 tests, 0.4 s
+C    c5df3ef              2 (0, 1)  43 s         27.7 s           58 tests, 0.5 s
 ==== ==================== ========= ============ ================ ==============
 
 In run B the signoff run spent 20 s in DRC, 21 s in the logic check and 23 s

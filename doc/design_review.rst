@@ -16,6 +16,9 @@ table names the part that will carry it, and the item stands on
 -------------------------------
 
 The thirteen findings and their state are listed in the following table.
+Figures in the failing cases are those of the plan review and of the
+schematic sweep of the driver netlist that followed it (sg13dp Architecture,
+section 4.3), not of runs in this project.
 
 .. list-table::
    :header-rows: 1
@@ -129,8 +132,8 @@ Four cases were raised by a second reading of the plan and the
 specification. Each holds for the plan as written. None could be simulated
 yet, because neither the driver nor the slice exists, so each rule is
 written into the description of its part (``doc/jdriver.rst``) and each case
-stands on ``signoff/pending`` until its bench runs. The cases are listed
-below.
+stands on ``signoff/pending`` until its bench runs. Their figures are the
+estimates given with the cases. The cases are listed below.
 
 .. list-table::
    :header-rows: 1

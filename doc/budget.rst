@@ -55,7 +55,7 @@ layout and LEF build (under 2 s).
 1.3 Trend
 ---------
 
-On two cores one row cell costs about 24 s of signoff wall time today.
+On two cores one row cell costs about 24 s of signoff wall time (run B).
 Seven cells at that rate would add under 3 minutes, so the drawn checks are
 far inside their share. The figures that decide the budget, the
 characterisation runs, the routed block and the specification benches with

@@ -8,7 +8,9 @@
 
 sg13dp_xor2_1 is a two-input exclusive OR of drive strength 1, 8 sites wide
 (3.84 um x 3.78 um, 14.5152 um2), the same footprint as the kit's
-sg13g2_xor2_1. Timing, energy and leakage follow with the characteriser.
+sg13g2_xor2_1. signoff gives the same area (figure sg13dp_xor2_1.area_um2 in
+runs A to C of the CI budget). Timing, energy and leakage follow with the
+characteriser.
 
 1.1 Ports
 ---------

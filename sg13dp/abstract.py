@@ -56,6 +56,28 @@ def _region(layout, cell, spec):
     return db.Region(cell.begin_shapes_rec(index))
 
 
+def labels(layout, cell):
+    """Position of each port text on Metal1's text layer, in dbu."""
+    texts = {}
+    index = _layer(layout, tech.METAL1_TEXT)
+    if index is None:
+        return texts
+    iterator = cell.begin_shapes_rec(index)
+    while not iterator.at_end():
+        shape = iterator.shape()
+        if shape.is_text():
+            if shape.text_string in texts:
+                raise AbstractError(f"port {shape.text_string} is labelled twice")
+            texts[shape.text_string] = shape.text.transformed(iterator.trans()).position()
+        iterator.next()
+    return texts
+
+
+def pin_under(pins, point):
+    """The merged pin shapes of region pins that hold point."""
+    return pins.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
+
+
 def _rects(region, dbu):
     """Rectangles covering a Manhattan region, in um."""
     out = []
@@ -94,17 +116,7 @@ def abstract(gds, cell_name, ports):
 
     metal = _region(layout, cell, tech.METAL1).merged()
     pins = _region(layout, cell, tech.METAL1_PIN).merged()
-    texts = {}
-    index = _layer(layout, tech.METAL1_TEXT)
-    if index is not None:
-        iterator = cell.begin_shapes_rec(index)
-        while not iterator.at_end():
-            shape = iterator.shape()
-            if shape.is_text():
-                if shape.text_string in texts:
-                    raise AbstractError(f"port {shape.text_string} is labelled twice")
-                texts[shape.text_string] = shape.text.transformed(iterator.trans()).position()
-            iterator.next()
+    texts = labels(layout, cell)
 
     # text on any other layer is a port drawn on the wrong metal
     for index in layout.layer_indexes():
@@ -121,9 +133,7 @@ def abstract(gds, cell_name, ports):
     for name, direction in ports:
         if name not in texts:
             raise AbstractError(f"port {name} has no label on Metal1")
-        point = texts[name]
-        probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-        shape = pins.interacting(probe)
+        shape = pin_under(pins, texts[name])
         if shape.is_empty():
             raise AbstractError(f"label {name} has no Metal1 pin shape under it")
         if not (shape - metal).is_empty():

@@ -14,15 +14,12 @@ import sys
 import klayout.db as db
 
 from sg13dp import tech
+from sg13dp.abstract import AbstractError, labels, pin_under
 from sg13dp.tech import RULES
 
 POWER = ("VDD", "VSS")
 EMPTY_TRACKS = (1, 8)
 MIN_TRACKS = 2
-
-
-def _dbu(value):
-    return tech.to_dbu(value)
 
 
 def via_tracks(pin, width):
@@ -37,11 +34,11 @@ def via_tracks(pin, width):
     doubled = pin.merged().transformed(db.ICplxTrans(2.0))
     landings = []
     for half_x, half_y in ((via / 2 + cap, via / 2 + side), (via / 2 + side, via / 2 + cap)):
-        landings.append(doubled.sized(-(2 * _dbu(half_x) - 1), -(2 * _dbu(half_y) - 1), 2))
+        landings.append(doubled.sized(-(2 * tech.to_dbu(half_x) - 1), -(2 * tech.to_dbu(half_y) - 1), 2))
     found = []
     track = 0
     while track * tech.M2_PITCH <= width + 1e-9:
-        x = 2 * _dbu(track * tech.M2_PITCH)
+        x = 2 * tech.to_dbu(track * tech.M2_PITCH)
         if any(p.bbox().left <= x <= p.bbox().right
                for inner in landings for p in inner.each()):
             found.append(round(track * tech.M2_PITCH, 4))
@@ -71,20 +68,17 @@ def check(gds, cell_name):
     metal = region(tech.METAL1).merged()
     pins = region(tech.METAL1_PIN).merged()
 
-    labels = {}
-    index = layout.find_layer(*tech.METAL1_TEXT)
-    if index is not None:
-        for shape in cell.shapes(index).each():
-            if shape.is_text():
-                labels[shape.text_string] = shape.text.position()
-    if not labels:
+    try:
+        texts = labels(layout, cell)
+    except AbstractError as error:
+        return [str(error)]
+    if not texts:
         return [f"{cell_name} has no port labels"]
 
     problems = []
     power = db.Region()
-    for name, point in labels.items():
-        probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-        shape = pins.interacting(probe)
+    for name, point in texts.items():
+        shape = pin_under(pins, point)
         if shape.is_empty():
             problems.append(f"label {name} has no pin shape under it")
             continue
@@ -101,7 +95,7 @@ def check(gds, cell_name):
     half = RULES["M1.a"] / 2
     for track in EMPTY_TRACKS:
         y = track * tech.M1_PITCH
-        band = db.Region(db.Box(-10**6, _dbu(y - half), 10**6, _dbu(y + half)))
+        band = db.Region(db.Box(-10**6, tech.to_dbu(y - half), 10**6, tech.to_dbu(y + half)))
         if not (signal & band).is_empty():
             problems.append(f"signal Metal1 lies on Metal1 track {track} (y = {y:.2f} um)")
     return problems

@@ -65,3 +65,13 @@ def test_garbled_and_unlabelled_inputs_fail(tmp_path):
     gds = row_cell(tmp_path / "bare.gds", texts={})
     assert check(gds, "case_buf") == ["case_buf has no port labels"]
     assert check(gds, "other") == [f"{gds} has no cell other"]
+
+
+def test_label_given_twice_is_reported(tmp_path):
+    gds = row_cell(tmp_path / "twice.gds")
+    layout = db.Layout()
+    layout.read(gds)
+    layout.cell("case_buf").shapes(layout.layer(*tech.METAL1_TEXT)).insert(
+        db.Text("A", db.Trans(db.Vector(900, 1450))))
+    layout.write(gds)
+    assert check(gds, "case_buf") == ["port A is labelled twice"]

@@ -8,16 +8,22 @@ PYTHON ?= python3
 VENV   := build/venv
 PY     := $(VENV)/bin/python
 CELLS  := sg13dp_xor2_1
+CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 
-SOURCES := $(wildcard sg13dp/*.py sg13dp/pcells/*.py)
-GDS     := $(CELLS:%=build/gds/%.gds)
-LEF     := $(CELLS:%=build/lef/%.lef)
+SOURCES   := $(wildcard sg13dp/*.py sg13dp/pcells/*.py)
+CHAR      := $(wildcard sg13dp/char/*.py) signoff/sg13dp.limits.toml
+GDS       := $(CELLS:%=build/gds/%.gds)
+LEF       := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIB       := $(CORNERS:%=build/lib/sg13dp_%.lib)
+VERILOG   := $(CELLS:%=build/verilog/%.v)
+TYPICAL   := build/lib/sg13dp_typ_1p20V_25C.lib
 
-.PHONY: all build views signoff test clean
+.PHONY: all build views signoff test comparison clean
 
 all: signoff
 
-build: $(GDS) $(LEF)
+build: $(GDS) $(LEF) $(LIB) $(VERILOG)
 
 # ========================================================================
 # Python environment
@@ -37,9 +43,27 @@ build/gds/%.gds: $(VENV)/ready $(SOURCES)
 build/lef/%.lef: build/gds/%.gds cells/%.func.v $(VENV)/ready
 	$(PY) -m sg13dp.abstract $* --gds $< --func cells/$*.func.v --out $@
 
+build/extracted/%.spice: build/gds/%.gds cells/%.spice
+	signoff extract signoff/sg13dp.toml $* --out build/signoff/extract
+
+# one run writes the Liberty of every corner
+build/lib/char.stamp: $(EXTRACTED) $(CELLS:%=cells/%.func.v) $(CHAR) $(VENV)/ready
+	$(PY) -m sg13dp.char $(CELLS) --out build/lib
+	touch $@
+
+$(LIB): build/lib/char.stamp
+
+build/verilog/%.v: build/lib/char.stamp cells/%.func.v sg13dp/verilog.py
+	$(PY) -m sg13dp.verilog $* --lib $(TYPICAL) --func cells/$*.func.v --out $@
+
 views: build
-	mkdir -p lef
+	mkdir -p lef lib verilog
 	cp $(LEF) lef/
+	cp $(LIB) lib/
+	cp $(VERILOG) verilog/
+
+comparison: build
+	$(PY) -m sg13dp.compare --lib-dir build/lib --run "$(RUN)" --out doc/comparison.rst
 
 # ========================================================================
 # Sign-off and tests
@@ -47,7 +71,7 @@ views: build
 signoff: build
 	TIMEFORMAT='signoff run: %R s wall'; time signoff run signoff/sg13dp.toml | tee build/signoff.out
 
-test: $(VENV)/ready
+test: build
 	$(PY) -m pytest -q
 	$(MAKE) signoff
 

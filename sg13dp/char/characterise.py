@@ -1,0 +1,277 @@
+# ------------------------------------------------------------------------
+# characterise.py  screening, full tables and the cell model
+# ------------------------------------------------------------------------
+"""Every side state of every input is run once at the screening point.
+For each arc the slowest state of each output edge is then run over the
+whole 7 x 7 grid, and its delay, slew and energy fill the tables."""
+
+import os
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from sg13dp import tech
+from sg13dp.char import CharError, deck, grid, logic
+from sg13dp.char.run import Job, run_all
+
+# an output counts as settled within this share of the supply
+SETTLED = 0.02
+
+
+@dataclass
+class Table:
+    rows: list           # rows[slew index][load index]
+
+
+@dataclass
+class TimingGroup:
+    output: str
+    pin: str
+    sense: str
+    when: str
+    cell_rise: Table
+    rise_transition: Table
+    cell_fall: Table
+    fall_transition: Table
+    rise_power: Table
+    fall_power: Table
+    rise_state: tuple
+    fall_state: tuple
+
+
+@dataclass
+class InputPin:
+    name: str
+    rise: list           # pF, one per side state
+    fall: list
+
+
+@dataclass
+class CellModel:
+    name: str
+    area: float
+    function: logic.Function
+    inputs: list
+    leakage: list        # (when, pW)
+    timing: list = field(default_factory=list)
+
+
+@dataclass
+class Cell:
+    name: str
+    function: logic.Function
+    netlist: str
+    ports: list
+    area: float
+
+
+def prepare(name, netlists, functions, layouts):
+    """A cell's function, extracted netlist, port order and drawn area."""
+    function = logic.read_function(os.path.join(functions, f"{name}.func.v"), name)
+    netlist = os.path.abspath(os.path.join(netlists, f"{name}.spice"))
+    ports = deck.subckt_ports(netlist, name)
+    expected = function.ports + ["VDD", "VSS"]
+    if sorted(ports) != sorted(expected):
+        raise CharError(f"{netlist}: ports {ports} differ from the function's {expected}")
+    return Cell(name, function, netlist, ports, layout_area(os.path.join(layouts, f"{name}.gds"), name))
+
+
+def layout_area(gds, name):
+    """Area in um2 of the cell's prBoundary."""
+    if not os.path.isfile(gds):
+        raise CharError(f"no layout {gds}")
+    layout = db.Layout()
+    layout.read(gds)
+    cell = layout.cell(name)
+    if cell is None:
+        raise CharError(f"{gds} has no cell {name}")
+    index = layout.find_layer(*tech.PR_BOUNDARY)
+    boundary = db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()
+    if boundary.count() != 1:
+        raise CharError(f"{name} needs one prBoundary, has {boundary.count()}")
+    box = boundary.bbox()
+    return round(box.width() * layout.dbu * box.height() * layout.dbu, 6)
+
+
+def switching(function, pin, state):
+    """{output: sense} of the outputs that follow pin under state."""
+    found = {}
+    for output in function.outputs:
+        low = function.value(output, dict(state, **{pin: 0}))
+        high = function.value(output, dict(state, **{pin: 1}))
+        if low != high:
+            found[output] = "positive_unate" if high else "negative_unate"
+    return found
+
+
+def side_states(function, pin):
+    others = [name for name in function.inputs if name != pin]
+    return [tuple(state) for state in
+            (tuple((name, value) for name, value in zip(others, values))
+             for values in _product(len(others)))]
+
+
+def _product(count):
+    if count == 0:
+        return [()]
+    return [(bit,) + rest for bit in (0, 1) for rest in _product(count - 1)]
+
+
+def state_code(state):
+    return "".join(f"{name}{value}" for name, value in state) or "none"
+
+
+def edge_of(sense, output_rises):
+    """Edge 1 raises the input, edge 2 lowers it."""
+    return 1 if (sense == "positive_unate") == output_rises else 2
+
+
+# ========================================================================
+# Jobs
+# ========================================================================
+def transient_job(cell, corner, pin, state, slew_index, load_indices, stage):
+    outputs = switching(cell.function, pin, state)
+    loads = [(index, grid.LOADS_PF[index]) for index in load_indices]
+    text, names = deck.transient(cell.name, cell.netlist, cell.ports, corner, cell.function,
+                                 pin, state, grid.SLEWS_NS[slew_index], loads, outputs)
+    key = f"{corner.name}.{cell.name}.{stage}.{pin}.{state_code(state)}.s{slew_index}"
+    return Job(key, text, names, len(loads))
+
+
+def leakage_job(cell, corner):
+    states = logic.states(cell.function)
+    text, names = deck.leakage(cell.name, cell.netlist, cell.ports, corner, cell.function, states)
+    return Job(f"{corner.name}.{cell.name}.leakage", text, names, len(states))
+
+
+# ========================================================================
+# Figures of one run
+# ========================================================================
+def edge_figures(values, corner, cell, pin, state, slew_index, load_index, edge):
+    """Delay, slew and energy of each switching output, and the input charge."""
+    vdd = corner.vdd
+    load = grid.LOADS_PF[load_index]
+    _, window, _, _ = deck.timeline(grid.SLEWS_NS[slew_index], load)
+    tag = f"{edge}_{load_index}"
+    supply = -vdd * values[f"qdd{tag}"]
+    leak = -vdd * (values[f"ia{tag}"] + values[f"ib{tag}"]) / 2 * window
+    charge = values[f"qin{tag}"]
+    capacitance = (-charge if edge == 1 else charge) / vdd
+    outputs = {}
+    where = f"{cell.name} {pin} edge {edge} under {deck.state_text(state)}, " \
+            f"slew {grid.SLEWS_NS[slew_index]} ns, load {load} pF at {corner.name}"
+    for position, (output, sense) in enumerate(switching(cell.function, pin, state).items()):
+        name = f"o{position}_{tag}"
+        rises = edge_of(sense, True) == edge
+        start, end = values[f"vs{name}"], values[f"ve{name}"]
+        if abs(start - (0 if rises else vdd)) > SETTLED * vdd:
+            raise CharError(f"{output} starts at {start:.3f} V, not at its rail: {where}")
+        if abs(end - (vdd if rises else 0)) > SETTLED * vdd:
+            raise CharError(f"{output} ends at {end:.3f} V, not settled: {where}")
+        energy = supply - leak - (load * 1e-12 * vdd * vdd if rises else 0.0)
+        outputs[output] = {"rises": rises, "delay": values[f"dly{name}"],
+                           "slew": values[f"sl{name}"], "energy": energy, "supply": supply}
+        if outputs[output]["slew"] <= 0:
+            raise CharError(f"{output} has a slew of {outputs[output]['slew']:.3g} s: {where}")
+    return {"capacitance": capacitance, "outputs": outputs}
+
+
+def slowest(candidates):
+    """The state with the largest delay; the first of equals wins."""
+    if not candidates:
+        raise CharError("no state to choose from")
+    best = candidates[0]
+    for state, delay in candidates[1:]:
+        if delay > best[1]:
+            best = (state, delay)
+    return best[0]
+
+
+# ========================================================================
+# One corner
+# ========================================================================
+def characterise(cells, corner, work, workers=None):
+    """CellModel of every cell at one corner, and the run count and CPU time."""
+    slew_screen, load_screen = grid.SCREEN
+    screen_jobs, leak_jobs = {}, {}
+    for cell in cells:
+        leak_jobs[cell.name] = leakage_job(cell, corner)
+        for pin in cell.function.inputs:
+            for state in side_states(cell.function, pin):
+                screen_jobs[(cell.name, pin, state)] = transient_job(
+                    cell, corner, pin, state, slew_screen, [load_screen], "screen")
+    results = run_all(list(screen_jobs.values()) + list(leak_jobs.values()), work, workers)
+
+    by_name = {cell.name: cell for cell in cells}
+    screen = {}
+    for (name, pin, state), job in screen_jobs.items():
+        values = results[job.key].values
+        screen[(name, pin, state)] = {
+            edge: edge_figures(values, corner, by_name[name], pin, state, slew_screen, load_screen, edge)
+            for edge in deck.EDGES}
+
+    # slowest side state of each arc and edge
+    chosen = {}
+    for cell in cells:
+        for arc in logic.arcs(cell.function):
+            for rises in (True, False):
+                edge = edge_of(arc.sense, rises)
+                candidates = [(state, screen[(cell.name, arc.pin, state)][edge]["outputs"][arc.output]["delay"])
+                              for state in arc.states]
+                chosen[(cell.name, arc.output, arc.pin, arc.sense, rises)] = slowest(candidates)
+
+    full_jobs = {}
+    for (name, _, pin, _, _), state in chosen.items():
+        for slew_index in range(len(grid.SLEWS_NS)):
+            key = (name, pin, state, slew_index)
+            if key not in full_jobs:
+                full_jobs[key] = transient_job(by_name[name], corner, pin, state, slew_index,
+                                               range(len(grid.LOADS_PF)), "table")
+    results.update(run_all(list(full_jobs.values()), work, workers))
+
+    models = []
+    for cell in cells:
+        models.append(_model(cell, corner, screen, chosen, full_jobs, results,
+                             results[leak_jobs[cell.name].key].values))
+    runs = sum(result.runs for result in results.values())
+    cpu = sum(result.cpu_s for result in results.values())
+    return models, {"transients": sum(job.runs for job in list(screen_jobs.values()) + list(full_jobs.values())),
+                    "runs": runs, "decks": len(results), "cpu_s": cpu}
+
+
+def _model(cell, corner, screen, chosen, full_jobs, results, leak_values):
+    inputs = []
+    for pin in cell.function.inputs:
+        states = side_states(cell.function, pin)
+        inputs.append(InputPin(pin, [screen[(cell.name, pin, s)][1]["capacitance"] * 1e12 for s in states],
+                               [screen[(cell.name, pin, s)][2]["capacitance"] * 1e12 for s in states]))
+
+    leakage = []
+    for index, state in enumerate(logic.states(cell.function)):
+        value = leak_values[f"lk{index}"]
+        if value <= 0:
+            raise CharError(f"{cell.name} at {corner.name}: leakage of {logic.condition(state)} "
+                            f"is {value:.3g} W, not positive")
+        leakage.append((logic.condition(state), value * 1e12))
+
+    model = CellModel(cell.name, cell.area, cell.function, inputs, leakage)
+    for arc in logic.arcs(cell.function):
+        tables = {}
+        for rises in (True, False):
+            state = chosen[(cell.name, arc.output, arc.pin, arc.sense, rises)]
+            edge = edge_of(arc.sense, rises)
+            delay, slew, energy = [], [], []
+            for slew_index in range(len(grid.SLEWS_NS)):
+                job = full_jobs[(cell.name, arc.pin, state, slew_index)]
+                values = results[job.key].values
+                row = [edge_figures(values, corner, cell, arc.pin, state, slew_index, load, edge)
+                       ["outputs"][arc.output] for load in range(len(grid.LOADS_PF))]
+                delay.append([figure["delay"] * 1e9 for figure in row])
+                slew.append([figure["slew"] * 1e9 for figure in row])
+                energy.append([figure["energy"] * 1e12 for figure in row])
+            tables[rises] = (state, Table(delay), Table(slew), Table(energy))
+        model.timing.append(TimingGroup(
+            arc.output, arc.pin, arc.sense, arc.when,
+            tables[True][1], tables[True][2], tables[False][1], tables[False][2],
+            tables[True][3], tables[False][3], tables[True][0], tables[False][0]))
+    return model

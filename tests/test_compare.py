@@ -1,0 +1,211 @@
+# ------------------------------------------------------------------------
+# test_compare.py  kit comparison
+# ------------------------------------------------------------------------
+import os
+
+import pytest
+
+from cases.liberty import cell, library, power, timing, write
+from sg13dp import compare
+from sg13dp.compare import CompareError, cell_figures, kit_figures, read_library
+from sg13dp.libread import LibertyError
+
+FIXTURES = os.path.join(os.path.dirname(__file__), "fixtures")
+SLEW = 0.0966
+
+
+def _read(tmp_path, text, name="case.lib"):
+    return read_library(write(tmp_path / name, text))
+
+
+def _figures(tmp_path, groups):
+    return cell_figures(_read(tmp_path, library([cell("case_xor2", groups)])), "case_xor2")
+
+
+# ========================================================================
+# Kit Liberty
+# ========================================================================
+def test_kit_cell_rise_matches_fixture():
+    lines = open(os.path.join(FIXTURES, "sg13g2_xor2_1_cell_rise.txt")).read().splitlines()
+    expected = float([line for line in lines if not line.startswith("#")][0])
+    kit = read_library(compare.kit_path("typ_1p20V_25C"))
+    figures = kit_figures(kit, ["sg13g2_xor2_1"])
+    assert figures["delay"][("X", "A", "rise", 0.0648)] == expected
+    assert compare.revision(kit)
+
+
+def test_kit_path_needs_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(CompareError, match="PDK_ROOT"):
+        compare.kit_path("typ_1p20V_25C")
+
+
+# ========================================================================
+# Worst of several groups
+# ========================================================================
+@pytest.mark.parametrize("first_wins_rise", [True, False])
+def test_worst_delay_and_slew_either_order(tmp_path, first_wins_rise):
+    # one group is slower rising, the other slower falling
+    late_rise = timing("A", 0.3, 0.1, when="B")
+    late_fall = timing("A", 0.2, 0.4, when="!B")
+    groups = [late_rise, late_fall] if first_wins_rise else [late_fall, late_rise]
+    groups += [timing("B", 0.1, 0.1), power("A", 0.001, 0.001), power("B", 0.001, 0.001)]
+    figures = _figures(tmp_path, groups)
+    for load in compare.LOADS:
+        assert figures["delay"][("X", "A", "rise", load)] == pytest.approx(0.3 + SLEW + load)
+        assert figures["delay"][("X", "A", "fall", load)] == pytest.approx(0.4 + SLEW + load)
+        assert figures["slew"][("X", "A", "rise", load)] == pytest.approx(0.15 + SLEW + load)
+        assert figures["slew"][("X", "A", "fall", load)] == pytest.approx(0.2 + SLEW + load)
+        assert figures["delay"][("X", "B", "rise", load)] == pytest.approx(0.1 + SLEW + load)
+
+
+@pytest.mark.parametrize("first_wins", [True, False])
+def test_worst_energy_is_the_largest_sum_either_order(tmp_path, first_wins):
+    # the larger sum has the smaller fall energy, so the worst is taken per group
+    large_sum = power("A", 0.005, 0.001, when="B")
+    large_fall = power("A", 0.002, 0.003, when="!B")
+    groups = [large_sum, large_fall] if first_wins else [large_fall, large_sum]
+    groups += [timing("A", 0.1, 0.1), timing("B", 0.1, 0.1), power("B", 0.001, 0.001)]
+    figures = _figures(tmp_path, groups)
+    each_edge = SLEW + compare.ENERGY_LOAD
+    assert figures["energy"][("X", "A")] == pytest.approx(0.006 + 2 * each_edge)
+
+
+def test_area_and_leakage(tmp_path):
+    figures = cell_figures(_read(tmp_path, library([cell("c", area=9.9792, leakage=12.5)])), "c")
+    assert (figures["area"], figures["leakage"]) == (9.9792, 12.5)
+
+
+# ========================================================================
+# Refused inputs
+# ========================================================================
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(LibertyError, match="cannot read"):
+        read_library(str(tmp_path / "none.lib"))
+
+
+def test_truncated_file_fails(tmp_path):
+    text = library([cell("case_xor2")])
+    with pytest.raises(LibertyError, match="ends inside"):
+        _read(tmp_path, text[: text.index('0.3")') + len('0.3"')])
+
+
+def test_missing_cell_fails(tmp_path):
+    with pytest.raises(CompareError, match="0 cells sg13dp_none"):
+        cell_figures(_read(tmp_path, library([cell("case_xor2")])), "sg13dp_none")
+
+
+def test_missing_table_fails(tmp_path):
+    text = library([cell("case_xor2")]).replace("fall_transition (", "fall_slope (", 1)
+    with pytest.raises(CompareError, match="0 fall_transition tables"):
+        cell_figures(_read(tmp_path, text), "case_xor2")
+
+
+def test_missing_leakage_fails(tmp_path):
+    text = library([cell("case_xor2")]).replace("cell_leakage_power", "leakage_sum")
+    with pytest.raises(LibertyError, match="no cell_leakage_power"):
+        cell_figures(_read(tmp_path, text), "case_xor2")
+
+
+@pytest.mark.parametrize("slew,accepted", [("0.0966000005", True), ("0.096602", False)])
+def test_grid_point_just_off_the_index_fails(tmp_path, slew, accepted):
+    text = library([cell("case_xor2")]).replace('"0.0186, 0.0966,', f'"0.0186, {slew},')
+    lib = _read(tmp_path, text)
+    if accepted:
+        assert cell_figures(lib, "case_xor2")["delay"]
+    else:
+        with pytest.raises(LibertyError, match="not a grid point"):
+            cell_figures(lib, "case_xor2")
+
+
+def test_load_missing_from_the_index_fails(tmp_path):
+    text = library([cell("case_xor2")]).replace(', 0.3"', ', 0.31"')
+    with pytest.raises(LibertyError, match="load 0.3 is not a grid point"):
+        cell_figures(_read(tmp_path, text), "case_xor2")
+
+
+def test_swapped_table_axes_fail(tmp_path):
+    text = library([cell("case_xor2")]).replace(
+        "variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;",
+        "variable_1 : total_output_net_capacitance;\n    variable_2 : input_net_transition;")
+    with pytest.raises(CompareError, match="not input slew by load"):
+        cell_figures(_read(tmp_path, text), "case_xor2")
+
+
+@pytest.mark.parametrize("unit", ["1nW", "1uW"])
+def test_other_leakage_unit_fails(tmp_path, unit):
+    with pytest.raises(CompareError, match=f"leakage_power_unit is {unit}, not 1pW"):
+        _read(tmp_path, library([cell("case_xor2")], leakage_unit=unit))
+
+
+def test_other_load_unit_fails(tmp_path):
+    text = library([cell("case_xor2")]).replace("capacitive_load_unit (1,pf)",
+                                                "capacitive_load_unit (1,ff)")
+    with pytest.raises(CompareError, match="capacitive_load_unit is 1ff"):
+        _read(tmp_path, text)
+
+
+def test_corners_that_differ_fail(tmp_path):
+    ours = _read(tmp_path, library([cell("case_xor2")], nom_voltage=1.32), "ours.lib")
+    kit = _read(tmp_path, library([cell("case_xor2")]), "kit.lib")
+    with pytest.raises(CompareError, match="nom_voltage"):
+        compare.match_corner(ours, kit)
+
+
+def test_arc_missing_from_one_side_fails(tmp_path):
+    full = cell("sg13dp_xor2_1")
+    half = cell("kit_xor2", [timing("A", 0.3, 0.2), power("A", 0.005, 0.004)])
+    lib = _read(tmp_path, library([full, half]))
+    with pytest.raises(CompareError, match="kit_xor2 has no delay from B to X"):
+        compare._same_arcs(cell_figures(lib, "sg13dp_xor2_1"), cell_figures(lib, "kit_xor2"),
+                           "sg13dp_xor2_1", "kit_xor2")
+
+
+def test_kit_sum_is_refused(tmp_path):
+    lib = _read(tmp_path, library([cell("case_xor2")]))
+    with pytest.raises(CompareError, match="sums are not built"):
+        kit_figures(lib, ["case_xor2", "case_xor2"])
+
+
+# ========================================================================
+# Document and command line
+# ========================================================================
+def _corners(tmp_path, revision="$Revision: 0.1.4 $"):
+    """A project library directory and a kit tree for every corner."""
+    lib_dir = tmp_path / "lib"
+    lib_dir.mkdir()
+    for corner in compare.CORNERS:
+        write(lib_dir / f"sg13dp_{corner}.lib", library([cell("sg13dp_xor2_1")]))
+        kit = tmp_path / "pdk" / compare.KIT_LIBRARY.format(corner=corner)
+        kit.parent.mkdir(parents=True, exist_ok=True)
+        write(kit, library([cell("sg13g2_xor2_1")], revision=revision))
+    return str(lib_dir), str(tmp_path / "pdk")
+
+
+def test_document_names_run_and_kit_revision(tmp_path):
+    lib_dir, pdk = _corners(tmp_path, revision="$Revision: 9.8.7 $")
+    text = compare.document(compare.compare(lib_dir, pdk_root=pdk), "run Z, commit 0000000")
+    assert text.count("run Z, commit 0000000") == len(compare.CORNERS)
+    assert text.count("revision 9.8.7") == len(compare.CORNERS)
+    assert "``sg13g2_stdcell_slow_1p08V_125C.lib``" in text
+    assert "generated by sg13dp/compare.py" in text
+
+
+def test_document_needs_a_run(tmp_path):
+    lib_dir, pdk = _corners(tmp_path)
+    with pytest.raises(CompareError, match="not named"):
+        compare.document(compare.compare(lib_dir, pdk_root=pdk), "  ")
+
+
+def test_main_writes_and_fails(tmp_path, monkeypatch, capsys):
+    lib_dir, pdk = _corners(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", pdk)
+    out = tmp_path / "comparison.rst"
+    assert compare.main(["--lib-dir", lib_dir, "--run", "run Z", "--out", str(out)]) == 0
+    assert "run Z" in out.read_text()
+
+    os.remove(os.path.join(lib_dir, "sg13dp_fast_1p32V_m40C.lib"))
+    again = tmp_path / "again.rst"
+    assert compare.main(["--lib-dir", lib_dir, "--run", "run Z", "--out", str(again)]) == 1
+    assert capsys.readouterr().err.startswith("compare: cannot read")
+    assert not again.exists()

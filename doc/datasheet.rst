@@ -70,3 +70,84 @@ bar at y = 1.45 um on the left. X's pin joins the NMOS and PMOS X strips on
 the same lower lane, and the two p strips meet on Metal1 above the X strip.
 Each pin takes a Via1 on two Metal2 tracks: A at x = 1.92 and 2.40 um, B at
 0.48 and 0.96 um, X at 1.44 and 1.92 um.
+
+1.4 Timing and power
+--------------------
+
+The Liberty of sg13dp_xor2_1 holds one timing group and one internal_power
+group for each input and sense, with the other input in its ``when``
+(``!B`` and ``B`` for A, ``!A`` and ``A`` for B). Its figures beside those of
+sg13g2_xor2_1 are in the kit comparison (``doc/comparison.rst``).
+
+===================
+2. Characterisation
+===================
+
+Every cell is characterised by ``sg13dp/char`` on the netlist that
+``signoff extract`` writes (``build/extracted/CELL.spice``), with the kit's
+ngspice models, one thread for each ngspice run. The three corners are those
+of the specification.
+
+================= ========= ======= =========== ========================
+Corner            Models    VDD     Temperature Resistors and capacitors
+================= ========= ======= =========== ========================
+typ_1p20V_25C     mos_tt    1.20 V  25 C        typical
+slow_1p08V_125C   mos_ss    1.08 V  125 C       wcs
+fast_1p32V_m40C   mos_ff    1.32 V  -40 C       bcs
+================= ========= ======= =========== ========================
+
+2.1 Tables
+----------
+
+Delay is taken from the input's 50 % crossing to the output's, and slew is
+the 20 to 80 % time, with a derate of 1.0. The input is a straight ramp whose
+full swing takes the slew divided by 0.6. Tables are 7 x 7 on the index values
+of the kit's own cells, so that sg13dp and kit figures compare at the same
+points.
+
+============ ================================================= ======
+Index        Values                                            Unit
+============ ================================================= ======
+index_1      0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263,      ns
+             2.5074 (input slew)
+index_2      0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3    pF
+             (output load)
+============ ================================================= ======
+
+Each input is run under every state of the other inputs at the middle of the
+grid (0.3294 ns, 0.0648 pF). For each sense of each input, the state with
+the largest delay of each output edge is then run over the whole grid, and
+its tables are the ones written. Every run drops the input once before it
+measures the rising and then the falling edge, so each edge starts from a
+state that the cell reached by the opposite edge of the same input. The
+output must start and end within 2 % of its rails in every window, or the
+run is refused.
+
+2.2 Energy, capacitance and leakage
+-----------------------------------
+
+The figures other than the tables are defined as follows.
+
+========================= ====================================================
+Figure                    Definition
+========================= ====================================================
+rise_power and fall_power energy drawn from VDD from the start of the input
+                          ramp until the output has settled, less leakage
+                          and, for a rising output, less the load's
+                          C VDD\ :sup:`2`, in pJ
+capacitance               charge drawn from the input source over its edge
+                          and the settling that follows, divided by VDD, at
+                          the middle of the grid, as the mean over the other
+                          inputs' states (the range of states is given too)
+leakage_power             power from VDD and from every input source in the
+                          DC state, one group for each input state, in pW
+cell_leakage_power        mean over the input states
+========================= ====================================================
+
+2.3 Timing Verilog
+------------------
+
+``verilog/CELL.v`` holds the cell's function from ``cells/CELL.func.v`` and a
+specify block written by ``sg13dp/verilog.py``. Each path takes the typical
+Liberty's delays at an input slew of 0.0966 ns and a load of 0.0234 pF, under
+the same condition as its timing group.

@@ -8,12 +8,12 @@ CoreSite rows.
 
 ## Cells
 
-The first release holds the cells below. Only the XOR2 is drawn so far, and the
-rest stand on the open list, `signoff/pending`.
+The first release holds the cells below. Only the XOR2 is drawn and
+characterised so far, and the rest stand on the open list, `signoff/pending`.
 
 | Cell | Function | Sites | State |
 |---|---|---|---|
-| sg13dp_xor2_1 | X = A ^ B | 8 | drawn, DRC, LVS, LEF and abutment clean |
+| sg13dp_xor2_1 | X = A ^ B | 8 | drawn, DRC, LVS, LEF and abutment clean, Liberty and timing Verilog at three corners |
 | sg13dp_xnor2_1 | X = !(A ^ B) | | not drawn |
 | sg13dp_fa_1 | mirror full adder | | not drawn |
 | sg13dp_gp_1 | carry generate/propagate | | not drawn |
@@ -28,15 +28,21 @@ Two commands do all the set-up on a fresh machine:
     make          # build every view into build/ and run signoff
     make test     # unit tests, then the same build and signoff
 
-`make views` copies the freshly built LEF from `build/lef/` into `lef/`.
-No other step writes into the committed view folders.
+`make` extracts every cell with `signoff extract`, characterises it with
+ngspice at the three corners of the specification and writes LEF, Liberty and
+timing Verilog under `build/`. `make views` copies them into `lef/`, `lib/`
+and `verilog/`, and no other step writes into the committed view folders.
+`make comparison RUN="..."` writes `doc/comparison.rst` from the built Liberty
+and the kit's, naming the run given.
 
 ## Tools
 
-The build needs Python 3.10 or later (the Makefile makes its own venv with
-KLayout's Python module and pytest) and, for sign-off, the tools of the
-machine image: `signoff`, KLayout, Magic, Netgen and ngspice, with the
-IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+The build needs Python 3.11 or later (the Makefile makes its own venv with
+KLayout's Python module and pytest) and the tools of the machine image:
+`signoff`, KLayout, Magic, Netgen and ngspice, with the IHP SG13G2 kit under
+`$PDK_ROOT/ihp-sg13g2`. The extraction that the characteriser simulates is
+`signoff extract`, so `signoff` is needed for the build as well as for
+sign-off.
 
 `signoff` is the project's sign-off command and is not part of this
 repository. Its last line is the verdict. Only `SIGNOFF PASS` is signed off.
@@ -48,10 +54,10 @@ yet. No release is cut while that list holds a row.
 
 | Path | Contents |
 |---|---|
-| sg13dp/ | tech.py (layers and rules), pcells/ (mos_stack and one module per cell), layout.py (GDS), abstract.py (LEF), conventions.py (pin access check) |
+| sg13dp/ | tech.py (layers and rules), pcells/ (mos_stack and one module per cell), layout.py (GDS), abstract.py (LEF), conventions.py (pin access check), char/ (characteriser), libread.py (Liberty reader), verilog.py (timing Verilog), compare.py (kit comparison) |
 | cells/ | hand-written schematics (CELL.spice) and Verilog functions (CELL.func.v) |
 | signoff/ | sg13dp.toml, the locked sg13dp.limits.toml, pending |
-| lef/ | committed LEF, copied from build/ by `make views` |
-| doc/ | conventions, datasheet, design review, budget |
+| lef/, lib/, verilog/ | committed LEF, Liberty and timing Verilog, copied from build/ by `make views` |
+| doc/ | conventions, datasheet, kit comparison, design review, budget |
 | tests/ | pytest tests, with the layouts they write in cases/ |
 | .ci/run | installs, tests, builds and signs off |

@@ -89,15 +89,17 @@ section 4.3), not of runs in this project.
      - serious
      - Every view is written under build/, and only ``make views`` copies into
        lef/, lib/ and verilog/.
-     - The rebuilt item of every signoff run, now on ``lef/*.lef``. Liberty and
-       Verilog join it with the characteriser.
+     - The rebuilt item of every signoff run, on ``lef/*.lef``, ``lib/*.lib``
+       and ``verilog/*.v``.
    * - 9
      - 6,100 characterisation runs do not fit 60 minutes on two cores.
      - blocking
      - Budget in CPU-minutes, side states screened at one point and the full
        table run for the slowest, about 2,400 runs.
-     - CI timed on eight cores and pinned to two, in ``doc/budget.rst``. The
-       characteriser's count comes with it.
+     - CI timed on eight cores and pinned to two, and the characteriser's run
+       count and CPU time with a projection for every row cell, in
+       ``doc/budget.rst``. The projection is over the plan's share (section
+       1.4 there).
    * - 10
      - A 0.16 um wire on Metal1 track 1 lies 0.12 um from the VSS rail.
      - minor

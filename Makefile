@@ -11,7 +11,7 @@ CELLS  := sg13dp_xor2_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 
 SOURCES   := $(wildcard sg13dp/*.py sg13dp/pcells/*.py)
-CHAR      := $(wildcard sg13dp/char/*.py) signoff/sg13dp.limits.toml
+CHAR      := $(wildcard sg13dp/char/*.py) sg13dp/abstract.py sg13dp/tech.py signoff/sg13dp.limits.toml
 GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
@@ -47,13 +47,10 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice
 	signoff extract signoff/sg13dp.toml $* --out build/signoff/extract
 
 # one run writes the Liberty of every corner
-build/lib/char.stamp: $(EXTRACTED) $(CELLS:%=cells/%.func.v) $(CHAR) $(VENV)/ready
+$(LIB) &: $(EXTRACTED) $(GDS) $(CELLS:%=cells/%.func.v) $(CHAR) $(VENV)/ready
 	$(PY) -m sg13dp.char $(CELLS) --out build/lib
-	touch $@
 
-$(LIB): build/lib/char.stamp
-
-build/verilog/%.v: build/lib/char.stamp cells/%.func.v sg13dp/verilog.py
+build/verilog/%.v: $(TYPICAL) cells/%.func.v sg13dp/verilog.py sg13dp/libread.py
 	$(PY) -m sg13dp.verilog $* --lib $(TYPICAL) --func cells/$*.func.v --out $@
 
 views: build

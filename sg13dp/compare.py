@@ -16,6 +16,7 @@ import sys
 import textwrap
 
 from sg13dp import libread
+from sg13dp.char import grid
 from sg13dp.libread import LibertyError
 
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
@@ -27,9 +28,9 @@ PAIRS = {
     "sg13dp_xor2_1": ["sg13g2_xor2_1"],
 }
 
-SLEW = 0.0966
-LOADS = (0.001, 0.0648, 0.3)
-ENERGY_LOAD = 0.0648
+SLEW = grid.SLEWS_NS[1]
+LOADS = (grid.LOADS_PF[0], grid.LOADS_PF[3], grid.LOADS_PF[-1])
+ENERGY_LOAD = grid.LOADS_PF[3]
 
 # the ps, fJ and pW of the document assume these units
 UNITS = {

@@ -7,11 +7,12 @@ import re
 import sys
 
 from sg13dp import libread
+from sg13dp.char import grid
 from sg13dp.libread import LibertyError
 
 # the table entry each specify delay takes, a fanout of about four
-SLEW_NS = 0.0966
-LOAD_PF = 0.0234
+SLEW_NS = grid.SLEWS_NS[1]
+LOAD_PF = grid.LOADS_PF[1]
 
 
 class VerilogError(ValueError):

@@ -9,7 +9,7 @@ import pytest
 from sg13dp import libread
 from sg13dp.char import CharError, characterise, corners, deck, grid, liberty, logic, measure
 from sg13dp.char.characterise import CellModel, InputPin, Table, TimingGroup
-from sg13dp.char.run import Job, simulate
+from sg13dp.char.run import Job, run_all, simulate
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -80,7 +80,7 @@ def test_real_run_with_a_failing_measure_fails(tmp_path):
     folder = tmp_path / "worker"
     folder.mkdir()
     (folder / ".spiceinit").write_text(corners.spiceinit())
-    with pytest.raises(CharError):
+    with pytest.raises(CharError, match="never"):
         simulate(Job("case", text, job.names + ["never"], 1), str(folder))
 
 
@@ -112,35 +112,130 @@ def test_edges_follow_the_sense():
     assert characterise.edge_of("negative_unate", False) == 1
 
 
-def _figures(start, end, supply=-1e-14, charge=-5e-15):
-    values = {"qdd1_3": supply, "qin1_3": charge, "ia1_3": -1e-10, "ib1_3": -1e-10,
-              "dlyo0_1_3": 2e-10, "slo0_1_3": 3e-10, "vso0_1_3": start, "veo0_1_3": end}
-    cell = characterise.Cell("sg13dp_xor2_1", logic.read_function(
-        os.path.join(ROOT, "cells", "sg13dp_xor2_1.func.v"), "sg13dp_xor2_1"), "", [], 0)
-    return characterise.edge_figures(values, TYP, cell, "A", (("B", 0),), 3, 3, 1)
+LEAKAGE = {(("A", 0), ("B", 0)): 1e-10, (("A", 1), ("B", 0)): 3e-10,
+           (("A", 0), ("B", 1)): 5e-10, (("A", 1), ("B", 1)): 7e-10}
 
 
-def test_settled_output_just_inside_the_limit():
-    margin = characterise.SETTLED * TYP.vdd
-    figures = _figures(0.99 * margin, TYP.vdd - 0.99 * margin)
+def _xor2(netlist="", ports=()):
+    function = logic.read_function(os.path.join(ROOT, "cells", "sg13dp_xor2_1.func.v"), "sg13dp_xor2_1")
+    return characterise.Cell("sg13dp_xor2_1", function, netlist, list(ports), 0)
+
+
+def _figures(start, end, supply=-1e-14, charge=-5e-15, edge=1, load=3, crossings=(2e-10, 2e-10),
+             slew=3e-10):
+    tag = f"{edge}_{load}"
+    values = {f"qdd{tag}": supply, f"qin{tag}": charge, f"dlyo0_{tag}": 2e-10,
+              f"slo0_{tag}": slew, f"xfo0_{tag}": crossings[0], f"xlo0_{tag}": crossings[1],
+              f"vso0_{tag}": start, f"veo0_{tag}": end}
+    return characterise.edge_figures(values, TYP, _xor2(), "A", (("B", 0),), 3, load, edge, LEAKAGE)
+
+
+def _end_limit(load):
+    return min(characterise.SETTLED * TYP.vdd,
+               characterise.SETTLED_ENERGY_J / (grid.LOADS_PF[load] * 1e-12 * TYP.vdd))
+
+
+@pytest.mark.parametrize("load", [0, 3, 6])
+def test_settled_output_just_inside_the_limits(load):
+    figures = _figures(0.99 * characterise.SETTLED * TYP.vdd, TYP.vdd - 0.99 * _end_limit(load), load=load)
     assert figures["outputs"]["X"]["rises"]
 
 
-@pytest.mark.parametrize("start,end", [(1.01, 0.0), (0.0, 1.01)])
-def test_unsettled_output_just_past_the_limit(start, end):
-    margin = characterise.SETTLED * TYP.vdd
-    with pytest.raises(CharError):
-        _figures(start * margin, TYP.vdd - end * margin)
+@pytest.mark.parametrize("load", [0, 3, 6])
+def test_unsettled_end_just_past_the_limit(load):
+    with pytest.raises(CharError, match="not settled"):
+        _figures(0.0, TYP.vdd - 1.01 * _end_limit(load), load=load)
+
+
+def test_start_off_its_rail_just_past_the_limit():
+    with pytest.raises(CharError, match="not at its rail"):
+        _figures(1.01 * characterise.SETTLED * TYP.vdd, TYP.vdd)
+
+
+def test_falling_output_settles_to_ground():
+    limit = _end_limit(3)
+    assert not _figures(TYP.vdd, 0.99 * limit, edge=2)["outputs"]["X"]["rises"]
+    with pytest.raises(CharError, match="not settled"):
+        _figures(TYP.vdd, 1.01 * limit, edge=2)
+
+
+def test_second_crossing_just_past_the_limit():
+    one = characterise.ONE_CROSSING_S
+    _figures(0.0, TYP.vdd, crossings=(2e-10, 2e-10 + 0.9 * one))
+    with pytest.raises(CharError, match="more than once"):
+        _figures(0.0, TYP.vdd, crossings=(2e-10, 2e-10 + 1.1 * one))
+
+
+def test_slew_that_is_not_positive_fails():
+    with pytest.raises(CharError, match="slew"):
+        _figures(0.0, TYP.vdd, slew=0.0)
 
 
 def test_energy_and_capacitance_arithmetic():
-    figures = _figures(0.0, TYP.vdd, supply=-1e-13, charge=-6e-15)
     _, window, _, _ = deck.timeline(grid.SLEWS_NS[3], grid.LOADS_PF[3])
-    supply = 1.2 * 1e-13
-    leak = 1.2 * 1e-10 * window
     load = grid.LOADS_PF[3] * 1e-12 * 1.2 ** 2
-    assert figures["outputs"]["X"]["energy"] == pytest.approx(supply - leak - load)
-    assert figures["capacitance"] == pytest.approx(5e-15)
+
+    # edge 1 raises A under B=0, so the cell goes from A0 B0 to A1 B0
+    rising = _figures(0.0, TYP.vdd, supply=-1e-13, charge=-6e-15)
+    leak = (1e-10 + 3e-10) / 2 * window
+    assert rising["outputs"]["X"]["energy"] == pytest.approx(1.2e-13 - leak - load)
+    assert rising["capacitance"] == pytest.approx(5e-15)
+
+    # edge 2 lowers A, so X falls, no load energy, and the input gives charge back
+    falling = _figures(TYP.vdd, 0.0, supply=-1e-14, charge=6e-15, edge=2)
+    assert falling["outputs"]["X"]["energy"] == pytest.approx(1.2e-14 - leak)
+    assert falling["capacitance"] == pytest.approx(5e-15)
+
+
+def test_leakage_of_every_state():
+    values = {"lk0": 1e-10, "ls0": 1e-10, "lk1": 2e-10, "ls1": 2e-10,
+              "lk2": 3e-10, "ls2": 3e-10, "lk3": 4e-10, "ls3": 4e-10}
+    groups = characterise.leakage_groups(_xor2(), TYP, values)
+    assert groups == [("!A&!B", pytest.approx(100)), ("!A&B", pytest.approx(200)),
+                      ("A&!B", pytest.approx(300)), ("A&B", pytest.approx(400))]
+    assert characterise.supply_leakage(_xor2(), values)[(("A", 1), ("B", 0))] == 3e-10
+    values["lk2"] = 0.0
+    with pytest.raises(CharError, match="A&!B"):
+        characterise.leakage_groups(_xor2(), TYP, values)
+
+
+def test_two_outputs_on_one_edge_are_refused():
+    function = logic.Function("case", ["A", "B", "X", "Y"], ["A", "B"],
+                              {"X": logic.parse_expression("A & B"), "Y": logic.parse_expression("A ^ B")})
+    cell = characterise.Cell("case", function, "/none/case.spice", ["A", "B", "X", "Y", "VDD", "VSS"], 0)
+    characterise.transient_job(cell, TYP, "A", (("B", 0),), 0, [0], "case")
+    with pytest.raises(CharError, match="both switch"):
+        characterise.transient_job(cell, TYP, "A", (("B", 1),), 0, [0], "case")
+
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(CharError, match="no layout"):
+        characterise.layout_area(str(tmp_path / "none.gds"), "sg13dp_xor2_1")
+
+
+def test_garbled_layout_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"not a stream")
+    with pytest.raises(CharError, match="cannot read"):
+        characterise.layout_area(str(path), "sg13dp_xor2_1")
+
+
+def test_layout_area_is_the_outline(xor2_gds):
+    assert characterise.layout_area(xor2_gds, "sg13dp_xor2_1") == pytest.approx(3.84 * 3.78)
+    with pytest.raises(CharError, match="no cell"):
+        characterise.layout_area(xor2_gds, "other")
+
+
+def test_netlist_with_other_ports_fails(tmp_path, xor2_gds):
+    (tmp_path / "sg13dp_xor2_1.spice").write_text(".subckt sg13dp_xor2_1 A B Y VDD VSS\n.ends\n")
+    with pytest.raises(CharError, match="differ"):
+        characterise.prepare("sg13dp_xor2_1", str(tmp_path), os.path.join(ROOT, "cells"),
+                             os.path.dirname(xor2_gds))
+
+
+def test_jobs_with_one_name_are_refused(tmp_path):
+    with pytest.raises(CharError, match="share"):
+        run_all([Job("same", "", [], 1), Job("same", "", [], 1)], str(tmp_path))
 
 
 # ========================================================================
@@ -279,11 +374,22 @@ def test_transient_deck_measures_both_edges():
 # Liberty
 # ========================================================================
 def _case_model():
+    """Every table differs: cell_rise is 10 x slew index + load index, the other
+    tables add 100, 200 and 300, and each arc adds 1000 x its place (its
+    place alone to the energies)."""
     function = logic.read_function(os.path.join(ROOT, "cells", "sg13dp_xor2_1.func.v"), "sg13dp_xor2_1")
-    rows = Table([[10 * s + l for l in range(7)] for s in range(7)])
-    power = Table([[0.001 * (s + 1)] * 7 for s in range(7)])
-    groups = [TimingGroup("X", arc.pin, arc.sense, arc.when, rows, rows, rows, rows, power, power,
-                          arc.states[0], arc.states[0]) for arc in logic.arcs(function)]
+
+    def table(offset):
+        return Table([[offset + 10 * s + l for l in range(7)] for s in range(7)])
+
+    groups = []
+    for place, arc in enumerate(logic.arcs(function)):
+        base = 1000 * place
+        groups.append(TimingGroup("X", arc.pin, arc.sense, arc.when, table(base), table(base + 100),
+                                  table(base + 200), table(base + 300),
+                                  Table([[0.001 * (s + 1) + place for _ in range(7)] for s in range(7)]),
+                                  Table([[0.002 * (s + 1) + place for _ in range(7)] for s in range(7)]),
+                                  arc.states[0], arc.states[0]))
     inputs = [InputPin("A", [0.004, 0.006], [0.005, 0.005]), InputPin("B", [0.004, 0.004], [0.004, 0.004])]
     leakage = [("!A&!B", 100.0), ("!A&B", 200.0), ("A&!B", 300.0), ("A&B", 400.0)]
     return CellModel("sg13dp_xor2_1", 14.5152, function, inputs, leakage, groups)
@@ -303,10 +409,18 @@ def test_written_liberty_reads_back_by_grid_point(tmp_path):
     path = tmp_path / "case.lib"
     path.write_text(liberty.library(TYP, [_case_model()]))
     cell = libread.read(str(path)).one("cell", "sg13dp_xor2_1")
-    timing = [g for g in cell.one("pin", "X").each("timing") if g.get("when") == "B"][0]
+    output = cell.one("pin", "X")
+    timing = [g for g in output.each("timing") if g.get("when") == "B"][0]
+    assert timing.get("related_pin") == "A"
     assert timing.get("timing_sense") == "negative_unate"
-    assert libread.lookup(timing.one("cell_rise"), 1.263, 0.0648) == 53
-    assert libread.lookup(timing.one("cell_fall"), 0.0186, 0.3) == 6
+    assert libread.lookup(timing.one("cell_rise"), 1.263, 0.0648) == 1053
+    assert libread.lookup(timing.one("rise_transition"), 1.263, 0.0648) == 1153
+    assert libread.lookup(timing.one("cell_fall"), 0.0186, 0.3) == 1206
+    assert libread.lookup(timing.one("fall_transition"), 0.0186, 0.3) == 1306
+    power = [g for g in output.each("internal_power") if g.get("when") == "!A"][0]
+    assert power.get("related_pin") == "B"
+    assert libread.lookup(power.one("rise_power"), 0.0966, 0.3) == pytest.approx(2.002)
+    assert libread.lookup(power.one("fall_power"), 0.0966, 0.3) == pytest.approx(2.004)
     pin = cell.one("pin", "A")
     assert pin.number("rise_capacitance") == pytest.approx(0.005)
     assert pin.number("capacitance") == pytest.approx(0.005)

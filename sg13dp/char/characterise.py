@@ -14,8 +14,12 @@ from sg13dp import tech
 from sg13dp.char import CharError, deck, grid, logic
 from sg13dp.char.run import Job, run_all
 
-# an output counts as settled within this share of the supply
+# an output counts as settled within this share of the supply, and
+# within the voltage at which its load still holds this much energy
 SETTLED = 0.02
+SETTLED_ENERGY_J = 0.1e-15
+# two 50 % crossings closer than this are one crossing
+ONE_CROSSING_S = 0.1e-12
 
 
 @dataclass
@@ -81,7 +85,10 @@ def layout_area(gds, name):
     if not os.path.isfile(gds):
         raise CharError(f"no layout {gds}")
     layout = db.Layout()
-    layout.read(gds)
+    try:
+        layout.read(gds)
+    except Exception as error:  # KLayout raises RuntimeError for any bad stream
+        raise CharError(f"cannot read {gds}: {error}") from None
     cell = layout.cell(name)
     if cell is None:
         raise CharError(f"{gds} has no cell {name}")
@@ -91,30 +98,6 @@ def layout_area(gds, name):
         raise CharError(f"{name} needs one prBoundary, has {boundary.count()}")
     box = boundary.bbox()
     return round(box.width() * layout.dbu * box.height() * layout.dbu, 6)
-
-
-def switching(function, pin, state):
-    """{output: sense} of the outputs that follow pin under state."""
-    found = {}
-    for output in function.outputs:
-        low = function.value(output, dict(state, **{pin: 0}))
-        high = function.value(output, dict(state, **{pin: 1}))
-        if low != high:
-            found[output] = "positive_unate" if high else "negative_unate"
-    return found
-
-
-def side_states(function, pin):
-    others = [name for name in function.inputs if name != pin]
-    return [tuple(state) for state in
-            (tuple((name, value) for name, value in zip(others, values))
-             for values in _product(len(others)))]
-
-
-def _product(count):
-    if count == 0:
-        return [()]
-    return [(bit,) + rest for bit in (0, 1) for rest in _product(count - 1)]
 
 
 def state_code(state):
@@ -130,7 +113,11 @@ def edge_of(sense, output_rises):
 # Jobs
 # ========================================================================
 def transient_job(cell, corner, pin, state, slew_index, load_indices, stage):
-    outputs = switching(cell.function, pin, state)
+    outputs = logic.switching(cell.function, pin, state)
+    if len(outputs) > 1:
+        raise CharError(f"{cell.name}: {' and '.join(outputs)} both switch when {pin} moves under "
+                        f"{deck.state_text(state)}, and the loads and energy of such edges "
+                        "are not characterised")
     loads = [(index, grid.LOADS_PF[index]) for index in load_indices]
     text, names = deck.transient(cell.name, cell.netlist, cell.ports, corner, cell.function,
                                  pin, state, grid.SLEWS_NS[slew_index], loads, outputs)
@@ -147,32 +134,59 @@ def leakage_job(cell, corner):
 # ========================================================================
 # Figures of one run
 # ========================================================================
-def edge_figures(values, corner, cell, pin, state, slew_index, load_index, edge):
-    """Delay, slew and energy of each switching output, and the input charge."""
+def supply_leakage(cell, values):
+    """{input state: W} drawn from VDD alone, from the leakage deck."""
+    return {state: values[f"ls{index}"] for index, state in enumerate(logic.states(cell.function))}
+
+
+def leakage_groups(cell, corner, values):
+    """(when, pW) of every input state, from the power of all sources."""
+    groups = []
+    for index, state in enumerate(logic.states(cell.function)):
+        value = values[f"lk{index}"]
+        if value <= 0:
+            raise CharError(f"{cell.name} at {corner.name}: leakage of {logic.condition(state)} "
+                            f"is {value:.3g} W, not positive")
+        groups.append((logic.condition(state), value * 1e12))
+    return groups
+
+
+def edge_figures(values, corner, cell, pin, state, slew_index, load_index, edge, leakage):
+    """Delay, slew and energy of each switching output, and the input charge.
+
+    leakage maps every input state to the power that VDD gives it at DC.
+    """
     vdd = corner.vdd
     load = grid.LOADS_PF[load_index]
     _, window, _, _ = deck.timeline(grid.SLEWS_NS[slew_index], load)
     tag = f"{edge}_{load_index}"
+    before = logic.full_state(cell.function, pin, 0 if edge == 1 else 1, state)
+    after = logic.full_state(cell.function, pin, 1 if edge == 1 else 0, state)
     supply = -vdd * values[f"qdd{tag}"]
-    leak = -vdd * (values[f"ia{tag}"] + values[f"ib{tag}"]) / 2 * window
+    leak = (leakage[before] + leakage[after]) / 2 * window
     charge = values[f"qin{tag}"]
     capacitance = (-charge if edge == 1 else charge) / vdd
     outputs = {}
     where = f"{cell.name} {pin} edge {edge} under {deck.state_text(state)}, " \
             f"slew {grid.SLEWS_NS[slew_index]} ns, load {load} pF at {corner.name}"
-    for position, (output, sense) in enumerate(switching(cell.function, pin, state).items()):
+    settled = min(SETTLED * vdd, SETTLED_ENERGY_J / (load * 1e-12 * vdd))
+    for position, (output, sense) in enumerate(logic.switching(cell.function, pin, state).items()):
         name = f"o{position}_{tag}"
         rises = edge_of(sense, True) == edge
         start, end = values[f"vs{name}"], values[f"ve{name}"]
         if abs(start - (0 if rises else vdd)) > SETTLED * vdd:
-            raise CharError(f"{output} starts at {start:.3f} V, not at its rail: {where}")
-        if abs(end - (vdd if rises else 0)) > SETTLED * vdd:
-            raise CharError(f"{output} ends at {end:.3f} V, not settled: {where}")
+            raise CharError(f"{output} starts at {start:.4f} V, not at its rail: {where}")
+        if abs(end - (vdd if rises else 0)) > settled:
+            raise CharError(f"{output} ends at {end:.4f} V, not settled within "
+                            f"{settled * 1000:.3g} mV: {where}")
+        if abs(values[f"xl{name}"] - values[f"xf{name}"]) > ONE_CROSSING_S:
+            raise CharError(f"{output} crosses {grid.DELAY_PCT} % more than once: {where}")
+        slew = values[f"sl{name}"]
+        if slew <= 0:
+            raise CharError(f"{output} has a slew of {slew:.3g} s: {where}")
         energy = supply - leak - (load * 1e-12 * vdd * vdd if rises else 0.0)
-        outputs[output] = {"rises": rises, "delay": values[f"dly{name}"],
-                           "slew": values[f"sl{name}"], "energy": energy, "supply": supply}
-        if outputs[output]["slew"] <= 0:
-            raise CharError(f"{output} has a slew of {outputs[output]['slew']:.3g} s: {where}")
+        outputs[output] = {"rises": rises, "delay": values[f"dly{name}"], "slew": slew,
+                           "energy": energy, "supply": supply}
     return {"capacitance": capacitance, "outputs": outputs}
 
 
@@ -197,17 +211,20 @@ def characterise(cells, corner, work, workers=None):
     for cell in cells:
         leak_jobs[cell.name] = leakage_job(cell, corner)
         for pin in cell.function.inputs:
-            for state in side_states(cell.function, pin):
+            for state in logic.side_states(cell.function, pin):
                 screen_jobs[(cell.name, pin, state)] = transient_job(
                     cell, corner, pin, state, slew_screen, [load_screen], "screen")
     results = run_all(list(screen_jobs.values()) + list(leak_jobs.values()), work, workers)
 
     by_name = {cell.name: cell for cell in cells}
+    leakage = {cell.name: supply_leakage(cell, results[leak_jobs[cell.name].key].values)
+               for cell in cells}
     screen = {}
     for (name, pin, state), job in screen_jobs.items():
         values = results[job.key].values
         screen[(name, pin, state)] = {
-            edge: edge_figures(values, corner, by_name[name], pin, state, slew_screen, load_screen, edge)
+            edge: edge_figures(values, corner, by_name[name], pin, state, slew_screen, load_screen,
+                               edge, leakage[name])
             for edge in deck.EDGES}
 
     # slowest side state of each arc and edge
@@ -232,29 +249,22 @@ def characterise(cells, corner, work, workers=None):
     models = []
     for cell in cells:
         models.append(_model(cell, corner, screen, chosen, full_jobs, results,
-                             results[leak_jobs[cell.name].key].values))
+                             results[leak_jobs[cell.name].key].values, leakage[cell.name]))
     runs = sum(result.runs for result in results.values())
     cpu = sum(result.cpu_s for result in results.values())
     return models, {"transients": sum(job.runs for job in list(screen_jobs.values()) + list(full_jobs.values())),
                     "runs": runs, "decks": len(results), "cpu_s": cpu}
 
 
-def _model(cell, corner, screen, chosen, full_jobs, results, leak_values):
+def _model(cell, corner, screen, chosen, full_jobs, results, leak_values, leakage):
     inputs = []
     for pin in cell.function.inputs:
-        states = side_states(cell.function, pin)
+        states = logic.side_states(cell.function, pin)
         inputs.append(InputPin(pin, [screen[(cell.name, pin, s)][1]["capacitance"] * 1e12 for s in states],
                                [screen[(cell.name, pin, s)][2]["capacitance"] * 1e12 for s in states]))
 
-    leakage = []
-    for index, state in enumerate(logic.states(cell.function)):
-        value = leak_values[f"lk{index}"]
-        if value <= 0:
-            raise CharError(f"{cell.name} at {corner.name}: leakage of {logic.condition(state)} "
-                            f"is {value:.3g} W, not positive")
-        leakage.append((logic.condition(state), value * 1e12))
-
-    model = CellModel(cell.name, cell.area, cell.function, inputs, leakage)
+    model = CellModel(cell.name, cell.area, cell.function, inputs,
+                      leakage_groups(cell, corner, leak_values))
     for arc in logic.arcs(cell.function):
         tables = {}
         for rises in (True, False):
@@ -264,8 +274,12 @@ def _model(cell, corner, screen, chosen, full_jobs, results, leak_values):
             for slew_index in range(len(grid.SLEWS_NS)):
                 job = full_jobs[(cell.name, arc.pin, state, slew_index)]
                 values = results[job.key].values
-                row = [edge_figures(values, corner, cell, arc.pin, state, slew_index, load, edge)
-                       ["outputs"][arc.output] for load in range(len(grid.LOADS_PF))]
+                row = [edge_figures(values, corner, cell, arc.pin, state, slew_index, load, edge,
+                                    leakage)["outputs"][arc.output]
+                       for load in range(len(grid.LOADS_PF))]
+                if any(figure["rises"] != rises for figure in row):
+                    raise CharError(f"{cell.name}: the {'rise' if rises else 'fall'} tables of "
+                                    f"{arc.pin} to {arc.output} came from the other edge")
                 delay.append([figure["delay"] * 1e9 for figure in row])
                 slew.append([figure["slew"] * 1e9 for figure in row])
                 energy.append([figure["energy"] * 1e12 for figure in row])

@@ -11,7 +11,8 @@ LIMITS = "signoff/sg13dp.limits.toml"
 KIT = "ihp-sg13g2"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
-# the options of signoff's own transient decks, so that both agree
+# the options of the decks that signoff's arcs check writes, so that both
+# agree; those decks set abstol to VDD x 1e-9 as well
 TRAN_OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 
 

@@ -54,7 +54,11 @@ def _pwl(points):
 
 
 def measures(name, edge, load, output, pin, vdd, sense, t0, window):
-    """Measure lines of one output at one edge, and the names they set."""
+    """Measure lines of one output at one edge, and the names they set.
+
+    The first and last 50 % crossings of the output in the window are
+    both taken, so that an output that crosses more than once is found.
+    """
     rising_in = edge == 1
     rising_out = rising_in if sense == "positive_unate" else not rising_in
     into = "rise" if rising_in else "fall"
@@ -69,10 +73,12 @@ def measures(name, edge, load, output, pin, vdd, sense, t0, window):
         f"targ v({node(output)}) val={half:g} {out}=1 td={t0:.6g}",
         f"meas tran sl{tag} trig v({node(output)}) val={first:g} {out}=1 td={t0:.6g} "
         f"targ v({node(output)}) val={second:g} {out}=1 td={t0:.6g}",
+        f"meas tran xf{tag} when v({node(output)})={half:g} cross=1 td={t0:.6g}",
+        f"meas tran xl{tag} when v({node(output)})={half:g} cross=last from={t0:.6g} to={end:.6g}",
         f"meas tran vs{tag} find v({node(output)}) at={t0:.6g}",
         f"meas tran ve{tag} find v({node(output)}) at={end:.6g}",
     ]
-    return lines, [f"dly{tag}", f"sl{tag}", f"vs{tag}", f"ve{tag}"]
+    return lines, [f"{kind}{tag}" for kind in ("dly", "sl", "xf", "xl", "vs", "ve")]
 
 
 def transient(cell, netlist, ports, corner, function, pin, state, slew_ns, loads_pf, outputs):
@@ -114,10 +120,8 @@ def transient(cell, netlist, ports, corner, function, pin, state, slew_ns, loads
             t0 = starts[edge]
             tag = f"{edge}_{index}"
             lines += [f"meas tran qdd{tag} integ i(vvdd) from={t0:.6g} to={t0 + window:.6g}",
-                      f"meas tran qin{tag} integ i(v{node(pin)}) from={t0:.6g} to={t0 + window:.6g}",
-                      f"meas tran ia{tag} find i(vvdd) at={t0:.6g}",
-                      f"meas tran ib{tag} find i(vvdd) at={t0 + window * 0.999:.6g}"]
-            names += [f"qdd{tag}", f"qin{tag}", f"ia{tag}", f"ib{tag}"]
+                      f"meas tran qin{tag} integ i(v{node(pin)}) from={t0:.6g} to={t0 + window:.6g}"]
+            names += [f"qdd{tag}", f"qin{tag}"]
             for position, (output, sense) in enumerate(outputs.items()):
                 more, printed = measures(f"o{position}_", edge, index, output, pin, vdd,
                                          sense, t0, window)
@@ -131,7 +135,11 @@ def transient(cell, netlist, ports, corner, function, pin, state, slew_ns, loads
 
 
 def leakage(cell, netlist, ports, corner, function, states):
-    """DC deck of every input state; prints the power from all sources."""
+    """DC deck of every input state.
+
+    It prints the power from all sources (lk) and from VDD alone (ls),
+    the latter being what the energy of an edge is corrected by.
+    """
     vdd = corner.vdd
     lines = [header(corner, f"{cell} leakage"),
              f'.include "{netlist}"',
@@ -149,8 +157,9 @@ def leakage(cell, netlist, ports, corner, function, states):
         sources = [f"- {vdd:g} * i(vvdd)"]
         sources += [f"- {vdd * value:g} * i(v{node(name)})" for name, value in state]
         lines.append(f"let lk{index} = {' '.join(sources)}")
-        lines.append(f"print lk{index}")
-        names.append(f"lk{index}")
+        lines.append(f"let ls{index} = - {vdd:g} * i(vvdd)")
+        lines.append(f"print lk{index} ls{index}")
+        names += [f"lk{index}", f"ls{index}"]
         lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", names

@@ -114,7 +114,9 @@ def cell(model):
                       f"        timing_sense : {group.sense};",
                       "        timing_type : combinational;",
                       f'        when : "{group.when}";',
-                      f'        sdf_cond : "{sdf_condition(group.when)}";']
+                      f'        sdf_cond : "{sdf_condition(group.when)}";',
+                      f"        /* slowest state: rise {logic.condition(group.rise_state) or 'none'}, "
+                      f"fall {logic.condition(group.fall_state) or 'none'} */"]
             lines += _table("cell_rise", DELAY_TEMPLATE, group.cell_rise, 8)
             lines += _table("rise_transition", DELAY_TEMPLATE, group.rise_transition, 8)
             lines += _table("cell_fall", DELAY_TEMPLATE, group.cell_fall, 8)

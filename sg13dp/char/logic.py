@@ -110,7 +110,8 @@ def read_function(path, cell):
         raise CharError(str(error)) from None
     if module != cell:
         raise CharError(f"{path} defines {module}, not {cell}")
-    text = open(path).read()
+    with open(path) as handle:
+        text = handle.read()
     inputs = [name for name, direction in ports if direction == "INPUT"]
     outputs = {}
     for name, expression in re.findall(r"\bassign\s+(\w+)\s*=\s*([^;]+);", text):
@@ -145,20 +146,39 @@ class Arc:
         return "|".join(f"({term})" for term in terms)
 
 
+def side_states(function, pin):
+    """Every state of the inputs other than pin, in input order."""
+    others = [name for name in function.inputs if name != pin]
+    return [tuple(zip(others, values)) for values in itertools.product((0, 1), repeat=len(others))]
+
+
+def switching(function, pin, state):
+    """{output: sense} of the outputs that follow pin under a side state."""
+    found = {}
+    for output in function.outputs:
+        low = function.value(output, dict(state, **{pin: 0}))
+        high = function.value(output, dict(state, **{pin: 1}))
+        if low != high:
+            found[output] = "positive_unate" if high else "negative_unate"
+    return found
+
+
+def full_state(function, pin, value, state):
+    """The whole input state, in input order, with pin at value."""
+    values = dict(state, **{pin: value})
+    return tuple((name, values[name]) for name in function.inputs)
+
+
 def arcs(function):
     """One arc per output, input and sense, holding the side states of that sense."""
     found = []
     for output in function.outputs:
         for pin in function.inputs:
-            others = [name for name in function.inputs if name != pin]
             by_sense = {"positive_unate": [], "negative_unate": []}
-            for values in itertools.product((0, 1), repeat=len(others)):
-                state = tuple(zip(others, values))
-                low = function.value(output, dict(state, **{pin: 0}))
-                high = function.value(output, dict(state, **{pin: 1}))
-                if low == high:
-                    continue
-                by_sense["positive_unate" if high else "negative_unate"].append(state)
+            for state in side_states(function, pin):
+                sense = switching(function, pin, state).get(output)
+                if sense:
+                    by_sense[sense].append(state)
             for sense, states in by_sense.items():
                 if states:
                     found.append(Arc(output, pin, sense, states))

@@ -33,11 +33,11 @@ total                                            100            55 min
 
 The runs below are whole ``.ci/run`` calls on a fresh clone of main with an
 empty HOME, on the 8-core development machine on 2026-12-19. Their only
-built cell is sg13dp_xor2_1. There is no characterisation, routed block or
-specification bench yet, so the spec, liberty, arcs and routed checks end at
-once. Runs A and B had no ``../shared/lock`` beside the clone, so their lock
-check had nothing to compare. Run C had a copy of it, as CI has, and ran with
-CI=true and no standard input.
+built cell is sg13dp_xor2_1. Runs A to C came before the characteriser, so
+the liberty and arcs checks ended at once. Runs A and B had no
+``../shared/lock`` beside the clone, so their lock check had nothing to
+compare. Runs C to E had a copy of it, as CI has, and ran with CI=true and no
+standard input.
 
 ==== ==================== ========= ============ ================ ==============
 Run  Commit               Cores     CI wall      signoff run      pytest
@@ -45,19 +45,81 @@ Run  Commit               Cores     CI wall      signoff run      pytest
 A    23e915a              8         21.3 s       8.3 s            52 tests, 0.3 s
 B    d255321              2 (0, 1)  37.7 s       23.8 s           52 tests, 0.4 s
 C    c5df3ef              2 (0, 1)  43 s         27.7 s           58 tests, 0.5 s
+D    e196e07              2 (0, 1)  173 s        38.7 s           164 tests, 7.1 s
+E    e196e07              8         82 s         15.0 s           164 tests, 6.6 s
 ==== ==================== ========= ============ ================ ==============
 
 In run B the signoff run spent 20 s in DRC, 21 s in the logic check and 23 s
 in abutment, which run side by side. LVS, extraction and the LEF check took
 about 1 s each. The rest of CI is the venv install (about 10 s) and the
-layout and LEF build (under 2 s).
+layout and LEF build (under 2 s). In run D the characteriser took 105 s of
+the 173 s, and the arcs check, which simulates the Liberty again, 37 s of the
+signoff run. In run E the characteriser took 36 s of wall time for 211 CPU-s.
 
-1.3 Trend
+1.3 Characterisation
+--------------------
+
+The characteriser's counts for sg13dp_xor2_1 in run D are given below. A
+transient is one ``tran`` of ngspice, and a deck runs the seven loads of one
+input slew, or the screening point, in one ngspice process. CPU time is the
+user and system time of the ngspice processes.
+
+=================== =========== ====== ========== ===========
+Corner              Transients  Decks  CPU (s)    Wall (s)
+=================== =========== ====== ========== ===========
+typ_1p20V_25C       200         33     64.9       33.3
+slow_1p08V_125C     200         33     68.1       34.6
+fast_1p32V_m40C     200         33     73.7       37.4
+total               600         99     206.7      105.3
+=================== =========== ====== ========== ===========
+
+Each corner holds 4 screening transients (A and B, each under both states of
+the other input) and 196 table transients (the four arcs of the XOR2 have
+one side state each, so each is run over the whole 7 x 7 grid). The XOR2
+therefore costs 3.4 CPU-minutes for three corners, about 0.34 CPU-s for each
+transient.
+
+1.4 Projection for the first release
+------------------------------------
+
+The counts below are projected from the functions of the row cells and from
+run D, with the CPU time of one transient scaled by the cell's device count.
+The full adder and the carry cell have several side states in each arc, and
+the count depends on whether the rising and the falling edge of an arc
+choose the same slowest state, so both bounds are given. The J-driver's
+count is an estimate for two arcs over a 7 x 7 grid and a search for each
+least pulse width, with a heavier netlist.
+
+============== ================ ================= =============
+Cell           Transients,      CPU-s per          CPU-minutes,
+               three corners    transient          three corners
+============== ================ ================= =============
+xor2_1         600              0.34              3.4
+xnor2_1        600              0.34              3.4
+fa_1           918 to 1,800     0.8               12 to 24
+gp_1           684 to 1,272     0.4               4.6 to 8.5
+updn_1         453              0.4               3.0
+jdriver        about 360        1.5               9
+total          3,600 to 5,100                     35 to 51
+============== ================ ================= =============
+
+The plan holds 24 CPU-minutes for about 2,400 runs, so the projection is
+over its share by 11 to 27 CPU-minutes, or 6 to 14 minutes on two cores.
+Most of a transient's time is spent below a step limit of a quarter of the
+input ramp, which the deck applies over the whole run. In a trial on one deck
+of the smallest input slew at the typical corner (pin A under B = 0), a limit
+of a fiftieth of the run was three times faster and moved delays and slews by
+under 0.2 %, but it moved the energy of a rising edge at 0.3 pF by 2.3 fJ,
+too much for the internal energy. A
+step limit tied to the output's edge rather than the input's is the first
+saving to try, and it must hold the energy cross-check before it is taken.
+
+1.5 Trend
 ---------
 
-On two cores one row cell costs about 24 s of signoff wall time (run B).
-Seven cells at that rate would add under 3 minutes, so the drawn checks are
-far inside their share. The figures that decide the budget, the
-characterisation runs, the routed block and the specification benches with
-two fault copies, do not exist yet and are measured in their own landings
-against the table in 1.1.
+On two cores one row cell costs about 24 s of signoff wall time (run B) and,
+with its Liberty, about 40 s (run D). Seven cells at that rate would add
+under 5 minutes, so the drawn checks are far inside their share. The
+characterisation is the step that decides the budget (section 1.4), and
+the routed block and the specification benches with two fault copies are
+still to be measured in their own landings against the table in 1.1.

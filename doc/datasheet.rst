@@ -77,7 +77,7 @@ Each pin takes a Via1 on two Metal2 tracks: A at x = 1.92 and 2.40 um, B at
 The Liberty of sg13dp_xor2_1 holds one timing group and one internal_power
 group for each input and sense, with the other input in its ``when``
 (``!B`` and ``B`` for A, ``!A`` and ``A`` for B). Its figures beside those of
-sg13g2_xor2_1 are in the kit comparison (``doc/comparison.rst``).
+sg13g2_xor2_1 are in section 2 of the kit comparison.
 
 ===================
 2. Characterisation

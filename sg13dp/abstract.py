@@ -89,8 +89,8 @@ def _rects(region, dbu):
     return sorted(out, key=lambda r: (r[1], r[0]))
 
 
-def abstract(gds, cell_name, ports):
-    """The LEF MACRO text of cell_name in gds; ports is [(name, direction)]."""
+def outline(gds, cell_name):
+    """(layout, cell, prBoundary box) of cell_name in gds."""
     layout = db.Layout()
     try:
         layout.read(gds)
@@ -99,12 +99,16 @@ def abstract(gds, cell_name, ports):
     cell = layout.cell(cell_name)
     if cell is None:
         raise AbstractError(f"{gds} has no cell {cell_name}")
-    dbu = layout.dbu
-
     boundary = _region(layout, cell, tech.PR_BOUNDARY)
     if boundary.count() != 1:
         raise AbstractError(f"{cell_name} needs exactly one prBoundary, has {boundary.count()}")
-    box = boundary.bbox()
+    return layout, cell, boundary.bbox()
+
+
+def abstract(gds, cell_name, ports):
+    """The LEF MACRO text of cell_name in gds; ports is [(name, direction)]."""
+    layout, cell, box = outline(gds, cell_name)
+    dbu = layout.dbu
     if box.left != 0 or box.bottom != 0:
         raise AbstractError(f"{cell_name} prBoundary does not start at the origin")
     width, height = box.width() * dbu, box.height() * dbu

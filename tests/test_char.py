@@ -427,3 +427,22 @@ def test_written_liberty_reads_back_by_grid_point(tmp_path):
     assert pin.complex_args("rise_capacitance_range") == ["0.004", "0.006"]
     assert cell.number("cell_leakage_power") == pytest.approx(250.0)
     assert cell.number("area") == pytest.approx(14.5152)
+
+
+@pytest.mark.parametrize("slower", [0, 1])
+def test_each_edge_takes_its_own_slowest_state(slower):
+    # X = A & (B | C): A follows under three side states, all positive
+    function = logic.Function("case", ["A", "B", "C", "X"], ["A", "B", "C"],
+                              {"X": logic.parse_expression("A & (B | C)")})
+    cell = characterise.Cell("case", function, "", [], 0)
+    states = [(("B", 0), ("C", 1)), (("B", 1), ("C", 0))]
+    rise = {states[0]: 2e-10, states[1]: 3e-10} if slower else {states[0]: 3e-10, states[1]: 2e-10}
+    fall = {states[0]: 5e-10, states[1]: 4e-10} if slower else {states[0]: 4e-10, states[1]: 5e-10}
+    screen = {}
+    for pin in function.inputs:
+        for state in logic.side_states(function, pin):
+            delays = {1: rise.get(state, 1e-10), 2: fall.get(state, 1e-10)} if pin == "A" else {1: 1e-10, 2: 1e-10}
+            screen[("case", pin, state)] = {edge: {"outputs": {"X": {"delay": delays[edge]}}} for edge in (1, 2)}
+    chosen = characterise.choose([cell], screen)
+    assert chosen[("case", "X", "A", "positive_unate", True)] == states[slower]
+    assert chosen[("case", "X", "A", "positive_unate", False)] == states[1 - slower]

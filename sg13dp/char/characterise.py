@@ -8,9 +8,7 @@ whole 7 x 7 grid, and its delay, slew and energy fill the tables."""
 import os
 from dataclasses import dataclass, field
 
-import klayout.db as db
-
-from sg13dp import tech
+from sg13dp.abstract import AbstractError, outline
 from sg13dp.char import CharError, deck, grid, logic
 from sg13dp.char.run import Job, run_all
 
@@ -84,19 +82,10 @@ def layout_area(gds, name):
     """Area in um2 of the cell's prBoundary."""
     if not os.path.isfile(gds):
         raise CharError(f"no layout {gds}")
-    layout = db.Layout()
     try:
-        layout.read(gds)
-    except Exception as error:  # KLayout raises RuntimeError for any bad stream
-        raise CharError(f"cannot read {gds}: {error}") from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise CharError(f"{gds} has no cell {name}")
-    index = layout.find_layer(*tech.PR_BOUNDARY)
-    boundary = db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()
-    if boundary.count() != 1:
-        raise CharError(f"{name} needs one prBoundary, has {boundary.count()}")
-    box = boundary.bbox()
+        layout, _, box = outline(gds, name)
+    except AbstractError as error:
+        raise CharError(str(error)) from None
     return round(box.width() * layout.dbu * box.height() * layout.dbu, 6)
 
 
@@ -201,6 +190,22 @@ def slowest(candidates):
     return best[0]
 
 
+def choose(cells, screen):
+    """Slowest side state of each arc and output edge at the screening point.
+
+    screen maps (cell, pin, side state) to the figures of both edges.
+    """
+    chosen = {}
+    for cell in cells:
+        for arc in logic.arcs(cell.function):
+            for rises in (True, False):
+                edge = edge_of(arc.sense, rises)
+                candidates = [(state, screen[(cell.name, arc.pin, state)][edge]["outputs"][arc.output]["delay"])
+                              for state in arc.states]
+                chosen[(cell.name, arc.output, arc.pin, arc.sense, rises)] = slowest(candidates)
+    return chosen
+
+
 # ========================================================================
 # One corner
 # ========================================================================
@@ -227,15 +232,7 @@ def characterise(cells, corner, work, workers=None):
                                edge, leakage[name])
             for edge in deck.EDGES}
 
-    # slowest side state of each arc and edge
-    chosen = {}
-    for cell in cells:
-        for arc in logic.arcs(cell.function):
-            for rises in (True, False):
-                edge = edge_of(arc.sense, rises)
-                candidates = [(state, screen[(cell.name, arc.pin, state)][edge]["outputs"][arc.output]["delay"])
-                              for state in arc.states]
-                chosen[(cell.name, arc.output, arc.pin, arc.sense, rises)] = slowest(candidates)
+    chosen = choose(cells, screen)
 
     full_jobs = {}
     for (name, _, pin, _, _), state in chosen.items():
@@ -250,10 +247,9 @@ def characterise(cells, corner, work, workers=None):
     for cell in cells:
         models.append(_model(cell, corner, screen, chosen, full_jobs, results,
                              results[leak_jobs[cell.name].key].values, leakage[cell.name]))
-    runs = sum(result.runs for result in results.values())
+    transients = sum(job.runs for job in list(screen_jobs.values()) + list(full_jobs.values()))
     cpu = sum(result.cpu_s for result in results.values())
-    return models, {"transients": sum(job.runs for job in list(screen_jobs.values()) + list(full_jobs.values())),
-                    "runs": runs, "decks": len(results), "cpu_s": cpu}
+    return models, {"transients": transients, "decks": len(results), "cpu_s": cpu}
 
 
 def _model(cell, corner, screen, chosen, full_jobs, results, leak_values, leakage):

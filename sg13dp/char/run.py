@@ -27,7 +27,6 @@ class Result:
     key: str
     values: dict = field(default_factory=dict)
     cpu_s: float = 0.0
-    runs: int = 0
 
 
 def cores():
@@ -69,7 +68,7 @@ def simulate(job, folder):
         values = measure.parse(text, job.names)
     except CharError as error:
         raise CharError(f"{log}: {error}") from None
-    return Result(job.key, values, cpu, job.runs)
+    return Result(job.key, values, cpu)
 
 
 def _work(job):

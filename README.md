@@ -26,7 +26,7 @@ characterised so far, and the rest stand on the open list, `signoff/pending`.
 Two commands do all the set-up on a fresh machine:
 
     make          # build every view into build/ and run signoff
-    make test     # unit tests, then the same build and signoff
+    make test     # the same build, the unit tests, then signoff
 
 `make` extracts every cell with `signoff extract`, characterises it with
 ngspice at the three corners of the specification and writes LEF, Liberty and

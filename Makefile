@@ -18,12 +18,16 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIB       := $(CORNERS:%=build/lib/sg13dp_%.lib)
 VERILOG   := $(CELLS:%=build/verilog/%.v)
 TYPICAL   := build/lib/sg13dp_typ_1p20V_25C.lib
+BLOCK_RUN := build/block/results/ihp-sg13g2/sg13dp_block/base
+BLOCK_DB  := $(BLOCK_RUN)/6_final.odb
 
-.PHONY: all build views signoff test comparison clean
+.PHONY: all build block views signoff test comparison clean
 
 all: signoff
 
-build: $(GDS) $(LEF) $(LIB) $(VERILOG)
+build: $(GDS) $(LEF) $(LIB) $(VERILOG) $(BLOCK_DB)
+
+block: $(BLOCK_DB)
 
 # ========================================================================
 # Python environment
@@ -52,6 +56,19 @@ $(LIB) &: $(EXTRACTED) $(GDS) $(CELLS:%=cells/%.func.v) $(CHAR) $(VENV)/ready
 
 build/verilog/%.v: $(TYPICAL) cells/%.func.v sg13dp/verilog.py sg13dp/libread.py
 	$(PY) -m sg13dp.verilog $* --lib $(TYPICAL) --func cells/$*.func.v --out $@
+
+# ========================================================================
+# Routed block
+# ========================================================================
+# Every run starts from an empty folder, so its wall time is that of a
+# clean clone.
+$(BLOCK_DB): $(GDS) $(LEF) $(LIB) $(wildcard block/*)
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "block: FLOW_HOME does not hold ORFS" >&2; exit 1; }
+	rm -rf build/block
+	mkdir -p build/block
+	TIMEFORMAT='block flow: %R s wall'; time $(MAKE) -f $(FLOW_HOME)/Makefile \
+	  DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block \
+	  > build/block/flow.log 2>&1 || { tail -n 40 build/block/flow.log; exit 1; }
 
 views: build
 	mkdir -p lef lib verilog

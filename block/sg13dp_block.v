@@ -1,0 +1,72 @@
+// ------------------------------------------------------------------------
+// sg13dp_block.v  row-cell logic of the slice, routed with kit cells
+// ------------------------------------------------------------------------
+// Each bit follows the slice: a three-operand full adder, the XOR2 row, the
+// carry cell, the XNOR2 row and the strobe gate. Cells that sg13dp does not
+// have yet are made of the kit cells named beside each group.
+
+module sg13dp_block (
+  input  wire [7:0] A,
+  input  wire [7:0] B,
+  input  wire [7:0] D,
+  input  wire       KI,
+  input  wire       CI,
+  input  wire       EN,
+  output wire [7:0] UP,
+  output wire [7:0] DN,
+  output wire       KO,
+  output wire       CO
+);
+
+  // Internal names differ from the ports in more than case, because the
+  // SPICE netlists that LVS compares fold case.
+  wire [7:0] a_in, b_in, d_in;
+  wire [7:0] t, g, s, p, cn, sb, enb, up_core, dn_core;
+  wire [8:0] k, c;
+  wire       en_in;
+
+  // input buffers
+  sg13g2_buf_1 u_in_ki (.A(KI), .X(k[0]));
+  sg13g2_buf_1 u_in_ci (.A(CI), .X(c[0]));
+  sg13g2_buf_1 u_in_en (.A(EN), .X(en_in));
+
+  // output buffers
+  sg13g2_buf_2 u_out_ko (.A(k[8]), .X(KO));
+  sg13g2_buf_2 u_out_co (.A(c[8]), .X(CO));
+
+  genvar i;
+  generate
+    for (i = 0; i < 8; i = i + 1) begin : bits
+
+      sg13g2_buf_1 u_in_a (.A(A[i]), .X(a_in[i]));
+      sg13g2_buf_1 u_in_b (.A(B[i]), .X(b_in[i]));
+      sg13g2_buf_1 u_in_d (.A(D[i]), .X(d_in[i]));
+
+      // full adder: two XOR2 rows, sg13g2_and2_1 and sg13g2_a21o_1
+      sg13dp_xor2_1  u_fa_t   (.A(a_in[i]), .B(b_in[i]), .X(t[i]));
+      sg13dp_xor2_1  u_fa_s   (.A(t[i]), .B(d_in[i]), .X(s[i]));
+      sg13g2_and2_1  u_fa_g   (.A(a_in[i]), .B(b_in[i]), .X(g[i]));
+      sg13g2_a21o_1  u_fa_k   (.A1(t[i]), .A2(d_in[i]), .B1(g[i]), .X(k[i+1]));
+
+      // propagate
+      sg13dp_xor2_1  u_p      (.A(s[i]), .B(k[i]), .X(p[i]));
+
+      // carry: sg13g2_a22oi_1 and sg13g2_inv_1
+      sg13g2_a22oi_1 u_gp_n   (.A1(s[i]), .A2(k[i]), .B1(p[i]), .B2(c[i]), .Y(cn[i]));
+      sg13g2_inv_1   u_gp_c   (.A(cn[i]), .Y(c[i+1]));
+
+      // complement of the sum bit: sg13g2_xnor2_1
+      sg13g2_xnor2_1 u_sb     (.A(p[i]), .B(c[i]), .Y(sb[i]));
+
+      // strobe gate: sg13g2_inv_1, sg13g2_nor2_2 and sg13g2_nand2_2
+      sg13g2_inv_1   u_en_n   (.A(en_in), .Y(enb[i]));
+      sg13g2_nor2_2  u_up     (.A(sb[i]), .B(enb[i]), .Y(up_core[i]));
+      sg13g2_nand2_2 u_dn     (.A(sb[i]), .B(en_in), .Y(dn_core[i]));
+
+      sg13g2_buf_2   u_out_up (.A(up_core[i]), .X(UP[i]));
+      sg13g2_buf_2   u_out_dn (.A(dn_core[i]), .X(DN[i]));
+
+    end
+  endgenerate
+
+endmodule

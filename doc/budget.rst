@@ -36,7 +36,7 @@ empty HOME, on the 8-core development machine on 2026-12-19. Their only
 built cell is sg13dp_xor2_1. Runs A to C came before the characteriser, so
 the liberty and arcs checks ended at once. Runs A and B had no
 ``../shared/lock`` beside the clone, so their lock check had nothing to
-compare. Runs C to E had a copy of it, as CI has, and ran with CI=true and no
+compare. Runs C to F had a copy of it, as CI has, and ran with CI=true and no
 standard input.
 
 ==== ==================== ========= ============ ================ ==============
@@ -47,6 +47,7 @@ B    d255321              2 (0, 1)  37.7 s       23.8 s           52 tests, 0.4 
 C    c5df3ef              2 (0, 1)  43 s         27.7 s           58 tests, 0.5 s
 D    e196e07              2 (0, 1)  173 s        38.7 s           164 tests, 7.1 s
 E    e196e07              8         82 s         15.0 s           164 tests, 6.6 s
+F    5b6bc3c              2 (0, 1)  322 s        66.2 s           177 tests, 10.1 s
 ==== ==================== ========= ============ ================ ==============
 
 In run B the signoff run spent 20 s in DRC, 21 s in the logic check and 23 s
@@ -55,6 +56,9 @@ about 1 s each. The rest of CI is the venv install (about 10 s) and the
 layout and LEF build (under 2 s). In run D the characteriser took 105 s of
 the 173 s, and the arcs check, which simulates the Liberty again, 37 s of the
 signoff run. In run E the characteriser took 36 s of wall time for 211 CPU-s.
+Run F added the routed block. Its ORFS flow took 104 s of the 322 s, the
+characteriser 117 s, and signoff's routed check 49 s, side by side with the
+other checks.
 
 1.3 Characterisation
 --------------------
@@ -114,12 +118,24 @@ too much for the internal energy. A
 step limit tied to the output's edge rather than the input's is the first
 saving to try, and it must hold the energy cross-check before it is taken.
 
-1.5 Trend
+1.5 Routed block
+----------------
+
+The ORFS flow of the routed block (``make block``) starts from an empty
+``build/block/`` on each run. On a clean clone pinned to two cores it took
+104 s of wall time inside run F. Run alone after it on the same clone (run G,
+``make block`` after touching the SDC, timed with ``/usr/bin/time``), it
+took 88 s of wall time and 100 CPU-s (81 s user, 19 s system). The plan
+holds 6 CPU-minutes and 4 minutes on two cores for this step, so the block
+uses under a third of its share. It grows with each row cell that replaces
+kit cells, but its cell count stays near 140.
+
+1.6 Trend
 ---------
 
 On two cores one row cell costs about 24 s of signoff wall time (run B) and,
 with its Liberty, about 40 s (run D). Seven cells at that rate would add
 under 5 minutes, so the drawn checks are far inside their share. The
 characterisation is the step that decides the budget (section 1.4), and
-the routed block and the specification benches with two fault copies are
-still to be measured in their own landings against the table in 1.1.
+the specification benches with two fault copies are still to be measured in
+their own landings against the table in 1.1.

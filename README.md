@@ -13,7 +13,7 @@ characterised so far, and the rest stand on the open list, `signoff/pending`.
 
 | Cell | Function | Sites | State |
 |---|---|---|---|
-| sg13dp_xor2_1 | X = A ^ B | 8 | drawn, DRC, LVS, LEF and abutment clean, Liberty and timing Verilog at three corners |
+| sg13dp_xor2_1 | X = A ^ B | 8 | drawn, DRC, LVS, LEF and abutment clean, Liberty and timing Verilog at three corners, routed in the block |
 | sg13dp_xnor2_1 | X = !(A ^ B) | | not drawn |
 | sg13dp_fa_1 | mirror full adder | | not drawn |
 | sg13dp_gp_1 | carry generate/propagate | | not drawn |
@@ -35,12 +35,19 @@ and `verilog/`, and no other step writes into the committed view folders.
 `make comparison RUN="..."` writes `doc/comparison.rst` from the built Liberty
 and the kit's, naming the run given.
 
+The build also places and routes `block/`, the slice's row-cell logic with
+kit cells standing in for the cells not drawn yet, through
+OpenROAD-flow-scripts on the kit's ihp-sg13g2 platform (`make block`, into
+`build/block/`). signoff's routed check reads its final database and GDS.
+`doc/block.rst` describes the block and its figures.
+
 ## Tools
 
 The build needs Python 3.11 or later (the Makefile makes its own venv with
 KLayout's Python module and pytest) and the tools of the machine image:
-`signoff`, KLayout, Magic, Netgen and ngspice, with the IHP SG13G2 kit under
-`$PDK_ROOT/ihp-sg13g2`. The extraction that the characteriser simulates is
+`signoff`, KLayout, Magic, Netgen, ngspice, OpenROAD, Yosys and Icarus
+Verilog, with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` and
+OpenROAD-flow-scripts under `$FLOW_HOME`. The extraction that the characteriser simulates is
 `signoff extract`, so `signoff` is needed for the build as well as for
 sign-off.
 
@@ -56,8 +63,9 @@ yet. No release is cut while that list holds a row.
 |---|---|
 | sg13dp/ | tech.py (layers and rules), pcells/ (mos_stack and one module per cell), layout.py (GDS), abstract.py (LEF), conventions.py (pin access check), char/ (characteriser), libread.py (Liberty reader), verilog.py (timing Verilog), compare.py (kit comparison) |
 | cells/ | hand-written schematics (CELL.spice) and Verilog functions (CELL.func.v) |
+| block/ | routed block: netlist, SDC, ORFS configuration and its Tcl hooks |
 | signoff/ | sg13dp.toml, the locked sg13dp.limits.toml, pending |
 | lef/, lib/, verilog/ | committed LEF, Liberty and timing Verilog, copied from build/ by `make views` |
-| doc/ | conventions, datasheet, kit comparison, design review, budget |
-| tests/ | pytest tests, with the layouts they write in cases/ |
+| doc/ | conventions, datasheet, routed block, kit comparison, design review, budget |
+| tests/ | pytest tests, with the inputs they write in cases/ (layouts, decks, the block testbench) and files from elsewhere in fixtures/ |
 | .ci/run | installs, tests, builds and signs off |

@@ -36,7 +36,7 @@ export FASTROUTE_TCL = $(BLOCK_DIR)/fastroute.tcl
 export PLACE_DENSITY     = 0.65
 export DONT_BUFFER_PORTS = 1
 
-# decap cells break M1.b beside the kit's cells
+# the kit's decap cells can break M1.b, so only plain fill is placed
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # global placement removes buffers, so the written ones are marked first

@@ -14,6 +14,7 @@ import os
 import re
 import sys
 import textwrap
+from dataclasses import dataclass
 
 from sg13dp import libread
 from sg13dp.char import grid
@@ -23,9 +24,33 @@ CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 OUR_LIBRARY = "sg13dp_{corner}.lib"
 KIT_LIBRARY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 
+
+
+@dataclass
+class Composition:
+    """Kit cells joined by nets, standing for one sg13dp cell."""
+    cells: dict          # instance -> (kit cell, {pin: net})
+    inputs: tuple
+    outputs: tuple
+
+    def names(self):
+        return [kit_cell for kit_cell, _ in self.cells.values()]
+
+
+# the kit has no full adder; CI takes the fast inputs, as in the block
+FULL_ADDER = Composition(
+    cells={"sum1":     ("sg13g2_xor2_1", {"A": "A", "B": "B", "X": "t"}),
+           "sum2":     ("sg13g2_xor2_1", {"A": "t", "B": "CI", "X": "S"}),
+           "generate": ("sg13g2_and2_1", {"A": "A", "B": "B", "X": "g"}),
+           "carry":    ("sg13g2_a21o_1", {"A1": "t", "A2": "CI", "B1": "g", "X": "CO"})},
+    inputs=("A", "B", "CI"),
+    outputs=("CO", "S"))
+
 # sg13dp cell and the kit cells it stands for
 PAIRS = {
-    "sg13dp_xor2_1": ["sg13g2_xor2_1"],
+    "sg13dp_xor2_1":  ["sg13g2_xor2_1"],
+    "sg13dp_xnor2_1": ["sg13g2_xnor2_1"],
+    "sg13dp_fa_1":    FULL_ADDER,
 }
 
 SLEW = grid.SLEWS_NS[1]
@@ -191,17 +216,153 @@ def cell_figures(library, name):
     return figures
 
 
-def kit_figures(library, names):
-    if not names:
-        raise CompareError("a pair has no kit cell")
-    if len(names) > 1:
-        raise CompareError(f"the kit side {' + '.join(names)} is a sum of cells, "
-                           "and sums are not built yet")
-    return cell_figures(library, names[0])
+def kit_figures(library, kit):
+    if isinstance(kit, Composition):
+        return composition_figures(library, kit)
+    if len(kit) != 1:
+        raise CompareError(f"the kit side {' + '.join(kit) or 'of a pair'} must be one cell "
+                           "or a composition")
+    return cell_figures(library, kit[0])
+
+
+def kit_name(kit):
+    return " + ".join(kit.names() if isinstance(kit, Composition) else kit)
+
+
+# ========================================================================
+# Kit compositions
+# ========================================================================
+OPPOSITE = {"rise": "fall", "fall": "rise"}
+INPUT_EDGES = {"positive_unate": lambda edge: [edge],
+               "negative_unate": lambda edge: [OPPOSITE[edge]],
+               "non_unate":      lambda edge: ["rise", "fall"]}
+
+
+def _one_cell(library, name):
+    cells = library.each("cell", name)
+    if len(cells) != 1:
+        raise CompareError(f"library {library.name} has {len(cells)} cells {name}, not one")
+    return cells[0]
+
+
+def _instances(library, composition):
+    """Instances in signal order, each with its cell group, pins and nets."""
+    placed, driven, pending = [], set(composition.inputs), dict(composition.cells)
+    while pending:
+        ready = []
+        for instance, (name, nets) in pending.items():
+            cell = _one_cell(library, name)
+            pins = {pin.name: pin for pin in cell.each("pin")}
+            unknown = set(nets) - set(pins)
+            if unknown:
+                raise CompareError(f"{name} has no pin {', '.join(sorted(unknown))}")
+            inputs = [pin for pin in nets if pins[pin].get("direction") == "input"]
+            if all(nets[pin] in driven for pin in inputs):
+                ready.append((instance, cell, pins, nets))
+        if not ready:
+            raise CompareError(f"instances {', '.join(sorted(pending))} wait on nets that "
+                               "nothing drives")
+        for instance, cell, pins, nets in ready:
+            del pending[instance]
+            placed.append((instance, cell, pins, nets))
+            driven.update(net for pin, net in nets.items()
+                          if pins[pin].get("direction") == "output")
+    return placed
+
+
+def _pin_load(pin, edge):
+    """Largest capacitance of an input pin on one edge, which a timer
+    takes for late paths."""
+    args = pin.complex_args(f"{edge}_capacitance_range")
+    if args:
+        return max(float(value) for value in args)
+    if pin.get(f"{edge}_capacitance") is not None:
+        return pin.number(f"{edge}_capacitance")
+    return pin.number("capacitance")
+
+
+def _propagate(templates, instances, source, edge, load, outputs):
+    """Latest arrival and largest slew at every net and edge after one
+    edge of source, with load on the composition's outputs."""
+    loads = {(net, side): load for net in outputs for side in EDGES}
+    for _, _, pins, nets in instances:
+        for pin, net in nets.items():
+            if pins[pin].get("direction") == "input" and net not in outputs:
+                for side in EDGES:
+                    loads[(net, side)] = loads.get((net, side), 0.0) + _pin_load(pins[pin], side)
+
+    arrived = {(source, edge): (0.0, SLEW)}
+    for instance, cell, pins, nets in instances:
+        for pin, net in nets.items():
+            if pins[pin].get("direction") != "output":
+                continue
+            for group in pins[pin].each("timing"):
+                sense = group.get("timing_sense")
+                if sense not in INPUT_EDGES:
+                    raise CompareError(f"{cell.name}/{pin} has timing_sense {sense}")
+                for related in _related(group):
+                    if related not in nets:
+                        continue
+                    for out_edge in EDGES:
+                        for in_edge in INPUT_EDGES[sense](out_edge):
+                            start = arrived.get((nets[related], in_edge))
+                            if start is None:
+                                continue
+                            time, slew = start
+                            here = loads[(net, out_edge)]
+                            delay = libread.interpolate(_table(group, TIMING["delay"][out_edge]),
+                                                        slew, here)
+                            after = libread.interpolate(_table(group, TIMING["slew"][out_edge]),
+                                                        slew, here)
+                            old = arrived.get((net, out_edge), (time + delay, after))
+                            arrived[(net, out_edge)] = (max(old[0], time + delay),
+                                                        max(old[1], after))
+    return arrived
+
+
+def composition_figures(library, composition):
+    """Area, leakage, delay and slew of kit cells joined as composition.
+
+    Each path is timed stage by stage, every stage at the slew that the
+    one before gives and at the largest pin capacitance that its net
+    carries on that edge, and the latest arrival and largest slew over all paths and
+    groups are kept. Energy is not summed, so it is None.
+    """
+    instances = _instances(library, composition)
+    templates = _templates(library)
+    for _, cell, _, _ in instances:
+        for pin in cell.each("pin"):
+            for group in pin.each("timing"):
+                for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    table = _table(group, kind)
+                    template = templates.get(table.name)
+                    if template is None or (template.get("variable_1") not in SLEW_AXES
+                                            or template.get("variable_2") != LOAD_AXIS):
+                        raise CompareError(f"{cell.name}: table {kind} is not input slew by load")
+
+    figures = {"area": sum(cell.number("area") for _, cell, _, _ in instances),
+               "leakage": sum(cell.number("cell_leakage_power") for _, cell, _, _ in instances),
+               "delay": {}, "slew": {}, "energy": None}
+    for source in composition.inputs:
+        for load in LOADS:
+            for in_edge in EDGES:
+                arrived = _propagate(templates, instances, source, in_edge, load,
+                                     composition.outputs)
+                for output in composition.outputs:
+                    for out_edge in EDGES:
+                        if (output, out_edge) not in arrived:
+                            continue
+                        time, slew = arrived[(output, out_edge)]
+                        key = (output, source, out_edge, load)
+                        figures["delay"][key] = max(figures["delay"].get(key, time), time)
+                        figures["slew"][key] = max(figures["slew"].get(key, slew), slew)
+    return figures
 
 
 def _same_arcs(ours, kit, our_name, kit_name):
     for quantity in ("delay", "energy"):
+        if kit[quantity] is None:
+            continue
         for key in ours[quantity]:
             if key not in kit[quantity]:
                 raise CompareError(f"{kit_name} has no {quantity} from {key[1]} to {key[0]}")
@@ -210,8 +371,9 @@ def _same_arcs(ours, kit, our_name, kit_name):
                 raise CompareError(f"{our_name} has no {quantity} from {key[1]} to {key[0]}")
 
 
-def compare(lib_dir, pairs=PAIRS, corners=CORNERS, pdk_root=None):
+def compare(lib_dir, pairs=None, corners=CORNERS, pdk_root=None):
     """Per pair, per corner: (corner, kit file, kit revision, ours, kit)."""
+    pairs = PAIRS if pairs is None else pairs
     results = {name: [] for name in pairs}
     for corner in corners:
         ours = read_library(os.path.join(lib_dir, OUR_LIBRARY.format(corner=corner)))
@@ -221,7 +383,7 @@ def compare(lib_dir, pairs=PAIRS, corners=CORNERS, pdk_root=None):
         for name, kit_names in pairs.items():
             mine = cell_figures(ours, name)
             theirs = kit_figures(kit, kit_names)
-            _same_arcs(mine, theirs, name, " + ".join(kit_names))
+            _same_arcs(mine, theirs, name, kit_name(kit_names))
             results[name].append((corner, os.path.basename(path), revision(kit), mine, theirs))
     return results
 
@@ -281,6 +443,9 @@ def _corner_section(number, corner, kit_file, kit_revision, ours, kit, run):
     lines += _rst_table(["Arc", "Output edge", "Load (fF)", "sg13dp delay", "kit delay",
                          "sg13dp slew", "kit slew"], rows)
 
+    if kit["energy"] is None:
+        return lines + [""] + _paragraph("The kit side is a composition, whose energy is "
+                                         "not summed, so energy is not compared.")
     lines += [""] + _paragraph("The internal energy of one rising and one falling output "
                                f"edge at {_scaled(ENERGY_LOAD)} fF is given below, in fJ.")
     rows = [[f"{related} to {output}", _fixed(energy * 1000, 2),
@@ -290,7 +455,23 @@ def _corner_section(number, corner, kit_file, kit_revision, ours, kit, run):
     return lines + [""]
 
 
-def document(results, run, pairs=PAIRS):
+def _composition_text(composition):
+    joins = []
+    for instance, (name, nets) in composition.cells.items():
+        pins = ", ".join(f"{pin} = {net}" for pin, net in nets.items())
+        joins.append(f"{instance} ({name}: {pins})")
+    return ("The kit cells are joined as " + "; ".join(joins) + ". Each path is "
+            "timed stage by stage through the kit's tables, every stage at the slew "
+            "that the stage before gives and at the largest pin capacitance of its net "
+            "on that edge (the upper end of the kit's capacitance range), with "
+            "bilinear interpolation between the index points. The latest arrival and "
+            "the largest slew over all paths and timing groups are given, so an "
+            "sg13dp arc is set beside the kit's slowest path between the same pins. "
+            "Area and leakage are the sums over the cells.")
+
+
+def document(results, run, pairs=None):
+    pairs = PAIRS if pairs is None else pairs
     run = " ".join(run.split())
     if not run:
         raise CompareError("the run that made the sg13dp figures is not named")
@@ -316,9 +497,10 @@ def document(results, run, pairs=PAIRS):
                         "over the internal_power groups of the input. Leakage is the "
                         "cell_leakage_power of the cell.")
     for number, (name, corners) in enumerate(results.items(), start=2):
-        kit_cells = " + ".join(pairs[name])
         lines += _heading(f"{number}. {name}", "=", over=True)
-        lines += [""] + _paragraph(f"{name} is compared with {kit_cells} of the kit.")
+        lines += [""] + _paragraph(f"{name} is compared with {kit_name(pairs[name])} of the kit.")
+        if isinstance(pairs[name], Composition):
+            lines += _paragraph(_composition_text(pairs[name]))
         for index, (corner, kit_file, kit_revision, ours, kit) in enumerate(corners, start=1):
             lines += _corner_section(f"{number}.{index}", corner, kit_file, kit_revision,
                                      ours, kit, run)

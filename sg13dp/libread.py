@@ -207,3 +207,28 @@ def lookup(group, slew, load):
         if abs(value - load) <= 1e-9:
             return rows[index][column]
     raise LibertyError(f"load {load} is not a grid point of {group.kind}")
+
+
+def _segment(index, value):
+    """Lower end of the index segment that holds value, or the end one."""
+    if len(index) < 2:
+        raise LibertyError("an index of one point cannot be interpolated")
+    if any(later <= earlier for earlier, later in zip(index, index[1:])):
+        raise LibertyError(f"index {index} does not rise strictly")
+    for position in range(len(index) - 2):
+        if value < index[position + 1]:
+            return position
+    return len(index) - 2
+
+
+def interpolate(group, slew, load):
+    """Bilinear value of a table at any point, extrapolated linearly from
+    the end segments outside the indexes as timing tools do."""
+    slews, loads, rows = table(group)
+    i, j = _segment(slews, slew), _segment(loads, load)
+    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    v = (load - loads[j]) / (loads[j + 1] - loads[j])
+    low = rows[i][j] + v * (rows[i][j + 1] - rows[i][j])
+    high = rows[i + 1][j] + v * (rows[i + 1][j + 1] - rows[i + 1][j])
+    return low + u * (high - low)
+

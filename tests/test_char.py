@@ -199,13 +199,37 @@ def test_leakage_of_every_state():
         characterise.leakage_groups(_xor2(), TYP, values)
 
 
-def test_two_outputs_on_one_edge_are_refused():
+def _two_outputs():
     function = logic.Function("case", ["A", "B", "X", "Y"], ["A", "B"],
                               {"X": logic.parse_expression("A & B"), "Y": logic.parse_expression("A ^ B")})
-    cell = characterise.Cell("case", function, "/none/case.spice", ["A", "B", "X", "Y", "VDD", "VSS"], 0)
-    characterise.transient_job(cell, TYP, "A", (("B", 0),), 0, [0], "case")
-    with pytest.raises(CharError, match="both switch"):
-        characterise.transient_job(cell, TYP, "A", (("B", 1),), 0, [0], "case")
+    return characterise.Cell("case", function, "/none/case.spice", ["A", "B", "X", "Y", "VDD", "VSS"], 0)
+
+
+def test_two_outputs_on_one_edge_are_both_loaded_and_measured():
+    job = characterise.transient_job(_two_outputs(), TYP, "A", (("B", 1),), 0, [2], "case")
+    assert "alter clx" in job.deck and "alter cly" in job.deck
+    assert {"dlyo0_1_2", "dlyo1_1_2", "dlyo0_2_2", "dlyo1_2_2"} <= set(job.names)
+
+
+@pytest.mark.parametrize("edge", [1, 2])
+def test_two_outputs_share_the_internal_energy(edge):
+    # under B = 1, A rising raises X and lowers Y, and A falling the reverse
+    load, tag = 3, f"{edge}_3"
+    values = {f"qdd{tag}": -2e-14, f"qin{tag}": -5e-15}
+    for position, rises in enumerate((edge == 1, edge == 2)):
+        values.update({f"dlyo{position}_{tag}": 2e-10, f"slo{position}_{tag}": 3e-10,
+                       f"xfo{position}_{tag}": 2e-10, f"xlo{position}_{tag}": 2e-10,
+                       f"vso{position}_{tag}": 0.0 if rises else TYP.vdd,
+                       f"veo{position}_{tag}": TYP.vdd if rises else 0.0})
+    figures = characterise.edge_figures(values, TYP, _two_outputs(), "A", (("B", 1),), 3, load,
+                                        edge, LEAKAGE)
+    _, window, _, _ = deck.timeline(grid.SLEWS_NS[3], grid.LOADS_PF[load])
+    leak = (LEAKAGE[(("A", 0), ("B", 1))] + LEAKAGE[(("A", 1), ("B", 1))]) / 2 * window
+    internal = 2e-14 * TYP.vdd - leak - grid.LOADS_PF[load] * 1e-12 * TYP.vdd ** 2
+    outputs = figures["outputs"]
+    assert outputs["X"]["rises"] == (edge == 1) and outputs["Y"]["rises"] == (edge == 2)
+    assert outputs["X"]["energy"] == pytest.approx(internal / 2)
+    assert outputs["Y"]["energy"] == pytest.approx(internal / 2)
 
 
 def test_missing_layout_fails(tmp_path):

@@ -2,15 +2,18 @@
 # test_compare.py  kit comparison
 # ------------------------------------------------------------------------
 import os
+import shutil
+import subprocess
 
 import pytest
 
 from cases.liberty import cell, library, power, timing, write
-from sg13dp import compare
+from sg13dp import compare, libread
 from sg13dp.compare import CompareError, cell_figures, kit_figures, read_library
 from sg13dp.libread import LibertyError
 
 FIXTURES = os.path.join(os.path.dirname(__file__), "fixtures")
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 SLEW = 0.0966
 
 
@@ -161,15 +164,18 @@ def test_arc_missing_from_one_side_fails(tmp_path):
                            "sg13dp_xor2_1", "kit_xor2")
 
 
-def test_kit_sum_is_refused(tmp_path):
+def test_kit_side_of_two_loose_cells_is_refused(tmp_path):
     lib = _read(tmp_path, library([cell("case_xor2")]))
-    with pytest.raises(CompareError, match="sums are not built"):
+    with pytest.raises(CompareError, match="one cell or a composition"):
         kit_figures(lib, ["case_xor2", "case_xor2"])
 
 
 # ========================================================================
 # Document and command line
 # ========================================================================
+XOR2_ONLY = {"sg13dp_xor2_1": ["sg13g2_xor2_1"]}
+
+
 def _corners(tmp_path, revision="$Revision: 0.1.4 $"):
     """A project library directory and a kit tree for every corner."""
     lib_dir = tmp_path / "lib"
@@ -184,7 +190,8 @@ def _corners(tmp_path, revision="$Revision: 0.1.4 $"):
 
 def test_document_names_run_and_kit_revision(tmp_path):
     lib_dir, pdk = _corners(tmp_path, revision="$Revision: 9.8.7 $")
-    text = compare.document(compare.compare(lib_dir, pdk_root=pdk), "run Z, commit 0000000")
+    text = compare.document(compare.compare(lib_dir, XOR2_ONLY, pdk_root=pdk), "run Z, commit 0000000",
+                            XOR2_ONLY)
     assert text.count("run Z, commit 0000000") == len(compare.CORNERS)
     assert text.count("revision 9.8.7") == len(compare.CORNERS)
     assert "``sg13g2_stdcell_slow_1p08V_125C.lib``" in text
@@ -194,12 +201,13 @@ def test_document_names_run_and_kit_revision(tmp_path):
 def test_document_needs_a_run(tmp_path):
     lib_dir, pdk = _corners(tmp_path)
     with pytest.raises(CompareError, match="not named"):
-        compare.document(compare.compare(lib_dir, pdk_root=pdk), "  ")
+        compare.document(compare.compare(lib_dir, XOR2_ONLY, pdk_root=pdk), "  ", XOR2_ONLY)
 
 
 def test_main_writes_and_fails(tmp_path, monkeypatch, capsys):
     lib_dir, pdk = _corners(tmp_path)
     monkeypatch.setenv("PDK_ROOT", pdk)
+    monkeypatch.setattr(compare, "PAIRS", XOR2_ONLY)
     out = tmp_path / "comparison.rst"
     assert compare.main(["--lib-dir", lib_dir, "--run", "run Z", "--out", str(out)]) == 0
     assert "run Z" in out.read_text()
@@ -209,3 +217,141 @@ def test_main_writes_and_fails(tmp_path, monkeypatch, capsys):
     assert compare.main(["--lib-dir", lib_dir, "--run", "run Z", "--out", str(again)]) == 1
     assert capsys.readouterr().err.startswith("compare: cannot read")
     assert not again.exists()
+
+
+# ========================================================================
+# Interpolation
+# ========================================================================
+TABLE = """library (case) {
+  cell (c) {
+    pin (X) {
+      timing () {
+        cell_rise (t) {
+          index_1 ("1, 2, 4");
+          index_2 ("10, 20");
+          values ("1, 2", "3, 5", "7, 11");
+        }
+      }
+    }
+  }
+}
+"""
+
+
+def _rise_table(tmp_path, text=TABLE):
+    library_group = libread.read(write(tmp_path / "table.lib", text))
+    return library_group.one("cell", "c").one("pin", "X").each("timing")[0].each("cell_rise")[0]
+
+
+@pytest.mark.parametrize("slew,load,value", [
+    (4, 10, 7),          # on the grid
+    (1.5, 15, 2.75),     # 1.5 at slew 1 and 4.0 at slew 2, halfway
+    (3, 20, 8.0),        # halfway along the last slew segment
+    (5, 20, 14),         # past the end, along the last segment
+    (0, 10, -1),         # before the start, along the first segment
+    (2, 25, 6),          # past the load index
+])
+def test_interpolation_by_hand(tmp_path, slew, load, value):
+    assert libread.interpolate(_rise_table(tmp_path), slew, load) == pytest.approx(value)
+
+
+def test_interpolation_of_a_falling_index_fails(tmp_path):
+    with pytest.raises(LibertyError, match="does not rise"):
+        libread.interpolate(_rise_table(tmp_path, TABLE.replace('"1, 2, 4"', '"1, 2, 2"')), 3, 10)
+
+
+# ========================================================================
+# Kit compositions
+# ========================================================================
+POSITIVE = "positive_unate"
+
+
+def _composition_library(tmp_path, cells):
+    return _read(tmp_path, library(cells), "composition.lib")
+
+
+def _stage(name, rise, fall, sense=POSITIVE):
+    return cell(name, [timing("A", rise, fall, sense=sense), timing("B", rise, fall, sense=sense),
+                       power("A", 0.001, 0.001), power("B", 0.001, 0.001)], area=2.0, leakage=10.0)
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_composition_takes_the_slower_path_either_order(tmp_path, slow_first):
+    lib = _composition_library(tmp_path, [_stage("case_slow", 0.3, 0.3), _stage("case_fast", 0.1, 0.1),
+                                          _stage("case_out", 0.2, 0.2)])
+    branches = [("slow", ("case_slow", {"A": "A", "B": "B", "X": "n1"})),
+                ("fast", ("case_fast", {"A": "A", "B": "B", "X": "n2"}))]
+    if not slow_first:
+        branches.reverse()
+    joined = compare.Composition(
+        cells=dict(branches + [("out", ("case_out", {"A": "n1", "B": "n2", "X": "Y"}))]),
+        inputs=("A", "B"), outputs=("Y",))
+    figures = compare.composition_figures(lib, joined)
+
+    pin = 0.0057
+    first_delay, first_slew = 0.3 + SLEW + pin, 0.15 + SLEW + pin
+    load = 0.0648
+    assert figures["delay"][("Y", "A", "rise", load)] == pytest.approx(first_delay + 0.2 + first_slew + load)
+    assert figures["slew"][("Y", "A", "rise", load)] == pytest.approx(0.1 + first_slew + load)
+    assert (figures["area"], figures["leakage"], figures["energy"]) == (6.0, 30.0, None)
+
+
+def test_composition_follows_a_negative_sense(tmp_path):
+    lib = _composition_library(tmp_path, [_stage("case_first", 0.3, 0.1),
+                                          _stage("case_invert", 0.2, 0.05, sense="negative_unate")])
+    joined = compare.Composition(
+        cells={"first": ("case_first", {"A": "A", "B": "B", "X": "n"}),
+               "invert": ("case_invert", {"A": "n", "B": "B", "X": "Y"})},
+        inputs=("A", "B"), outputs=("Y",))
+    figures = compare.composition_figures(lib, joined)
+    pin, load = 0.0057, 0.0648
+
+    # Y rises after n falls, so the first stage's fall tables are used
+    fall_delay, fall_slew = 0.1 + SLEW + pin, 0.05 + SLEW + pin
+    assert figures["delay"][("Y", "A", "rise", load)] == pytest.approx(fall_delay + 0.2 + fall_slew + load)
+
+
+def test_composition_with_an_undriven_net_fails(tmp_path):
+    lib = _composition_library(tmp_path, [_stage("case_out", 0.2, 0.2)])
+    joined = compare.Composition(cells={"out": ("case_out", {"A": "A", "B": "nowhere", "X": "Y"})},
+                                 inputs=("A",), outputs=("Y",))
+    with pytest.raises(CompareError, match="nothing drives"):
+        compare.composition_figures(lib, joined)
+
+
+def test_composition_with_an_unknown_pin_fails(tmp_path):
+    lib = _composition_library(tmp_path, [_stage("case_out", 0.2, 0.2)])
+    joined = compare.Composition(cells={"out": ("case_out", {"A": "A", "Q": "B", "X": "Y"})},
+                                 inputs=("A", "B"), outputs=("Y",))
+    with pytest.raises(CompareError, match="no pin Q"):
+        compare.composition_figures(lib, joined)
+
+
+def test_composition_without_a_timing_sense_fails(tmp_path):
+    lib = _composition_library(tmp_path, [cell("case_out")])
+    joined = compare.Composition(cells={"out": ("case_out", {"A": "A", "B": "B", "X": "Y"})},
+                                 inputs=("A", "B"), outputs=("Y",))
+    with pytest.raises(CompareError, match="timing_sense None"):
+        compare.composition_figures(lib, joined)
+
+
+def test_full_adder_composition_agrees_with_opensta(tmp_path):
+    if shutil.which("sta") is None:
+        pytest.fail("sta is not on PATH")
+    liberty = compare.kit_path("typ_1p20V_25C")
+    env = dict(os.environ, KIT_LIBERTY=liberty, KIT_NETLIST=os.path.join(CASES, "fa_kit.v"))
+    run = subprocess.run(["sta", "-no_init", "-exit", os.path.join(CASES, "fa_kit_sta.tcl")],
+                         capture_output=True, text=True, env=env, cwd=str(tmp_path))
+    assert run.returncode == 0, run.stderr
+
+    arrivals, path = {}, None
+    for line in run.stdout.splitlines():
+        if line.startswith("path "):
+            path = tuple(line.split()[1:])
+        elif line.strip().endswith("data arrival time"):
+            arrivals[path] = float(line.split()[0])
+    assert len(arrivals) == 12
+
+    figures = compare.composition_figures(read_library(liberty), compare.FULL_ADDER)
+    for (source, output, edge), arrival in arrivals.items():
+        assert figures["delay"][(output, source, edge, 0.0648)] == pytest.approx(arrival, rel=0.01)

@@ -103,10 +103,6 @@ def edge_of(sense, output_rises):
 # ========================================================================
 def transient_job(cell, corner, pin, state, slew_index, load_indices, stage):
     outputs = logic.switching(cell.function, pin, state)
-    if len(outputs) > 1:
-        raise CharError(f"{cell.name}: {' and '.join(outputs)} both switch when {pin} moves under "
-                        f"{deck.state_text(state)}, and the loads and energy of such edges "
-                        "are not characterised")
     loads = [(index, grid.LOADS_PF[index]) for index in load_indices]
     text, names = deck.transient(cell.name, cell.netlist, cell.ports, corner, cell.function,
                                  pin, state, grid.SLEWS_NS[slew_index], loads, outputs)
@@ -144,6 +140,9 @@ def edge_figures(values, corner, cell, pin, state, slew_index, load_index, edge,
     """Delay, slew and energy of each switching output, and the input charge.
 
     leakage maps every input state to the power that VDD gives it at DC.
+    Every switching output carries the load, and where an edge switches
+    several outputs each holds an equal share of the internal energy, so
+    that a tool adding the groups of all of them counts it once.
     """
     vdd = corner.vdd
     load = grid.LOADS_PF[load_index]
@@ -159,7 +158,10 @@ def edge_figures(values, corner, cell, pin, state, slew_index, load_index, edge,
     where = f"{cell.name} {pin} edge {edge} under {deck.state_text(state)}, " \
             f"slew {grid.SLEWS_NS[slew_index]} ns, load {load} pF at {corner.name}"
     settled = min(SETTLED * vdd, SETTLED_ENERGY_J / (load * 1e-12 * vdd))
-    for position, (output, sense) in enumerate(logic.switching(cell.function, pin, state).items()):
+    switching = logic.switching(cell.function, pin, state)
+    rising = [output for output, sense in switching.items() if edge_of(sense, True) == edge]
+    internal = supply - leak - len(rising) * load * 1e-12 * vdd * vdd
+    for position, (output, sense) in enumerate(switching.items()):
         name = f"o{position}_{tag}"
         rises = edge_of(sense, True) == edge
         start, end = values[f"vs{name}"], values[f"ve{name}"]
@@ -173,9 +175,8 @@ def edge_figures(values, corner, cell, pin, state, slew_index, load_index, edge,
         slew = values[f"sl{name}"]
         if slew <= 0:
             raise CharError(f"{output} has a slew of {slew:.3g} s: {where}")
-        energy = supply - leak - (load * 1e-12 * vdd * vdd if rises else 0.0)
         outputs[output] = {"rises": rises, "delay": values[f"dly{name}"], "slew": slew,
-                           "energy": energy, "supply": supply}
+                           "energy": internal / len(switching), "supply": supply}
     return {"capacitance": capacitance, "outputs": outputs}
 
 

@@ -26,11 +26,12 @@ def _when(when):
     return f'        when : "{when}";\n' if when else ""
 
 
-def timing(related, rise, fall, when=None):
+def timing(related, rise, fall, when=None, sense=None):
     """A timing group with delays rise and fall and slews half of them."""
     return (f"      timing () {{\n"
             f'        related_pin : "{related}";\n'
             f"        timing_type : combinational;\n"
+            + (f"        timing_sense : {sense};\n" if sense else "")
             + _when(when)
             + _table("cell_rise", "delay_3x4", rise)
             + _table("rise_transition", "delay_3x4", rise / 2)

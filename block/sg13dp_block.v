@@ -55,8 +55,8 @@ module sg13dp_block (
       sg13g2_a22oi_1 u_gp_n   (.A1(s[i]), .A2(k[i]), .B1(p[i]), .B2(c[i]), .Y(cn[i]));
       sg13g2_inv_1   u_gp_c   (.A(cn[i]), .Y(c[i+1]));
 
-      // complement of the sum bit: sg13g2_xnor2_1
-      sg13g2_xnor2_1 u_sb     (.A(p[i]), .B(c[i]), .Y(sb[i]));
+      // complement of the sum bit
+      sg13dp_xnor2_1 u_sb     (.A(p[i]), .B(c[i]), .X(sb[i]));
 
       // strobe gate: sg13g2_inv_1, sg13g2_nor2_2 and sg13g2_nand2_2
       sg13g2_inv_1   u_en_n   (.A(en_in), .Y(enb[i]));

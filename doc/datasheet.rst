@@ -123,6 +123,10 @@ state that the cell reached by the opposite edge of the same input. The
 output must start and end within 2 % of its rails in every window, or the
 run is refused.
 
+Where one input edge switches two outputs, as every edge of the full adder
+that changes its carry does, both outputs carry the table's load in the run
+and both are measured. An output that does not switch carries 1 fF.
+
 2.2 Energy, capacitance and leakage
 -----------------------------------
 
@@ -134,7 +138,11 @@ Figure                    Definition
 rise_power and fall_power energy drawn from VDD from the start of the input
                           ramp until the output has settled, less leakage
                           and, for a rising output, less the load's
-                          C VDD\ :sup:`2`, in pJ
+                          C VDD\ :sup:`2`, in pJ. Where one edge switches
+                          two outputs, the load energy of each rising one is
+                          taken off and each output's group holds half of
+                          what remains, so that a timer that adds the groups
+                          of both outputs counts the edge once
 capacitance               charge drawn from the input source over its edge
                           and the settling that follows, divided by VDD, at
                           the middle of the grid, as the mean over the other

@@ -119,7 +119,7 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_netlist_that_does_not_compile_fails(tmp_path):
-    path = faulty_copy(str(tmp_path), "sg13g2_xnor2_1 u_sb", "sg13g2_xnor9_1 u_sb")
+    path = faulty_copy(str(tmp_path), "sg13g2_nand2_2 u_dn", "sg13g2_nand9_2 u_dn")
     with pytest.raises(BenchError, match="iverilog failed"):
         simulate(path, str(tmp_path))
 

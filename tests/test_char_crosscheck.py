@@ -2,13 +2,10 @@
 # test_char_crosscheck.py  characteriser figures against independent checks
 # ------------------------------------------------------------------------
 import os
-import re
-import shutil
-import string
-import subprocess
 
 import pytest
 
+import spicerun
 from sg13dp import libread
 
 ROOT          = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -19,7 +16,6 @@ DECK          = os.path.join(ROOT, "tests", "cases", "xor2_crosscheck.sp")
 CELL          = "sg13dp_xor2_1"
 VDD           = 1.2
 RAMP_PER_SLEW = 1 / 0.6          # 0 to 100 % ramp per 20 to 80 % slew
-OSDI          = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 # deck runs: input slew (ns), load (pF), window per edge (ns), time step
 RUNS = {
@@ -65,79 +61,10 @@ def _table(kind, related, when, table, slew, load):
 # ========================================================================
 # ngspice runs
 # ========================================================================
-def _measure_names():
-    return re.findall(r"^\.meas\s+tran\s+(\w+)", open(DECK).read(), re.M | re.I)
-
-
-def _deck_text(run, models):
+def _fields(run):
     slew, load, window, step = RUNS[run]
-    template = string.Template(open(DECK).read())
-    return template.substitute(models=models, netlist=NETLIST, ramp=f"{slew * RAMP_PER_SLEW:.6g}n",
-                               window=f"{window}n", load=f"{load}p", step=step)
-
-
-def _parse(run, log, names):
-    problems = [line.strip() for line in log.splitlines()
-                if re.search(r"error|failed|too small|aborted|not found|unknown|undefined|"
-                             r"could not|no such", line, re.I)]
-    if problems:
-        raise AssertionError(f"ngspice {run} run reported: " + " | ".join(problems[:3]))
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{name}\s*=\s*(\S+)(?:\s+(?:targ|from|at)=.*)?$", log, re.M)
-        if len(found) != 1:
-            raise AssertionError(f"ngspice {run} run printed {name} {len(found)} times, not once")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise AssertionError(f"ngspice {run} run printed {name} as {found[0]!r}") from None
-    return values
-
-
-def _simulate(folder):
-    if shutil.which("ngspice") is None:
-        raise AssertionError("ngspice is not on the PATH")
-    for path, what in ((NETLIST, "the extracted netlist"), (DECK, "the deck")):
-        if not os.path.isfile(path):
-            raise AssertionError(f"{what} {os.path.relpath(path, ROOT)} is missing")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise AssertionError("PDK_ROOT is not set")
-    ngspice_dir = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice")
-    models = os.path.join(ngspice_dir, "models", "cornerMOSlv.lib")
-    plugins = [os.path.join(ngspice_dir, "osdi", name) for name in OSDI]
-    for path in [models] + plugins:
-        if not os.path.isfile(path):
-            raise AssertionError(f"kit file {path} is missing")
-
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in plugins))
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-
-    # both runs side by side, one thread each
-    processes = {}
-    for run in RUNS:
-        deck = os.path.join(folder, f"{run}.sp")
-        with open(deck, "w") as handle:
-            handle.write(_deck_text(run, models))
-        with open(os.path.join(folder, f"{run}.log"), "w") as log:
-            processes[run] = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, env=environment,
-                                              stdout=log, stderr=subprocess.STDOUT)
-    for run, process in processes.items():
-        try:
-            process.wait(timeout=120)
-        except subprocess.TimeoutExpired:
-            process.kill()
-            raise AssertionError(f"ngspice {run} run took more than 120 s") from None
-        if process.returncode != 0:
-            raise AssertionError(f"ngspice {run} run ended with code {process.returncode}")
-
-    names = _measure_names()
-    figures = {}
-    for run in RUNS:
-        log = open(os.path.join(folder, f"{run}.log")).read().replace("\r", "\n")
-        figures[run] = _parse(run, log, names)
-    return figures
+    return {"ramp": f"{slew * RAMP_PER_SLEW:.6g}n", "window": f"{window}n",
+            "load": f"{load}p", "step": step}
 
 
 @pytest.fixture(scope="module")
@@ -145,7 +72,8 @@ def deck(tmp_path_factory):
     # a failure is kept and raised in each test, so that the tests fail
     # rather than error in setup
     try:
-        return _simulate(tmp_path_factory.mktemp("crosscheck"))
+        return spicerun.simulate(tmp_path_factory.mktemp("crosscheck"), DECK, NETLIST,
+                                 {run: _fields(run) for run in RUNS}, ROOT)
     except AssertionError as error:
         return error
 

@@ -65,6 +65,16 @@ def test_uncontacted_strip_gets_no_contact():
     assert contacts.count() == 2 * len(stack.contact_y())
 
 
+def test_lift_raises_only_its_own_column():
+    stack = Stack(type="nmos", w=0.75, nf=2, contact_margin=(0.07, 0.115),
+                  contact_lift="0 0.34 0")
+    assert stack.contact_y(0) == stack.contact_y(2) == stack.contact_y()
+    assert len(stack.contact_y(0)) == 2
+    lifted = stack.contact_y(1)
+    assert len(lifted) == 1 and lifted[0] >= 0.41 - 1e-9
+    assert stack.column_box(1)[1] > stack.column_box(0)[1]
+
+
 # ========================================================================
 # Refusals, each with the legal value just inside the limit
 # ========================================================================
@@ -86,6 +96,8 @@ CASES = [
     ("contact margin under Cnt.c", {"contact_margin": (0.065, 0.07)},
      {"contact_margin": (0.07, 0.07)}),
     ("no room for a contact", {"w": 0.295}, {"w": 0.30}),
+    ("contact lifted off the finger", {"contact_lift": "0 0.205 0"}, {"contact_lift": "0 0.20 0"}),
+    ("contact lift off grid", {"contact_lift": "0 0.002 0"}, {"contact_lift": "0 0.005 0"}),
     ("gate contact gap under Cnt.e", {"gate_contacts": "above none", "gate_contact_gap": 0.135},
      {"gate_contacts": "above none", "gate_contact_gap": 0.14}),
     ("unknown gate contact side", {"gate_contacts": "left none"}, {"gate_contacts": "below none"}),

@@ -4,9 +4,10 @@
 import klayout.db as db
 
 from sg13dp.pcells.mos_stack import MosStack
+from sg13dp.pcells.xnor2 import Xnor2
 from sg13dp.pcells.xor2 import Xor2
 
-CELLS = {"sg13dp_xor2_1": Xor2}
+CELLS = {"sg13dp_xor2_1": Xor2, "sg13dp_xnor2_1": Xnor2}
 
 _library = None
 

@@ -57,7 +57,7 @@ class Stack:
 
     def __init__(self, type="nmos", w=0.5, l=tech.L_MIN, nf=1, nets=None,
                  contacts=None, strips=None, contact_dx=None,
-                 contact_margin=(RULES["Cnt.c"], RULES["Cnt.c"]),
+                 contact_margin=(RULES["Cnt.c"], RULES["Cnt.c"]), contact_lift=None,
                  gate_contacts=None, gate_contact_gap=RULES["Cnt.e"],
                  gate_contact_dx=None, tap="none", tap_gap=0.33,
                  tap_span=None):
@@ -105,6 +105,13 @@ class Stack:
         span = w - sum(self.contact_margin)
         if any(self.contacts) and span < RULES["Cnt.a"] - 1e-9:
             raise StackError(f"finger width {w} um leaves no room for a contact")
+        self.contact_lift = [_number(d, "contact_lift") for d in
+                             _list(contact_lift, nf + 1, 0.0, "contact_lift")]
+        for i, lift in enumerate(self.contact_lift):
+            if lift < -1e-9 or not tech.on_grid(lift):
+                raise StackError(f"contact lift {lift} um of strip {i} is negative or off the grid")
+            if self.contacts[i] and span - lift < RULES["Cnt.a"] - 1e-9:
+                raise StackError(f"contact lift {lift} um leaves strip {i} no room for a contact")
 
         self.gate_contacts = [str(g) for g in _list(gate_contacts, nf, "none", "gate_contacts")]
         for g in self.gate_contacts:
@@ -176,9 +183,11 @@ class Stack:
             raise StackError(f"contact of strip {i} does not fit its strip")
         return x0
 
-    def contact_y(self):
-        """Bottom edges of the contacts in one column."""
+    def contact_y(self, i=None):
+        """Bottom edges of the contacts in strip i's column, or in an unlifted one."""
         bottom, top = self.contact_margin[0], self.w - self.contact_margin[1]
+        if i is not None:
+            bottom += self.contact_lift[i]
         size, pitch = RULES["Cnt.a"], RULES["Cnt.a"] + RULES["Cnt.b"]
         count = int(math.floor((top - bottom - size) / pitch + 1e-9)) + 1
         used = size + (count - 1) * pitch
@@ -188,7 +197,7 @@ class Stack:
     def column_box(self, i):
         """Metal1 over strip i's contacts, (x0, y0, x1, y1)."""
         x0 = self.contact_x(i)
-        ys = self.contact_y()
+        ys = self.contact_y(i)
         cap = RULES["M1.c1"]
         return (x0, ys[0] - cap, x0 + RULES["Cnt.a"], ys[-1] + RULES["Cnt.a"] + cap)
 
@@ -233,12 +242,11 @@ def draw(layout, cell, stack):
         _box(cell, layer["GATPOLY"], s.gate_x[i], -cap, s.gate_x[i] + s.l, s.w + cap)
 
     # source and drain contacts
-    ys = s.contact_y()
     for i in range(s.nf + 1):
         if not s.contacts[i]:
             continue
         x0 = s.contact_x(i)
-        for y0 in ys:
+        for y0 in s.contact_y(i):
             _box(cell, layer["CONT"], x0, y0, x0 + RULES["Cnt.a"], y0 + RULES["Cnt.a"])
         _box(cell, layer["METAL1"], *s.column_box(i))
 
@@ -309,6 +317,7 @@ class MosStack(db.PCellDeclarationHelper):
         self.param("contact_dx", self.TypeString, "Contact shifts (um)", default="")
         self.param("contact_bottom", self.TypeDouble, "Contact margin, bottom", default=RULES["Cnt.c"])
         self.param("contact_top", self.TypeDouble, "Contact margin, top", default=RULES["Cnt.c"])
+        self.param("contact_lift", self.TypeString, "Contact lifts (um)", default="")
         self.param("gate_contacts", self.TypeString, "Gate contacts", default="")
         self.param("gate_contact_gap", self.TypeDouble, "Gate contact gap", default=RULES["Cnt.e"])
         self.param("gate_contact_dx", self.TypeString, "Gate contact shifts", default="")
@@ -328,7 +337,7 @@ class MosStack(db.PCellDeclarationHelper):
 
 
 PARAMS = ("type", "w", "l", "nf", "nets", "contacts", "strips", "contact_dx",
-          "contact_bottom", "contact_top", "gate_contacts", "gate_contact_gap",
+          "contact_bottom", "contact_top", "contact_lift", "gate_contacts", "gate_contact_gap",
           "gate_contact_dx", "tap", "tap_gap", "tap_span")
 
 
@@ -340,6 +349,7 @@ def stack_from_params(p):
                  strips=p.get("strips") or None, contact_dx=p.get("contact_dx") or None,
                  contact_margin=(p.get("contact_bottom", RULES["Cnt.c"]),
                                  p.get("contact_top", RULES["Cnt.c"])),
+                 contact_lift=p.get("contact_lift") or None,
                  gate_contacts=p.get("gate_contacts") or None,
                  gate_contact_gap=p.get("gate_contact_gap", RULES["Cnt.e"]),
                  gate_contact_dx=p.get("gate_contact_dx") or None,

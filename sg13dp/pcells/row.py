@@ -62,7 +62,7 @@ class RowCell:
         values = {"l": tech.L_MIN, "contact_bottom": 0.07, "contact_top": 0.07,
                   "gate_contact_gap": 0.14, "tap": "none", "tap_gap": 0.33}
         values.update(params)
-        for key in ("nets", "contacts", "strips", "contact_dx", "gate_contacts",
+        for key in ("nets", "contacts", "strips", "contact_dx", "contact_lift", "gate_contacts",
                     "gate_contact_dx", "tap_span"):
             value = values.get(key, "")
             values[key] = value if isinstance(value, str) else " ".join(str(v) for v in value)

@@ -1,0 +1,90 @@
+# ------------------------------------------------------------------------
+# spicerun.py  ngspice runs of the cross-check decks
+# ------------------------------------------------------------------------
+import os
+import re
+import shutil
+import string
+import subprocess
+
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+PROBLEM = re.compile(r"error|failed|too small|aborted|not found|unknown|undefined|"
+                     r"could not|no such", re.I)
+TIMEOUT_S = 120
+
+
+def measure_names(deck):
+    return re.findall(r"^\.meas\s+tran\s+(\w+)", open(deck).read(), re.M | re.I)
+
+
+def parse(run, log, names):
+    problems = [line.strip() for line in log.splitlines() if PROBLEM.search(line)]
+    if problems:
+        raise AssertionError(f"ngspice {run} run reported: " + " | ".join(problems[:3]))
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name}\s*=\s*(\S+)(?:\s+(?:targ|from|at)=.*)?$", log, re.M)
+        if len(found) != 1:
+            raise AssertionError(f"ngspice {run} run printed {name} {len(found)} times, not once")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise AssertionError(f"ngspice {run} run printed {name} as {found[0]!r}") from None
+    return values
+
+
+def kit_models():
+    """Path of the kit's MOS corner library, after checking the plug-ins."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise AssertionError("PDK_ROOT is not set")
+    ngspice_dir = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice")
+    models = os.path.join(ngspice_dir, "models", "cornerMOSlv.lib")
+    plugins = [os.path.join(ngspice_dir, "osdi", name) for name in OSDI]
+    for path in [models] + plugins:
+        if not os.path.isfile(path):
+            raise AssertionError(f"kit file {path} is missing")
+    return models, plugins
+
+
+def simulate(folder, deck, netlist, runs, root):
+    """Every run of deck, side by side with one thread each.
+
+    runs maps a run's name to the values that fill the deck's template,
+    besides models and netlist. Returns {run: {measure: value}}.
+    """
+    if shutil.which("ngspice") is None:
+        raise AssertionError("ngspice is not on the PATH")
+    for path, what in ((netlist, "the extracted netlist"), (deck, "the deck")):
+        if not os.path.isfile(path):
+            raise AssertionError(f"{what} {os.path.relpath(path, root)} is missing")
+    models, plugins = kit_models()
+
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in plugins))
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+
+    template = string.Template(open(deck).read())
+    processes = {}
+    for run, fields in runs.items():
+        path = os.path.join(folder, f"{run}.sp")
+        with open(path, "w") as handle:
+            handle.write(template.substitute(models=models, netlist=netlist, **fields))
+        with open(os.path.join(folder, f"{run}.log"), "w") as log:
+            processes[run] = subprocess.Popen(["ngspice", "-b", path], cwd=folder, env=environment,
+                                              stdout=log, stderr=subprocess.STDOUT)
+    for run, process in processes.items():
+        try:
+            process.wait(timeout=TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            process.kill()
+            raise AssertionError(f"ngspice {run} run took more than {TIMEOUT_S} s") from None
+        if process.returncode != 0:
+            raise AssertionError(f"ngspice {run} run ended with code {process.returncode}")
+
+    names = measure_names(deck)
+    figures = {}
+    for run in runs:
+        log = open(os.path.join(folder, f"{run}.log")).read().replace("\r", "\n")
+        figures[run] = parse(run, log, names)
+    return figures

@@ -8,13 +8,13 @@ CoreSite rows.
 
 ## Cells
 
-The first release holds the cells below. Only the XOR2 is drawn and
-characterised so far, and the rest stand on the open list, `signoff/pending`.
+The first release holds the cells below. Only the XOR2 and the XNOR2 are
+drawn and characterised so far, and the rest stand on the open list, `signoff/pending`.
 
 | Cell | Function | Sites | State |
 |---|---|---|---|
 | sg13dp_xor2_1 | X = A ^ B | 8 | drawn, DRC, LVS, LEF and abutment clean, Liberty and timing Verilog at three corners, routed in the block |
-| sg13dp_xnor2_1 | X = !(A ^ B) | | not drawn |
+| sg13dp_xnor2_1 | X = !(A ^ B) | 8 | drawn, DRC, LVS, LEF and abutment clean, Liberty and timing Verilog at three corners, routed in the block |
 | sg13dp_fa_1 | mirror full adder | | not drawn |
 | sg13dp_gp_1 | carry generate/propagate | | not drawn |
 | sg13dp_updn_1 | strobe gate | | not drawn |

@@ -21,7 +21,7 @@ module sg13dp_block (
   // Internal names differ from the ports in more than case, because the
   // SPICE netlists that LVS compares fold case.
   wire [7:0] a_in, b_in, d_in;
-  wire [7:0] t, g, s, p, cn, sb, enb, up_core, dn_core;
+  wire [7:0] s, p, cn, sb, enb, up_core, dn_core;
   wire [8:0] k, c;
   wire       en_in;
 
@@ -42,11 +42,8 @@ module sg13dp_block (
       sg13g2_buf_1 u_in_b (.A(B[i]), .X(b_in[i]));
       sg13g2_buf_1 u_in_d (.A(D[i]), .X(d_in[i]));
 
-      // full adder: two XOR2 rows, sg13g2_and2_1 and sg13g2_a21o_1
-      sg13dp_xor2_1  u_fa_t   (.A(a_in[i]), .B(b_in[i]), .X(t[i]));
-      sg13dp_xor2_1  u_fa_s   (.A(t[i]), .B(d_in[i]), .X(s[i]));
-      sg13g2_and2_1  u_fa_g   (.A(a_in[i]), .B(b_in[i]), .X(g[i]));
-      sg13g2_a21o_1  u_fa_k   (.A1(t[i]), .A2(d_in[i]), .B1(g[i]), .X(k[i+1]));
+      // three-operand adder row
+      sg13dp_fa_1    u_fa     (.A(a_in[i]), .B(b_in[i]), .CI(d_in[i]), .CO(k[i+1]), .S(s[i]));
 
       // propagate
       sg13dp_xor2_1  u_p      (.A(s[i]), .B(k[i]), .X(p[i]));

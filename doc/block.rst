@@ -47,10 +47,10 @@ replaced by the sg13dp cell in the landing that draws it.
 =================== ===================================================== ==================
 Slice cell          Cells in the block                                    Output
 =================== ===================================================== ==================
-sg13dp_fa_1         sg13dp_xor2_1 x 2, sg13g2_and2_1, sg13g2_a21o_1       s(i), k(i+1)
+sg13dp_fa_1         sg13dp_fa_1 (D on CI)                                 s(i), k(i+1)
 sg13dp_xor2_1       sg13dp_xor2_1                                         p(i)
 sg13dp_gp_1         sg13g2_a22oi_1, sg13g2_inv_1                          c(i+1)
-sg13dp_xnor2_1      sg13g2_xnor2_1                                        SB(i)
+sg13dp_xnor2_1      sg13dp_xnor2_1                                        SB(i)
 sg13dp_updn_1       sg13g2_inv_1, sg13g2_nor2_2, sg13g2_nand2_2           UP(i), DN(i)
 =================== ===================================================== ==================
 

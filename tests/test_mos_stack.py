@@ -108,6 +108,12 @@ CASES = [
      {"gate_contacts": "above none", "gate_contact_dx": "0.115 0"}),
     ("two gate pads too close", {"gate_contacts": "below below", "gate_contact_dx": "0.03 -0.03"},
      {"gate_contacts": "below below", "gate_contact_dx": "0.015 -0.015"}),
+    ("one gate contact gap under Cnt.e", {"gate_contacts": "above none", "gate_contact_gaps": "0.135 0.14"},
+     {"gate_contacts": "above none", "gate_contact_gaps": "0.14 0.14"}),
+    ("gate contact gaps count", {"gate_contact_gaps": "0.14"}, {"gate_contact_gaps": "0.14 0.2"}),
+    ("two gate pads too close in height", {"gate_contacts": "below below", "gate_contact_dx": "0.03 -0.03",
+                                           "gate_contact_gaps": "0.14 0.615"},
+     {"gate_contacts": "below below", "gate_contact_dx": "0.03 -0.03", "gate_contact_gaps": "0.14 0.62"}),
     ("unknown tap", {"tap": "side"}, {"tap": "top"}),
     ("contact pushed onto the gate", {"contact_dx": "0 0.005 0"}, {"contact_dx": "0 0 0"}),
     ("end contact pushed off Activ", {"contact_dx": "-0.005 0 0"}, {"contact_dx": "0 0 0"}),
@@ -119,6 +125,12 @@ def test_refuses_illegal_and_accepts_the_limit(name, bad, good):
     with pytest.raises(StackError):
         Stack(**{**LEGAL, **bad})
     Stack(**{**LEGAL, **good})
+
+
+def test_gate_contact_gaps_set_each_contact_height():
+    stack = Stack(type="nmos", w=0.5, nf=2, gate_contacts="above above", gate_contact_gaps="0.14 0.5")
+    assert [round(stack.gate_contact_box(i)[1], 3) for i in range(2)] == [0.64, 1.0]
+    assert Stack(type="nmos", w=0.5, nf=2, gate_contacts="above above").gate_contact_gaps == [0.14, 0.14]
 
 
 def test_row_cell_refuses_before_klayout_can_swallow_the_error():

@@ -60,7 +60,7 @@ class Stack:
                  contact_margin=(RULES["Cnt.c"], RULES["Cnt.c"]), contact_lift=None,
                  gate_contacts=None, gate_contact_gap=RULES["Cnt.e"],
                  gate_contact_dx=None, tap="none", tap_gap=0.33,
-                 tap_span=None):
+                 tap_span=None, gate_contact_gaps=None):
         if type not in TYPES:
             raise StackError(f"type {type!r} is not one of {', '.join(TYPES)}")
         if tap not in TAPS:
@@ -120,6 +120,10 @@ class Stack:
         if gate_contact_gap < RULES["Cnt.e"] - 1e-9:
             raise StackError(f"gate contact gap under Cnt.e ({RULES['Cnt.e']} um)")
         self.gate_contact_gap = gate_contact_gap
+        self.gate_contact_gaps = [_number(g, "gate_contact_gaps") for g in
+                                  _list(gate_contact_gaps, nf, gate_contact_gap, "gate_contact_gaps")]
+        if min(self.gate_contact_gaps) < RULES["Cnt.e"] - 1e-9:
+            raise StackError(f"gate contact gap under Cnt.e ({RULES['Cnt.e']} um)")
         self.gate_contact_dx = [_number(d, "gate_contact_dx") for d in
                                 _list(gate_contact_dx, nf, 0.0, "gate_contact_dx")]
         self.tap_gap = tap_gap
@@ -143,6 +147,9 @@ class Stack:
                 if not 0 <= j < self.nf:
                     continue
                 other = self.gate_pad(j) if self.gate_contacts[j] == self.gate_contacts[i] else None
+                # a pad at another height meets only the neighbouring gate
+                if other and (other[1] - pad[3] >= space - 1e-9 or pad[1] - other[3] >= space - 1e-9):
+                    other = None
                 left, right = (other[0], other[2]) if other else (self.gate_x[j], self.gate_x[j] + self.l)
                 gap = left - pad[2] if j > i else pad[0] - right
                 if gap < space - 1e-9:
@@ -208,7 +215,8 @@ class Stack:
             return None
         size = RULES["Cnt.a"]
         x0 = _grid(self.gate_center(i) - size / 2 + self.gate_contact_dx[i])
-        y0 = self.w + self.gate_contact_gap if side == "above" else -self.gate_contact_gap - size
+        gap = self.gate_contact_gaps[i]
+        y0 = self.w + gap if side == "above" else -gap - size
         return (x0, y0, x0 + size, y0 + size)
 
     def gate_pad(self, i):
@@ -321,6 +329,8 @@ class MosStack(db.PCellDeclarationHelper):
         self.param("gate_contacts", self.TypeString, "Gate contacts", default="")
         self.param("gate_contact_gap", self.TypeDouble, "Gate contact gap", default=RULES["Cnt.e"])
         self.param("gate_contact_dx", self.TypeString, "Gate contact shifts", default="")
+        self.param("gate_contact_gaps", self.TypeString, "Gate contact gaps, one per gate",
+                   default="")
         self.param("tap", self.TypeString, "Tap", default="none",
                    choices=[(t, t) for t in TAPS])
         self.param("tap_gap", self.TypeDouble, "Tap gap", default=0.33)
@@ -338,7 +348,7 @@ class MosStack(db.PCellDeclarationHelper):
 
 PARAMS = ("type", "w", "l", "nf", "nets", "contacts", "strips", "contact_dx",
           "contact_bottom", "contact_top", "contact_lift", "gate_contacts", "gate_contact_gap",
-          "gate_contact_dx", "tap", "tap_gap", "tap_span")
+          "gate_contact_dx", "tap", "tap_gap", "tap_span", "gate_contact_gaps")
 
 
 def stack_from_params(p):
@@ -353,5 +363,6 @@ def stack_from_params(p):
                  gate_contacts=p.get("gate_contacts") or None,
                  gate_contact_gap=p.get("gate_contact_gap", RULES["Cnt.e"]),
                  gate_contact_dx=p.get("gate_contact_dx") or None,
+                 gate_contact_gaps=p.get("gate_contact_gaps") or None,
                  tap=p.get("tap", "none"), tap_gap=p.get("tap_gap", 0.33),
                  tap_span=[_number(v, "tap_span") for v in span.split()] or None)

@@ -63,7 +63,7 @@ class RowCell:
                   "gate_contact_gap": 0.14, "tap": "none", "tap_gap": 0.33}
         values.update(params)
         for key in ("nets", "contacts", "strips", "contact_dx", "contact_lift", "gate_contacts",
-                    "gate_contact_dx", "tap_span"):
+                    "gate_contact_dx", "gate_contact_gaps", "tap_span"):
             value = values.get(key, "")
             values[key] = value if isinstance(value, str) else " ".join(str(v) for v in value)
         stack = stack_from_params(values)

@@ -1,0 +1,165 @@
+.. ------------------------------------------------------------------------
+.. cells.rst  circuits and layouts of the sg13dp row cells
+.. ------------------------------------------------------------------------
+
+=================
+1. sg13dp_xnor2_1
+=================
+
+sg13dp_xnor2_1 is a two-input exclusive NOR of drive strength 1, 8 sites
+wide (3.84 um x 3.78 um, 14.5152 um2). It is the dual of sg13dp_xor2_1: a
+NAND2 makes n1 = !(A B), and an OAI21 gives X = !((A | B) n1). All NMOS are
+0.75 um wide and all PMOS 1.01 um, with L = 0.13 um (sg13_lv devices).
+
+1.1 Ports
+---------
+
+The ports are listed in the order of the schematic and the LEF.
+
+==== ========= =====================================================
+Port Direction Description
+==== ========= =====================================================
+A    input     data input
+B    input     data input
+X    output    X = !(A ^ B)
+VDD  supply    1.2 V rail, Metal1 at the cell's top edge
+VSS  ground    0 V rail, Metal1 at the cell's bottom edge
+==== ========= =====================================================
+
+1.2 Circuit and layout
+----------------------
+
+The devices are listed below. In the OAI21's pull-down the n1 device sits
+at the VSS side, with A and B in parallel between it and X.
+
+====== ====== ==== ====== ======== ==========
+Device Gate   Type Drain  Source   W (um)
+====== ====== ==== ====== ======== ==========
+MN0    B      n    X      p        0.75
+MN1    A      n    X      p        0.75
+MN2    n1     n    p      VSS      0.75
+MN3    B      n    n1     m        0.75
+MN4    A      n    m      VSS      0.75
+MP0    B      p    k      VDD      1.01
+MP1    A      p    X      k        1.01
+MP2    n1     p    X      VDD      1.01
+MP3    A      p    n1     VDD      1.01
+MP4    B      p    n1     VDD      1.01
+====== ====== ==== ====== ======== ==========
+
+The gate columns are, left to right, B, A, n1, A and B, with one NMOS and
+one PMOS on each straight gate, as in the XOR2. Both diffusions run
+unbroken.
+
+===== =========================================================
+Row   Strips, left to right
+===== =========================================================
+NMOS  p, X, p, VSS, m, n1
+PMOS  VDD, k, X, VDD, n1, VDD
+===== =========================================================
+
+The two p strips meet on a Metal1 bar along the bottom of the NMOS
+(y = 0.50 to 0.66 um), just above Metal1 track 1. The X strip between them
+has a single contact lifted clear of the bar, which mos_stack draws with its
+``contact_lift`` parameter. B joins its outer gates with a GatPoly bridge
+above the PMOS. The pins of A and B lie on the lower lane and X shares the
+upper lane with n1.
+
+==============
+2. sg13dp_fa_1
+==============
+
+sg13dp_fa_1 is the 28-transistor mirror full adder of drive strength 1,
+18 sites wide (8.64 um x 3.78 um, 32.6592 um2), with S = A ^ B ^ CI and
+CO = A B + CI (A + B). The kit has no full adder, so it is compared with
+sg13g2_xor2_1 x 2, sg13g2_and2_1 and sg13g2_a21o_1 in the kit comparison.
+
+2.1 Ports
+---------
+
+The ports are listed in the order of the schematic and the LEF.
+
+==== ========= =====================================================
+Port Direction Description
+==== ========= =====================================================
+A    input     operand
+B    input     operand
+CI   input     carry in, the ripple input of the slice
+CO   output    CO = A B + CI (A + B)
+S    output    S = A ^ B ^ CI
+VDD  supply    1.2 V rail, Metal1 at the cell's top edge
+VSS  ground    0 V rail, Metal1 at the cell's bottom edge
+==== ========= =====================================================
+
+2.2 Circuit
+-----------
+
+The carry stage makes cob = !CO and the sum stage sb = !S, each with the
+same network in its pull-up and its pull-down, and an inverter drives each
+output. The stages and their devices are given below (L = 0.13 um,
+sg13_lv devices).
+
+============== ======================================================== ======== ========
+Stage          Network from cob or sb to the rail                       NMOS W   PMOS W
+============== ======================================================== ======== ========
+carry          A then B in series; CI in series with A parallel B       0.55 um  0.70 um
+sum            CI, B and A in series; cob in series with A, B and CI    0.30 um  0.30 um
+               in parallel
+inverters      CO = !cob, S = !sb                                       0.55 um  1.00 um
+============== ======================================================== ======== ========
+
+The sum stage is at the smallest width that takes a contact (0.30 um of
+Activ), because it drives only the S inverter. The carry PMOS is 0.70 um,
+the widest that leaves the CI gate room for its contact in its lane. The
+output inverters are 0.55 um and 1.00 um, because wider devices leave no
+room for the two gate contacts on either side of the output pin bar.
+
+2.3 Layout
+----------
+
+The gate columns run left to right as below, with one diffusion break after
+the carry stage and one NMOS and one PMOS on each straight gate.
+
+===== =====================================================================
+Part  Gate columns
+===== =====================================================================
+carry cob (CO inverter), B, A, CI, A, B
+sum   CI, A, B, cob, CI, B, A, sb (S inverter)
+===== =====================================================================
+
+Every strip contact sits at the rail side of its finger, which leaves six
+Metal1 lanes between the diffusions. The cob and sb columns stop on the
+outer lanes and turn towards the inverter gate that each drives, while A,
+B and CI pass between them on the middle lanes.
+
+2.4 Carry path
+--------------
+
+CI is the ripple input of the slice, so the carry path is laid out for the
+least capacitance on CI. In each series stack that CI drives, its device
+sits at the output node (cob in the carry stage, sb in the sum stage), so
+the inner nodes of the stack have settled before CI moves and CI does not
+charge them. CI drives one gate column in the carry stage and two in the
+sum stage, all at the widths of section 2.2. The two sum-stage CI columns
+are joined by a GatPoly bridge above the sum PMOS, which is lowered to make
+room for it, and the carry's CI column reaches them on one Metal1 lane
+across the diffusion break. The cob lane is kept two lanes away from CI, so
+that the carry stage's output does not couple back into its input. The
+figures below were measured on the drawn layout (Metal1 as the centreline
+length of drawn wire, GatPoly outside Activ as its area over 0.13 um). The
+wiring capacitance is the sum of every capacitor on the net in the netlist
+that ``signoff extract`` writes, coupling included.
+
+===== ================= =============== ===================== ==============
+Input Gate area (W L)   Metal1 wire     GatPoly outside Activ Wiring C
+===== ================= =============== ===================== ==============
+CI    0.3185 um2        2.9 um          9.3 um                2.6 fF
+A     0.481 um2         7.3 um          8.6 um                3.9 fF
+B     0.481 um2         5.8 um          8.6 um                3.7 fF
+===== ================= =============== ===================== ==============
+
+CI's lane runs beside B and a jumper of the carry stage for about 2 um,
+because the carry channel holds six lanes at the least pitch there. The
+CI pin is the bar at the sum stage's series CI column. The lane to the
+carry's CI column joins it only through GatPoly, so the LEF shows that lane
+as an obstruction.

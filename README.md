@@ -8,14 +8,14 @@ CoreSite rows.
 
 ## Cells
 
-The first release holds the cells below. Only the XOR2 and the XNOR2 are
-drawn and characterised so far, and the rest stand on the open list, `signoff/pending`.
+The first release holds the cells below. The XOR2, the XNOR2 and the full
+adder are drawn and characterised so far, and the rest stand on the open list, `signoff/pending`.
 
 | Cell | Function | Sites | State |
 |---|---|---|---|
 | sg13dp_xor2_1 | X = A ^ B | 8 | drawn, DRC, LVS, LEF and abutment clean, Liberty and timing Verilog at three corners, routed in the block |
 | sg13dp_xnor2_1 | X = !(A ^ B) | 8 | drawn, DRC, LVS, LEF and abutment clean, Liberty and timing Verilog at three corners, routed in the block |
-| sg13dp_fa_1 | mirror full adder | | not drawn |
+| sg13dp_fa_1 | mirror full adder | 18 | drawn, DRC, LVS, LEF and abutment clean, Liberty and timing Verilog at three corners, routed in the block |
 | sg13dp_gp_1 | carry generate/propagate | | not drawn |
 | sg13dp_updn_1 | strobe gate | | not drawn |
 | sg13dp_jdriver | latched bus driver (block) | | not drawn |
@@ -66,6 +66,6 @@ yet. No release is cut while that list holds a row.
 | block/ | routed block: netlist, SDC, ORFS configuration and its Tcl hooks |
 | signoff/ | sg13dp.toml, the locked sg13dp.limits.toml, pending |
 | lef/, lib/, verilog/ | committed LEF, Liberty and timing Verilog, copied from build/ by `make views` |
-| doc/ | conventions, datasheet, routed block, kit comparison, design review, budget |
+| doc/ | conventions, datasheet, cell designs, routed block, kit comparison, design review, budget |
 | tests/ | pytest tests, with the inputs they write in cases/ (layouts, decks, the block testbench) and files from elsewhere in fixtures/ |
 | .ci/run | installs, tests, builds and signs off |

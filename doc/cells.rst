@@ -65,6 +65,15 @@ has a single contact lifted clear of the bar, which mos_stack draws with its
 above the PMOS. The pins of A and B lie on the lower lane and X shares the
 upper lane with n1.
 
+1.3 Timing and power
+--------------------
+
+The XNOR2 is set beside sg13g2_xnor2_1 in section 3 of the kit comparison,
+from the Liberty of run H of the CI budget. At the typical corner, with a
+96.6 ps input slew and a 64.8 fF load, its delay from A is 476 ps rising and
+350 ps falling, against 458 ps and 374 ps for the kit's cell. Its leakage is
+179 pW against 195 pW, and its internal energy is about 8 % higher.
+
 ==============
 2. sg13dp_fa_1
 ==============
@@ -163,3 +172,29 @@ because the carry channel holds six lanes at the least pitch there. The
 CI pin is the bar at the sum stage's series CI column. The lane to the
 carry's CI column joins it only through GatPoly, so the LEF shows that lane
 as an obstruction.
+
+2.5 Timing and power
+--------------------
+
+The full adder is set beside the kit composition in section 4 of the kit
+comparison, from the Liberty of run H of the CI budget. The figures below
+are those of the typical corner at a 96.6 ps input slew and a 64.8 fF load,
+in ps, with the composition's slowest path between the same pins.
+
+=========== ============ ============ ============ ============
+Arc         sg13dp rise  kit rise     sg13dp fall  kit fall
+=========== ============ ============ ============ ============
+CI to CO    335.7        304.8        394.5        291.1
+A to CO     352.3        467.3        411.5        418.0
+CI to S     461.8        475.0        559.9        346.4
+A to S      481.6        645.0        555.4        511.9
+=========== ============ ============ ============ ============
+
+The cell takes 32.66 um2 against the composition's 50.80 um2 and leaks
+248 pW against 666 pW. Its carry output is 10 % slower rising and 36 %
+slower falling from CI than the composition's sg13g2_a21o_1. Both paths
+pass a complex gate and an inverter. The CO inverter's NMOS is 0.55 um,
+the widest that the layout leaves room for (section 2.2), against 0.74 um
+in the kit's sg13g2_a21o_1 netlist. From A, whose
+composition path passes through two kit cells, CO is faster on both edges
+and S is faster rising but slower falling.

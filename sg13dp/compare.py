@@ -46,6 +46,11 @@ FULL_ADDER = Composition(
     inputs=("A", "B", "CI"),
     outputs=("CO", "S"))
 
+# kit pins named otherwise than the sg13dp cell's
+KIT_PINS = {
+    "sg13g2_xnor2_1": {"Y": "X"},
+}
+
 # sg13dp cell and the kit cells it stands for
 PAIRS = {
     "sg13dp_xor2_1":  ["sg13g2_xor2_1"],
@@ -222,7 +227,20 @@ def kit_figures(library, kit):
     if len(kit) != 1:
         raise CompareError(f"the kit side {' + '.join(kit) or 'of a pair'} must be one cell "
                            "or a composition")
-    return cell_figures(library, kit[0])
+    return renamed(cell_figures(library, kit[0]), KIT_PINS.get(kit[0], {}))
+
+
+def renamed(figures, pins):
+    """figures with the pin names of their keys mapped through pins."""
+    names = {name for key in figures["delay"] for name in key[:2]}
+    clash = (set(pins.values()) & names) - set(pins)
+    if clash:
+        raise CompareError(f"renaming pins onto {', '.join(sorted(clash))}, which the cell has")
+    result = dict(figures)
+    for quantity in ("delay", "slew", "energy"):
+        result[quantity] = {(pins.get(key[0], key[0]), pins.get(key[1], key[1])) + key[2:]: value
+                            for key, value in figures[quantity].items()}
+    return result
 
 
 def kit_name(kit):
@@ -248,6 +266,7 @@ def _one_cell(library, name):
 def _instances(library, composition):
     """Instances in signal order, each with its cell group, pins and nets."""
     placed, driven, pending = [], set(composition.inputs), dict(composition.cells)
+    drivers = {net: "an input" for net in composition.inputs}
     while pending:
         ready = []
         for instance, (name, nets) in pending.items():
@@ -256,7 +275,10 @@ def _instances(library, composition):
             unknown = set(nets) - set(pins)
             if unknown:
                 raise CompareError(f"{name} has no pin {', '.join(sorted(unknown))}")
-            inputs = [pin for pin in nets if pins[pin].get("direction") == "input"]
+            inputs = [pin for pin, group in pins.items() if group.get("direction") == "input"]
+            loose = [pin for pin in inputs if pin not in nets]
+            if loose:
+                raise CompareError(f"{instance} leaves input {', '.join(loose)} of {name} unconnected")
             if all(nets[pin] in driven for pin in inputs):
                 ready.append((instance, cell, pins, nets))
         if not ready:
@@ -265,34 +287,50 @@ def _instances(library, composition):
         for instance, cell, pins, nets in ready:
             del pending[instance]
             placed.append((instance, cell, pins, nets))
-            driven.update(net for pin, net in nets.items()
-                          if pins[pin].get("direction") == "output")
+            for pin, net in nets.items():
+                if pins[pin].get("direction") != "output":
+                    continue
+                if net in drivers:
+                    raise CompareError(f"net {net} is driven by {drivers[net]} and by {instance}")
+                drivers[net] = instance
+                driven.add(net)
+    missing = [net for net in composition.outputs if net not in drivers]
+    if missing:
+        raise CompareError(f"outputs {', '.join(missing)} are driven by no instance")
     return placed
 
 
 def _pin_load(pin, edge):
     """Largest capacitance of an input pin on one edge, which a timer
     takes for late paths."""
-    args = pin.complex_args(f"{edge}_capacitance_range")
-    if args:
-        return max(float(value) for value in args)
-    if pin.get(f"{edge}_capacitance") is not None:
-        return pin.number(f"{edge}_capacitance")
-    return pin.number("capacitance")
+    try:
+        args = pin.complex_args(f"{edge}_capacitance_range")
+        if args:
+            return max(float(value) for value in args)
+        if pin.get(f"{edge}_capacitance") is not None:
+            return pin.number(f"{edge}_capacitance")
+        return pin.number("capacitance")
+    except ValueError as error:
+        raise CompareError(f"pin {pin.name}: {error}") from None
 
 
-def _propagate(templates, instances, source, edge, load, outputs):
-    """Latest arrival and largest slew at every net and edge after one
-    edge of source, with load on the composition's outputs."""
-    loads = {(net, side): load for net in outputs for side in EDGES}
+def _loads(instances, outputs, load):
+    """Capacitance of every net on each edge: its pins, and load on the outputs."""
+    loads = {}
     for _, _, pins, nets in instances:
         for pin, net in nets.items():
-            if pins[pin].get("direction") == "input" and net not in outputs:
-                for side in EDGES:
-                    loads[(net, side)] = loads.get((net, side), 0.0) + _pin_load(pins[pin], side)
+            if pins[pin].get("direction") == "input":
+                for edge in EDGES:
+                    loads[(net, edge)] = loads.get((net, edge), 0.0) + _pin_load(pins[pin], edge)
+    for net in outputs:
+        for edge in EDGES:
+            loads[(net, edge)] = loads.get((net, edge), 0.0) + load
+    return loads
 
-    arrived = {(source, edge): (0.0, SLEW)}
-    for instance, cell, pins, nets in instances:
+
+def _arcs(instances):
+    """(cell, group, related net, net, output edge, input edge) of every arc, in signal order."""
+    for _, cell, pins, nets in instances:
         for pin, net in nets.items():
             if pins[pin].get("direction") != "output":
                 continue
@@ -301,32 +339,47 @@ def _propagate(templates, instances, source, edge, load, outputs):
                 if sense not in INPUT_EDGES:
                     raise CompareError(f"{cell.name}/{pin} has timing_sense {sense}")
                 for related in _related(group):
-                    if related not in nets:
-                        continue
-                    for out_edge in EDGES:
-                        for in_edge in INPUT_EDGES[sense](out_edge):
-                            start = arrived.get((nets[related], in_edge))
-                            if start is None:
-                                continue
-                            time, slew = start
-                            here = loads[(net, out_edge)]
-                            delay = libread.interpolate(_table(group, TIMING["delay"][out_edge]),
-                                                        slew, here)
-                            after = libread.interpolate(_table(group, TIMING["slew"][out_edge]),
-                                                        slew, here)
-                            old = arrived.get((net, out_edge), (time + delay, after))
-                            arrived[(net, out_edge)] = (max(old[0], time + delay),
-                                                        max(old[1], after))
+                    if related in nets:
+                        for out_edge in EDGES:
+                            for in_edge in INPUT_EDGES[sense](out_edge):
+                                yield cell, group, nets[related], net, out_edge, in_edge
+
+
+def _stage(group, out_edge, slew, load):
+    delay = libread.interpolate(_table(group, TIMING["delay"][out_edge]), slew, load)
+    after = libread.interpolate(_table(group, TIMING["slew"][out_edge]), slew, load)
+    return delay, after
+
+
+def _slews(instances, inputs, loads):
+    """Largest slew of every net and edge, with every input switching at SLEW,
+    as a timer keeps one slew for each pin whatever path reaches it."""
+    slews = {(net, edge): SLEW for net in inputs for edge in EDGES}
+    for _, group, source, net, out_edge, in_edge in _arcs(instances):
+        if (source, in_edge) in slews:
+            _, after = _stage(group, out_edge, slews[(source, in_edge)], loads.get((net, out_edge), 0.0))
+            slews[(net, out_edge)] = max(slews.get((net, out_edge), after), after)
+    return slews
+
+
+def _arrivals(instances, source, edge, slews, loads):
+    """Latest arrival at every net and edge after one edge of source."""
+    arrived = {(source, edge): 0.0}
+    for _, group, related, net, out_edge, in_edge in _arcs(instances):
+        start = arrived.get((related, in_edge))
+        if start is not None:
+            delay, _ = _stage(group, out_edge, slews[(related, in_edge)], loads.get((net, out_edge), 0.0))
+            arrived[(net, out_edge)] = max(arrived.get((net, out_edge), start + delay), start + delay)
     return arrived
 
 
 def composition_figures(library, composition):
     """Area, leakage, delay and slew of kit cells joined as composition.
 
-    Each path is timed stage by stage, every stage at the slew that the
-    one before gives and at the largest pin capacitance that its net
-    carries on that edge, and the latest arrival and largest slew over all paths and
-    groups are kept. Energy is not summed, so it is None.
+    Each path is timed stage by stage, every stage at the largest slew of
+    its input net and at the sum of the largest capacitance of each pin on
+    its output net on that edge, and the latest arrival over all paths and
+    groups is kept. Energy is not summed, so it is None.
     """
     instances = _instances(library, composition)
     templates = _templates(library)
@@ -343,19 +396,20 @@ def composition_figures(library, composition):
     figures = {"area": sum(cell.number("area") for _, cell, _, _ in instances),
                "leakage": sum(cell.number("cell_leakage_power") for _, cell, _, _ in instances),
                "delay": {}, "slew": {}, "energy": None}
-    for source in composition.inputs:
-        for load in LOADS:
+    for load in LOADS:
+        loads = _loads(instances, composition.outputs, load)
+        slews = _slews(instances, composition.inputs, loads)
+        for source in composition.inputs:
             for in_edge in EDGES:
-                arrived = _propagate(templates, instances, source, in_edge, load,
-                                     composition.outputs)
+                arrived = _arrivals(instances, source, in_edge, slews, loads)
                 for output in composition.outputs:
                     for out_edge in EDGES:
                         if (output, out_edge) not in arrived:
                             continue
-                        time, slew = arrived[(output, out_edge)]
+                        time = arrived[(output, out_edge)]
                         key = (output, source, out_edge, load)
                         figures["delay"][key] = max(figures["delay"].get(key, time), time)
-                        figures["slew"][key] = max(figures["slew"].get(key, slew), slew)
+                        figures["slew"][key] = slews[(output, out_edge)]
     return figures
 
 
@@ -461,11 +515,12 @@ def _composition_text(composition):
         pins = ", ".join(f"{pin} = {net}" for pin, net in nets.items())
         joins.append(f"{instance} ({name}: {pins})")
     return ("The kit cells are joined as " + "; ".join(joins) + ". Each path is "
-            "timed stage by stage through the kit's tables, every stage at the slew "
-            "that the stage before gives and at the largest pin capacitance of its net "
-            "on that edge (the upper end of the kit's capacitance range), with "
-            "bilinear interpolation between the index points. The latest arrival and "
-            "the largest slew over all paths and timing groups are given, so an "
+            "timed stage by stage through the kit's tables, as a timer does: every stage "
+            "at the largest slew that reaches its input net from any input and at the "
+            "sum of the largest capacitance of each pin on its output net on that edge "
+            "(the upper end of the kit's capacitance range), with "
+            "bilinear interpolation between the index points. The latest arrival over "
+            "all paths and timing groups is given, so an "
             "sg13dp arc is set beside the kit's slowest path between the same pins. "
             "Area and leakage are the sums over the cells.")
 

@@ -8,6 +8,7 @@ attributes (name (args) ;) and its subgroups in file order.  Anything
 the grammar does not expect raises LibertyError with the line number.
 """
 
+import math
 import re
 
 
@@ -174,9 +175,12 @@ def read(path):
 def floats(text):
     """The numbers of one index or values string."""
     try:
-        return [float(v) for v in text.replace("\\", " ").split(",") if v.strip()]
+        values = [float(v) for v in text.replace("\\", " ").split(",") if v.strip()]
     except ValueError:
         raise LibertyError(f"not a list of numbers: {text[:40]!r}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise LibertyError(f"not a list of finite numbers: {text[:40]!r}")
+    return values
 
 
 def table(group):

@@ -211,6 +211,25 @@ def test_two_outputs_on_one_edge_are_both_loaded_and_measured():
     assert {"dlyo0_1_2", "dlyo1_1_2", "dlyo0_2_2", "dlyo1_2_2"} <= set(job.names)
 
 
+def test_two_rising_outputs_each_take_off_their_load():
+    # under B = 1, A rising raises both X = A & B and Y = A
+    function = logic.Function("case", ["A", "B", "X", "Y"], ["A", "B"],
+                              {"X": logic.parse_expression("A & B"), "Y": logic.parse_expression("A")})
+    cell = characterise.Cell("case", function, "/none/case.spice", ["A", "B", "X", "Y", "VDD", "VSS"], 0)
+    load, tag = 3, "1_3"
+    values = {f"qdd{tag}": -2e-13, f"qin{tag}": -5e-15}
+    for position in (0, 1):
+        values.update({f"dlyo{position}_{tag}": 2e-10, f"slo{position}_{tag}": 3e-10,
+                       f"xfo{position}_{tag}": 2e-10, f"xlo{position}_{tag}": 2e-10,
+                       f"vso{position}_{tag}": 0.0, f"veo{position}_{tag}": TYP.vdd})
+    figures = characterise.edge_figures(values, TYP, cell, "A", (("B", 1),), 3, load, 1, LEAKAGE)
+    _, window, _, _ = deck.timeline(grid.SLEWS_NS[3], grid.LOADS_PF[load])
+    leak = (LEAKAGE[(("A", 0), ("B", 1))] + LEAKAGE[(("A", 1), ("B", 1))]) / 2 * window
+    internal = 2e-13 * TYP.vdd - leak - 2 * grid.LOADS_PF[load] * 1e-12 * TYP.vdd ** 2
+    for output in ("X", "Y"):
+        assert figures["outputs"][output]["energy"] == pytest.approx(internal / 2)
+
+
 @pytest.mark.parametrize("edge", [1, 2])
 def test_two_outputs_share_the_internal_energy(edge):
     # under B = 1, A rising raises X and lowers Y, and A falling the reverse

@@ -335,23 +335,79 @@ def test_composition_without_a_timing_sense_fails(tmp_path):
         compare.composition_figures(lib, joined)
 
 
-def test_full_adder_composition_agrees_with_opensta(tmp_path):
+def _opensta_paths(tmp_path, liberty):
+    """{(input, output, edge, load): (arrival, slew)} from OpenSTA's reports."""
     if shutil.which("sta") is None:
         pytest.fail("sta is not on PATH")
-    liberty = compare.kit_path("typ_1p20V_25C")
     env = dict(os.environ, KIT_LIBERTY=liberty, KIT_NETLIST=os.path.join(CASES, "fa_kit.v"))
     run = subprocess.run(["sta", "-no_init", "-exit", os.path.join(CASES, "fa_kit_sta.tcl")],
                          capture_output=True, text=True, env=env, cwd=str(tmp_path))
     assert run.returncode == 0, run.stderr
-
-    arrivals, path = {}, None
+    paths, path, slew = {}, None, None
     for line in run.stdout.splitlines():
+        fields = line.split()
         if line.startswith("path "):
-            path = tuple(line.split()[1:])
-        elif line.strip().endswith("data arrival time"):
-            arrivals[path] = float(line.split()[0])
-    assert len(arrivals) == 12
+            path = (fields[1], fields[2], fields[3], float(fields[4]))
+        elif line.rstrip().endswith("(out)"):
+            slew = float(fields[0])
+        elif line.rstrip().endswith("data arrival time"):
+            paths[path] = (float(fields[0]), slew)
+    return paths
+
+
+def test_full_adder_composition_agrees_with_opensta(tmp_path):
+    liberty = compare.kit_path("typ_1p20V_25C")
+    paths = _opensta_paths(tmp_path, liberty)
+    assert len(paths) == 36
 
     figures = compare.composition_figures(read_library(liberty), compare.FULL_ADDER)
-    for (source, output, edge), arrival in arrivals.items():
-        assert figures["delay"][(output, source, edge, 0.0648)] == pytest.approx(arrival, rel=0.01)
+    for (source, output, edge, load), (arrival, slew) in paths.items():
+        key = (output, source, edge, load)
+        assert figures["delay"][key] == pytest.approx(arrival, rel=0.001), key
+        assert figures["slew"][key] == pytest.approx(slew, rel=0.001), key
+
+
+def test_composition_with_an_unconnected_input_fails(tmp_path):
+    lib = _composition_library(tmp_path, [_stage("case_out", 0.2, 0.2)])
+    joined = compare.Composition(cells={"out": ("case_out", {"A": "A", "X": "Y"})},
+                                 inputs=("A",), outputs=("Y",))
+    with pytest.raises(CompareError, match="leaves input B of case_out unconnected"):
+        compare.composition_figures(lib, joined)
+
+
+def test_composition_with_a_net_driven_twice_fails(tmp_path):
+    lib = _composition_library(tmp_path, [_stage("case_out", 0.2, 0.2)])
+    joined = compare.Composition(cells={"one": ("case_out", {"A": "A", "B": "B", "X": "Y"}),
+                                        "two": ("case_out", {"A": "A", "B": "B", "X": "Y"})},
+                                 inputs=("A", "B"), outputs=("Y",))
+    with pytest.raises(CompareError, match="net Y is driven by one and by two"):
+        compare.composition_figures(lib, joined)
+
+
+def test_garbled_capacitance_range_fails(tmp_path):
+    text = library([_stage("case_out", 0.2, 0.2)]).replace(
+        "capacitance : 0.0057;", "capacitance : 0.0057;\n      rise_capacitance_range (0.004, x);", 1)
+    joined = compare.Composition(cells={"out": ("case_out", {"A": "A", "B": "B", "X": "Y"})},
+                                 inputs=("A", "B"), outputs=("Y",))
+    with pytest.raises(CompareError, match="pin"):
+        compare.composition_figures(_read(tmp_path, text), joined)
+
+
+def test_table_value_that_is_not_finite_fails(tmp_path):
+    with pytest.raises(LibertyError, match="finite"):
+        libread.interpolate(_rise_table(tmp_path, TABLE.replace('"3, 5"', '"3, nan"')), 3, 10)
+
+
+def test_kit_pins_are_renamed(tmp_path, monkeypatch):
+    lib = _read(tmp_path, library([cell("kit_xnor2")]))
+    monkeypatch.setitem(compare.KIT_PINS, "kit_xnor2", {"X": "Y"})
+    figures = kit_figures(lib, ["kit_xnor2"])
+    assert ("Y", "A", "rise", 0.0648) in figures["delay"] and ("Y", "B") in figures["energy"]
+    assert not any(key[0] == "X" for key in figures["delay"])
+
+
+def test_renaming_onto_an_existing_pin_fails(tmp_path, monkeypatch):
+    lib = _read(tmp_path, library([cell("kit_xnor2")]))
+    monkeypatch.setitem(compare.KIT_PINS, "kit_xnor2", {"X": "A"})
+    with pytest.raises(CompareError, match="onto A"):
+        kit_figures(lib, ["kit_xnor2"])

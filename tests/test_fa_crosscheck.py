@@ -77,11 +77,13 @@ def _group(kind, output, related, instances):
 def chosen_state(group, edge):
     """The side state that the characteriser names for one output edge."""
     lines = open(LIBERTY).read().splitlines()
-    for line in lines[group.line:group.line + 6]:
+    for line in lines[group.line:]:
         match = re.search(r"/\* slowest state: rise (\S+), fall (\S+) \*/", line)
         if match:
             return match.group(1 if edge == "rise" else 2)
-    pytest.fail(f"timing group at line {group.line} names no slowest state")
+        if "cell_rise" in line or "}" in line:
+            break
+    pytest.fail(f"timing group at line {group.line} names no slowest state before its tables")
 
 
 def _instance(state, instances):
@@ -219,7 +221,7 @@ def test_both_outputs_hold_the_edge_energy_once(deck, related, in_edge):
 OTHER_STATE = [pytest.param("CI", "rise", id="CI-rise"), pytest.param("CI", "fall", id="CI-fall"),
                pytest.param("A", "rise", id="A-rise", marks=pytest.mark.xfail(
                    reason="listed miss: the state B=0 CI=1 draws 9 % less than the Liberty's "
-                          "B=1 CI=0", strict=False)),
+                          "B=1 CI=0", strict=True)),
                pytest.param("A", "fall", id="A-fall")]
 
 

@@ -6,11 +6,14 @@ read_verilog $::env(KIT_NETLIST)
 link_design fa_kit
 
 set_input_transition 0.0966 [all_inputs]
-set_load 0.0648 [all_outputs]
 
-foreach {from to} {A S B S CI S A CO B CO CI CO} {
-  foreach edge {rise fall} {
-    puts "path $from $to $edge"
-    report_checks -from [get_ports $from] -${edge}_to [get_ports $to] -unconstrained -digits 6
+foreach load {0.001 0.0648 0.3} {
+  set_load $load [all_outputs]
+  foreach {from to} {A S B S CI S A CO B CO CI CO} {
+    foreach edge {rise fall} {
+      puts "path $from $to $edge $load"
+      report_checks -from [get_ports $from] -${edge}_to [get_ports $to] -unconstrained \
+        -fields {slew} -digits 6
+    }
   }
 }

@@ -7,10 +7,13 @@ import shutil
 import string
 import subprocess
 
+import pytest
+
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 PROBLEM = re.compile(r"error|failed|too small|aborted|not found|unknown|undefined|"
                      r"could not|no such", re.I)
 TIMEOUT_S = 120
+RAMP_PER_SLEW = 1 / 0.6          # 0 to 100 % ramp per 20 to 80 % slew
 
 
 def measure_names(deck):
@@ -88,3 +91,26 @@ def simulate(folder, deck, netlist, runs, root):
         log = open(os.path.join(folder, f"{run}.log")).read().replace("\r", "\n")
         figures[run] = parse(run, log, names)
     return figures
+
+
+def ramp_runs(runs):
+    """Template fields of runs given as (input slew ns, load pF, window ns, step)."""
+    return {run: {"ramp": f"{slew * RAMP_PER_SLEW:.6g}n", "window": f"{window}n",
+                  "load": f"{load}p", "step": step}
+            for run, (slew, load, window, step) in runs.items()}
+
+
+def kept(folder, deck, netlist, runs, root):
+    """simulate(), with a failure returned rather than raised, so that a
+    module fixture can hand it to each test and the tests fail rather than
+    error in setup."""
+    try:
+        return simulate(folder, deck, netlist, ramp_runs(runs), root)
+    except AssertionError as error:
+        return error
+
+
+def figures(result, run):
+    if isinstance(result, AssertionError):
+        pytest.fail(str(result))
+    return result[run]

@@ -15,7 +15,6 @@ SCHEMATIC     = os.path.join(ROOT, "cells", "sg13dp_xor2_1.spice")
 DECK          = os.path.join(ROOT, "tests", "cases", "xor2_crosscheck.sp")
 CELL          = "sg13dp_xor2_1"
 VDD           = 1.2
-RAMP_PER_SLEW = 1 / 0.6          # 0 to 100 % ramp per 20 to 80 % slew
 
 # deck runs: input slew (ns), load (pF), window per edge (ns), time step
 RUNS = {
@@ -61,27 +60,12 @@ def _table(kind, related, when, table, slew, load):
 # ========================================================================
 # ngspice runs
 # ========================================================================
-def _fields(run):
-    slew, load, window, step = RUNS[run]
-    return {"ramp": f"{slew * RAMP_PER_SLEW:.6g}n", "window": f"{window}n",
-            "load": f"{load}p", "step": step}
-
-
 @pytest.fixture(scope="module")
 def deck(tmp_path_factory):
-    # a failure is kept and raised in each test, so that the tests fail
-    # rather than error in setup
-    try:
-        return spicerun.simulate(tmp_path_factory.mktemp("crosscheck"), DECK, NETLIST,
-                                 {run: _fields(run) for run in RUNS}, ROOT)
-    except AssertionError as error:
-        return error
+    return spicerun.kept(tmp_path_factory.mktemp("crosscheck"), DECK, NETLIST, RUNS, ROOT)
 
 
-def _figures(deck, run):
-    if isinstance(deck, AssertionError):
-        pytest.fail(str(deck))
-    return deck[run]
+_figures = spicerun.figures
 
 
 # ========================================================================

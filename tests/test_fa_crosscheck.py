@@ -15,7 +15,6 @@ NETLIST       = os.path.join(ROOT, "build", "extracted", "sg13dp_fa_1.spice")
 DECK          = os.path.join(ROOT, "tests", "cases", "fa_crosscheck.sp")
 CELL          = "sg13dp_fa_1"
 VDD           = 1.2
-RAMP_PER_SLEW = 1 / 0.6
 
 # deck runs: input slew (ns), load on each output (pF), window per edge (ns), time step
 RUNS = {
@@ -101,25 +100,12 @@ def _value(group, table, run):
 # ========================================================================
 # ngspice runs
 # ========================================================================
-def _fields(run):
-    slew, load, window, step = RUNS[run]
-    return {"ramp": f"{slew * RAMP_PER_SLEW:.6g}n", "window": f"{window}n",
-            "load": f"{load}p", "step": step}
-
-
 @pytest.fixture(scope="module")
 def deck(tmp_path_factory):
-    try:
-        return spicerun.simulate(tmp_path_factory.mktemp("fa_crosscheck"), DECK, NETLIST,
-                                 {run: _fields(run) for run in RUNS}, ROOT)
-    except AssertionError as error:
-        return error
+    return spicerun.kept(tmp_path_factory.mktemp("fa_crosscheck"), DECK, NETLIST, RUNS, ROOT)
 
 
-def _figures(deck, run):
-    if isinstance(deck, AssertionError):
-        pytest.fail(str(deck))
-    return deck[run]
+_figures = spicerun.figures
 
 
 def _close(deck_ns, liberty_ns):

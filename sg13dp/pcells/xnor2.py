@@ -17,19 +17,13 @@ upper lane carries X and n1.
 import klayout.db as db
 
 from sg13dp.pcells.row import RowCell
+from sg13dp.pcells.xor2 import (LANE_HIGH, LANE_LOW, NMOS_W, NMOS_Y, PMOS_W, PMOS_Y, STACK_X,
+                                STRIPS, join_gates)
 
 SITES = 8
 
-# lane heights, um
-NMOS_Y, NMOS_W = 0.48, 0.75
-PMOS_Y, PMOS_W = 2.06, 1.01
-LANE_LOW = (1.345, 1.555)
-LANE_HIGH = (1.735, 1.945)
-BRIDGE = (3.43, 3.56)
+# p bridge along the bottom of the NMOS, um
 P_BRIDGE = (0.50, 0.66)
-
-STACK_X = 0.62
-STRIPS = "0.34 0.465 0.49 0.40 0.38 0.34"
 
 
 def build(layout, cell):
@@ -53,14 +47,7 @@ def build(layout, cell):
         gates=("B", "A", "n1", "A", "B"),
         tap="top", tap_gap=0.56, tap_span=span)
 
-    # gates through the middle band, and the B bridge above the PMOS
-    for i in range(5):
-        x0, x1 = nmos.gate(i)
-        row.poly(x0, nmos.top() + 0.18, x1, pmos.bottom() - 0.18)
-    for i in (0, 4):
-        x0, x1 = pmos.gate(i)
-        row.poly(x0, pmos.top(), x1, BRIDGE[1])
-    row.poly(pmos.gate(0)[0], BRIDGE[0], pmos.gate(4)[1], BRIDGE[1])
+    join_gates(row, nmos, pmos)
 
     # lanes
     low0, low1 = LANE_LOW

@@ -31,6 +31,17 @@ STACK_X = 0.62
 STRIPS = "0.34 0.465 0.49 0.40 0.38 0.34"
 
 
+def join_gates(row, nmos, pmos):
+    """Gates through the middle band, and the B bridge above the PMOS."""
+    for i in range(5):
+        x0, x1 = nmos.gate(i)
+        row.poly(x0, nmos.top() + 0.18, x1, pmos.bottom() - 0.18)
+    for i in (0, 4):
+        x0, x1 = pmos.gate(i)
+        row.poly(x0, pmos.top(), x1, BRIDGE[1])
+    row.poly(pmos.gate(0)[0], BRIDGE[0], pmos.gate(4)[1], BRIDGE[1])
+
+
 def build(layout, cell):
     row = RowCell(layout, cell, SITES)
     span = f"{-STACK_X} {row.width - STACK_X}"
@@ -50,14 +61,7 @@ def build(layout, cell):
         gate_contact_dx="0 0.135 0 0.07 0", gates=("B", "A", "n1", "A", "B"),
         tap="top", tap_gap=0.56, tap_span=span)
 
-    # gates through the middle band, and the B bridge above the PMOS
-    for i in range(5):
-        x0, x1 = nmos.gate(i)
-        row.poly(x0, nmos.top() + 0.18, x1, pmos.bottom() - 0.18)
-    for i in (0, 4):
-        x0, x1 = pmos.gate(i)
-        row.poly(x0, pmos.top(), x1, BRIDGE[1])
-    row.poly(pmos.gate(0)[0], BRIDGE[0], pmos.gate(4)[1], BRIDGE[1])
+    join_gates(row, nmos, pmos)
 
     # lanes
     low0, low1 = LANE_LOW

@@ -32,11 +32,12 @@ total                                            100            55 min
 -----------------
 
 The runs below are whole ``.ci/run`` calls on a fresh clone of main with an
-empty HOME, on the 8-core development machine on 2026-12-19. Their only
-built cell is sg13dp_xor2_1. Runs A to C came before the characteriser, so
+empty HOME, on the 8-core development machine on 2026-12-19. Runs A to F
+built sg13dp_xor2_1 alone, and run H built sg13dp_xnor2_1 and sg13dp_fa_1
+as well. Runs A to C came before the characteriser, so
 the liberty and arcs checks ended at once. Runs A and B had no
 ``../shared/lock`` beside the clone, so their lock check had nothing to
-compare. Runs C to F had a copy of it, as CI has, and ran with CI=true and no
+compare. Runs C to H had a copy of it, as CI has, and ran with CI=true and no
 standard input.
 
 ==== ==================== ========= ============ ================ ==============
@@ -48,6 +49,7 @@ C    c5df3ef              2 (0, 1)  43 s         27.7 s           58 tests, 0.5 
 D    e196e07              2 (0, 1)  173 s        38.7 s           164 tests, 7.1 s
 E    e196e07              8         82 s         15.0 s           164 tests, 6.6 s
 F    5b6bc3c              2 (0, 1)  322 s        66.2 s           177 tests, 10.1 s
+H    32bbf28              2 (0, 1)  1,274 s      93.6 s           245 tests, 30.7 s
 ==== ==================== ========= ============ ================ ==============
 
 In run B the signoff run spent 20 s in DRC, 21 s in the logic check and 23 s
@@ -58,12 +60,16 @@ the 173 s, and the arcs check, which simulates the Liberty again, 37 s of the
 signoff run. In run E the characteriser took 36 s of wall time for 211 CPU-s.
 Run F added the routed block. Its ORFS flow took 104 s of the 322 s, the
 characteriser 117 s, and signoff's routed check 49 s, side by side with the
-other checks.
+other checks. Run H added the XNOR2 and the full adder. Its characteriser
+took 1,030 s of the 1,274 s, the block flow 88 s and the arcs check, the
+longest of the signoff run, 92 s. One of its 245 tests is a listed miss that
+is expected to fail: the energy of the full adder's A edge under B = 0 and
+CI = 1, which lies 9 % below the figure of its Liberty group.
 
 1.3 Characterisation
 --------------------
 
-The characteriser's counts for sg13dp_xor2_1 in run D are given below. A
+The characteriser's counts for sg13dp_xor2_1 alone in run D are given below. A
 transient is one ``tran`` of ngspice, and a deck runs the seven loads of one
 input slew, or the screening point, in one ngspice process. CPU time is the
 user and system time of the ngspice processes.
@@ -83,14 +89,35 @@ one side state each, so each is run over the whole 7 x 7 grid). The XOR2
 therefore costs 3.4 CPU-minutes for three corners, about 0.34 CPU-s for each
 transient.
 
+The counts of run H, with the XOR2, the XNOR2 and the full adder, are given
+below.
+
+=================== =========== ====== ========== ===========
+Corner              Transients  Decks  CPU (s)    Wall (s)
+=================== =========== ====== ========== ===========
+typ_1p20V_25C       1,000       163    723.9      366.0
+slow_1p08V_125C     1,000       163    606.9      305.1
+fast_1p32V_m40C     1,000       163    715.3      359.0
+total               3,000       489    2,046.1    1,030.1
+=================== =========== ====== ========== ===========
+
+The full adder holds 600 of each corner's 1,000 transients: 12 screening
+transients (each input under the four states of the other two) and 588 table
+transients, because every one of the 12 states is the slowest of some arc
+and output edge and is run over the whole grid. The characteriser does not
+count CPU time by cell. Taking the XOR2's and the XNOR2's share at the 207
+CPU-s of run D each leaves about 1,630 CPU-s, or 27 CPU-minutes, for the
+full adder, about 0.9 CPU-s for each transient.
+
 1.4 Projection for the first release
 ------------------------------------
 
-The counts below are projected from the functions of the row cells and from
-run D, with the CPU time of one transient scaled by the cell's device count.
-The full adder and the carry cell have several side states in each arc, and
-the count depends on whether the rising and the falling edge of an arc
-choose the same slowest state, so both bounds are given. The J-driver's
+The counts below are those of runs D and H for the cells built, and for
+the others are projected from the functions of the cells, with the CPU time
+of one transient scaled by the cell's device count. The carry cell has
+several side states in each arc, and its count depends on whether the rising
+and the falling edge of an arc choose the same slowest state, so both bounds
+are given. The XNOR2's CPU time is taken equal to the XOR2's. The J-driver's
 count is an estimate for two arcs over a 7 x 7 grid and a search for each
 least pulse width, with a heavier netlist.
 
@@ -100,15 +127,19 @@ Cell           Transients,      CPU-s per          CPU-minutes,
 ============== ================ ================= =============
 xor2_1         600              0.34              3.4
 xnor2_1        600              0.34              3.4
-fa_1           918 to 1,800     0.8               12 to 24
+fa_1           1,800            0.9               27
 gp_1           684 to 1,272     0.4               4.6 to 8.5
 updn_1         453              0.4               3.0
 jdriver        about 360        1.5               9
-total          3,600 to 5,100                     35 to 51
+total          4,500 to 5,100                     50 to 55
 ============== ================ ================= =============
 
 The plan holds 24 CPU-minutes for about 2,400 runs, so the projection is
-over its share by 11 to 27 CPU-minutes, or 6 to 14 minutes on two cores.
+over its share by 26 to 31 CPU-minutes, or 13 to 16 minutes on two cores.
+With the plan's 30 minutes for the whole signoff run and its other steps,
+CI would then come to about 70 minutes on two cores, over the 60 allowed,
+so characterisation must be cut before the driver lands. The full adder's
+588 table transients at 0.9 CPU-s are the largest single share.
 Most of a transient's time is spent below a step limit of a quarter of the
 input ramp, which the deck applies over the whole run. In a trial on one deck
 of the smallest input slew at the typical corner (pin A under B = 0), a limit
@@ -125,17 +156,19 @@ The ORFS flow of the routed block (``make block``) starts from an empty
 ``build/block/`` on each run. On a clean clone pinned to two cores it took
 104 s of wall time inside run F. Run alone after it on the same clone (run G,
 ``make block`` after touching the SDC, timed with ``/usr/bin/time``), it
-took 88 s of wall time and 100 CPU-s (81 s user, 19 s system). The plan
-holds 6 CPU-minutes and 4 minutes on two cores for this step, so the block
-uses under a third of its share. It grows with each row cell that replaces
-kit cells, but its cell count stays near 140.
+took 88 s of wall time and 100 CPU-s (81 s user, 19 s system). In run H,
+with the full adder and the XNOR2 in place of kit cells, it took 88 s inside
+CI. The plan holds 6 CPU-minutes and 4 minutes on two cores for this step,
+so the block uses under a third of its share. Its cell count fell from 141
+to 112 in run H and will stay near that as the other row cells replace kit
+cells.
 
 1.6 Trend
 ---------
 
 On two cores one row cell costs about 24 s of signoff wall time (run B) and,
-with its Liberty, about 40 s (run D). Seven cells at that rate would add
-under 5 minutes, so the drawn checks are far inside their share. The
+with its Liberty, about 40 s (run D). Three cells took 94 s in run H, so the
+drawn checks and the model checks are far inside their share. The
 characterisation is the step that decides the budget (section 1.4), and
 the specification benches with two fault copies are still to be measured in
 their own landings against the table in 1.1.

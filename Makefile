@@ -7,7 +7,7 @@ SHELL       := /bin/bash
 PYTHON ?= python3
 VENV   := build/venv
 PY     := $(VENV)/bin/python
-CELLS  := sg13dp_xor2_1 sg13dp_xnor2_1 sg13dp_fa_1
+CELLS  := sg13dp_xor2_1 sg13dp_xnor2_1 sg13dp_fa_1 sg13dp_gp_1 sg13dp_updn_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 
 SOURCES   := $(wildcard sg13dp/*.py sg13dp/pcells/*.py)

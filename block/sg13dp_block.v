@@ -2,8 +2,8 @@
 // sg13dp_block.v  row-cell logic of the slice, routed with kit cells
 // ------------------------------------------------------------------------
 // Each bit follows the slice: a three-operand full adder, the XOR2 row, the
-// carry cell, the XNOR2 row and the strobe gate. Cells that sg13dp does not
-// have yet are made of the kit cells named beside each group.
+// carry cell, the XNOR2 row and the strobe gate, with kit buffers at the
+// ports.
 
 module sg13dp_block (
   input  wire [7:0] A,
@@ -21,7 +21,7 @@ module sg13dp_block (
   // Internal names differ from the ports in more than case, because the
   // SPICE netlists that LVS compares fold case.
   wire [7:0] a_in, b_in, d_in;
-  wire [7:0] s, p, cn, sb, enb, up_core, dn_core;
+  wire [7:0] s, p, sb, up_core, dn_core;
   wire [8:0] k, c;
   wire       en_in;
 
@@ -48,17 +48,14 @@ module sg13dp_block (
       // propagate
       sg13dp_xor2_1  u_p      (.A(s[i]), .B(k[i]), .X(p[i]));
 
-      // carry: sg13g2_a22oi_1 and sg13g2_inv_1
-      sg13g2_a22oi_1 u_gp_n   (.A1(s[i]), .A2(k[i]), .B1(p[i]), .B2(c[i]), .Y(cn[i]));
-      sg13g2_inv_1   u_gp_c   (.A(cn[i]), .Y(c[i+1]));
+      // carry
+      sg13dp_gp_1    u_gp     (.G1(s[i]), .G2(k[i]), .P(p[i]), .CI(c[i]), .CO(c[i+1]));
 
       // complement of the sum bit
       sg13dp_xnor2_1 u_sb     (.A(p[i]), .B(c[i]), .X(sb[i]));
 
-      // strobe gate: sg13g2_inv_1, sg13g2_nor2_2 and sg13g2_nand2_2
-      sg13g2_inv_1   u_en_n   (.A(en_in), .Y(enb[i]));
-      sg13g2_nor2_2  u_up     (.A(sb[i]), .B(enb[i]), .Y(up_core[i]));
-      sg13g2_nand2_2 u_dn     (.A(sb[i]), .B(en_in), .Y(dn_core[i]));
+      // strobe gate
+      sg13dp_updn_1  u_updn   (.SB(sb[i]), .EN(en_in), .UP(up_core[i]), .DN(dn_core[i]));
 
       sg13g2_buf_2   u_out_up (.A(up_core[i]), .X(UP[i]));
       sg13g2_buf_2   u_out_dn (.A(dn_core[i]), .X(DN[i]));

@@ -23,6 +23,7 @@ Item                  Value                                        Source
 Site                  CoreSite, 0.48 um x 3.78 um                  kit site in ``sg13g2_stdcell.lef``
 Cell width            whole number of sites                        CoreSite
 Outline               prBoundary (189/4), (0, 0) to (width, 3.78)  kit cells
+Rail layer and width  Metal1, 0.44 um, centred on y = 0 and 3.78   kit cells
 VSS rail              Metal1, y = -0.22 to 0.22 um, full width     kit cells
 VDD rail              Metal1, y = 3.56 to 4.00 um, full width      kit cells
 Substrate tap         Activ y = -0.15 to 0.15 um, full width,      pSD.c1 (0.03 um)

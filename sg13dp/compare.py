@@ -46,6 +46,19 @@ FULL_ADDER = Composition(
     inputs=("A", "B", "CI"),
     outputs=("CO", "S"))
 
+CARRY = Composition(
+    cells={"aoi":    ("sg13g2_a22oi_1", {"A1": "G1", "A2": "G2", "B1": "P", "B2": "CI", "Y": "con"}),
+           "invert": ("sg13g2_inv_1",   {"A": "con", "Y": "CO"})},
+    inputs=("G1", "G2", "P", "CI"),
+    outputs=("CO",))
+
+STROBE = Composition(
+    cells={"enable": ("sg13g2_inv_1",   {"A": "EN", "Y": "enb"}),
+           "up":     ("sg13g2_nor2_2",  {"A": "SB", "B": "enb", "Y": "UP"}),
+           "down":   ("sg13g2_nand2_2", {"A": "SB", "B": "EN", "Y": "DN"})},
+    inputs=("SB", "EN"),
+    outputs=("UP", "DN"))
+
 # kit pins named otherwise than the sg13dp cell's
 KIT_PINS = {
     "sg13g2_xnor2_1": {"Y": "X"},
@@ -56,6 +69,8 @@ PAIRS = {
     "sg13dp_xor2_1":  ["sg13g2_xor2_1"],
     "sg13dp_xnor2_1": ["sg13g2_xnor2_1"],
     "sg13dp_fa_1":    FULL_ADDER,
+    "sg13dp_gp_1":    CARRY,
+    "sg13dp_updn_1":  STROBE,
 }
 
 SLEW = grid.SLEWS_NS[1]

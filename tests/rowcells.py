@@ -37,6 +37,18 @@ def devices(name):
     return found
 
 
+def fingers(name):
+    """Finger widths in nm of the schematic, each device's w split over its ng, smallest first."""
+    found = []
+    for line in open(os.path.join(ROOT, "cells", f"{name}.spice")):
+        if line.startswith("M"):
+            fields = dict(f.split("=") for f in line.split()[6:] if "=" in f)
+            count = int(fields.get("ng", "1"))
+            width = round(float(fields["w"].rstrip("u")) * 1000)
+            found += [width // count] * count
+    return sorted(found)
+
+
 def gate_heights(gds, name):
     """Drawn gate widths in nm, smallest first."""
     region = regions(gds, name)

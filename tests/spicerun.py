@@ -94,10 +94,15 @@ def simulate(folder, deck, netlist, runs, root):
 
 
 def ramp_runs(runs):
-    """Template fields of runs given as (input slew ns, load pF, window ns, step)."""
-    return {run: {"ramp": f"{slew * RAMP_PER_SLEW:.6g}n", "window": f"{window}n",
-                  "load": f"{load}p", "step": step}
-            for run, (slew, load, window, step) in runs.items()}
+    """Template fields of runs given as (input slew ns, load pF, window ns,
+    step), with an optional dict of further fields last."""
+    fields = {}
+    for run, (slew, load, window, step, *more) in runs.items():
+        fields[run] = {"ramp": f"{slew * RAMP_PER_SLEW:.6g}n", "window": f"{window}n",
+                       "load": f"{load}p", "step": step}
+        for extra in more:
+            fields[run].update(extra)
+    return fields
 
 
 def kept(folder, deck, netlist, runs, root):

@@ -102,13 +102,13 @@ def test_routed_netlist_sums(tmp_path):
 # Faults the bench must see
 # ========================================================================
 def test_carry_taken_from_wrong_bit_fails(tmp_path):
-    path = faulty_copy(str(tmp_path), ".B2(c[i])", ".B2(k[i])")
+    path = faulty_copy(str(tmp_path), ".CI(c[i])", ".CI(k[i])")
     vectors, errors = simulate(path, str(tmp_path))
     assert vectors == VECTORS and errors > 0
 
 
 def test_strobe_gate_ignoring_en_fails(tmp_path):
-    path = faulty_copy(str(tmp_path), ".B(enb[i])", ".B(1'b0)")
+    path = faulty_copy(str(tmp_path), ".EN(en_in)", ".EN(1'b1)")
     vectors, errors = simulate(path, str(tmp_path))
     assert vectors == VECTORS and errors > 0
 
@@ -119,7 +119,7 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_netlist_that_does_not_compile_fails(tmp_path):
-    path = faulty_copy(str(tmp_path), "sg13g2_nand2_2 u_dn", "sg13g2_nand9_2 u_dn")
+    path = faulty_copy(str(tmp_path), "sg13g2_buf_2   u_out_up", "sg13g2_buf_9   u_out_up")
     with pytest.raises(BenchError, match="iverilog failed"):
         simulate(path, str(tmp_path))
 

@@ -2,12 +2,11 @@
 # test_fa_crosscheck.py  full adder Liberty against a hand-written deck
 # ------------------------------------------------------------------------
 import os
-import re
 
 import pytest
 
+import libcheck
 import spicerun
-from sg13dp import libread
 
 ROOT          = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIBERTY       = os.path.join(ROOT, "build", "lib", "sg13dp_typ_1p20V_25C.lib")
@@ -52,37 +51,14 @@ OTHER = {"rise": "fall", "fall": "rise"}
 # ========================================================================
 # Liberty
 # ========================================================================
-def _library():
-    if not os.path.isfile(LIBERTY):
-        pytest.fail(f"{os.path.relpath(LIBERTY, ROOT)} is missing")
-    return libread.read(LIBERTY)
-
-
-def _terms(when):
-    return {term.strip("() ") for term in when.split("|")}
+LIB = libcheck.CellLiberty(LIBERTY, CELL)
 
 
 def _group(kind, output, related, instances):
-    wanted = {INSTANCES[name] for name in instances}
-    pin = _library().one("cell", CELL).one("pin", output)
-    found = [group for group in pin.each(kind)
-             if group.get("related_pin") == related and _terms(group.get("when", "")) == wanted]
-    if len(found) != 1:
-        pytest.fail(f"{output} has {len(found)} {kind} groups for {related} when "
-                    f"{' or '.join(sorted(wanted))}, not one")
-    return found[0]
+    return LIB.group(kind, output, related, {INSTANCES[name] for name in instances})
 
 
-def chosen_state(group, edge):
-    """The side state that the characteriser names for one output edge."""
-    lines = open(LIBERTY).read().splitlines()
-    for line in lines[group.line:]:
-        match = re.search(r"/\* slowest state: rise (\S+), fall (\S+) \*/", line)
-        if match:
-            return match.group(1 if edge == "rise" else 2)
-        if "cell_rise" in line or "}" in line:
-            break
-    pytest.fail(f"timing group at line {group.line} names no slowest state before its tables")
+chosen_state = LIB.chosen_state
 
 
 def _instance(state, instances):
@@ -93,8 +69,7 @@ def _instance(state, instances):
 
 
 def _value(group, table, run):
-    slew, load = RUNS[run][:2]
-    return libread.lookup(group.one(table), slew, load)
+    return LIB.value(group, table, *RUNS[run][:2])
 
 
 # ========================================================================

@@ -1,0 +1,52 @@
+# ------------------------------------------------------------------------
+# libcheck.py  Liberty groups read back by the cross-check tests
+# ------------------------------------------------------------------------
+import os
+import re
+
+import pytest
+
+from sg13dp import libread
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+STATE = re.compile(r"/\* slowest state: rise (\S+), fall (\S+) \*/")
+
+
+def terms(when):
+    """The side states of a when, such as (!A&B)|(A&!B)."""
+    return {term.strip("() ") for term in when.split("|")}
+
+
+class CellLiberty:
+    def __init__(self, path, cell):
+        self.path, self.cell = path, cell
+
+    def _library(self):
+        if not os.path.isfile(self.path):
+            pytest.fail(f"{os.path.relpath(self.path, ROOT)} is missing")
+        return libread.read(self.path)
+
+    def group(self, kind, output, related, states):
+        """The one kind group of output for related whose when holds exactly states."""
+        pin = self._library().one("cell", self.cell).one("pin", output)
+        found = [group for group in pin.each(kind)
+                 if group.get("related_pin") == related and terms(group.get("when", "")) == set(states)]
+        if len(found) != 1:
+            pytest.fail(f"{output} has {len(found)} {kind} groups for {related} when "
+                        f"{' or '.join(sorted(states))}, not one")
+        return found[0]
+
+    def chosen_state(self, group, edge):
+        """The side state that the characteriser names for one output edge."""
+        lines = open(self.path).read().splitlines()
+        for line in lines[group.line:]:
+            match = STATE.search(line)
+            if match:
+                return match.group(1 if edge == "rise" else 2)
+            if "cell_rise" in line or "}" in line:
+                break
+        pytest.fail(f"timing group at line {group.line} names no slowest state before its tables")
+
+    @staticmethod
+    def value(group, table, slew, load):
+        return libread.lookup(group.one(table), slew, load)

@@ -1,0 +1,85 @@
+# ------------------------------------------------------------------------
+# test_gp_crosscheck.py  carry cell's CI to CO against a hand-written deck
+# ------------------------------------------------------------------------
+import os
+
+import pytest
+
+import libcheck
+import spicerun
+
+ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LIBERTY = os.path.join(ROOT, "build", "lib", "sg13dp_typ_1p20V_25C.lib")
+NETLIST = os.path.join(ROOT, "build", "extracted", "sg13dp_gp_1.spice")
+DECK    = os.path.join(ROOT, "tests", "cases", "gp_crosscheck.sp")
+CELL    = "sg13dp_gp_1"
+
+# input slew (ns), load (pF), window per edge (ns), time step. At the
+# first point the rising and falling delays lie within 5 % of each other,
+# so the second, where they differ by 18 %, tells a swapped edge apart.
+RUNS = {"timing": (0.0966, 0.0234, 4, "5p"),
+        "edges":  (0.0966, 0.3,    8, "5p")}
+EDGE_RUNS = [pytest.param("timing", edge, id=f"timing-{edge}", marks=pytest.mark.xfail(
+                 reason="listed miss: rise and fall are within 5 % at this point", strict=True))
+             for edge in ("rise", "fall")] + \
+            [pytest.param("edges", edge, id=f"edges-{edge}") for edge in ("rise", "fall")]
+
+TIME_TOLERANCE = 0.05
+TIME_FLOOR_NS  = 0.002
+
+# deck instance and the side state it holds; CO follows CI in each
+INSTANCES = {"g00": "!G1&!G2&P", "g01": "!G1&G2&P", "g10": "G1&!G2&P"}
+OTHER = {"rise": "fall", "fall": "rise"}
+LIB = libcheck.CellLiberty(LIBERTY, CELL)
+
+
+@pytest.fixture(scope="module")
+def deck(tmp_path_factory):
+    return spicerun.kept(tmp_path_factory.mktemp("gp_crosscheck"), DECK, NETLIST, RUNS, ROOT)
+
+
+def _close(deck_ns, liberty_ns):
+    return abs(deck_ns - liberty_ns) <= max(TIME_TOLERANCE * deck_ns, TIME_FLOOR_NS)
+
+
+def _arc(edge):
+    """The CI to CO timing group and the deck instance of its named state."""
+    group = LIB.group("timing", "CO", "CI", set(INSTANCES.values()))
+    state = LIB.chosen_state(group, edge)
+    names = [name for name, held in INSTANCES.items() if held == state]
+    if len(names) != 1:
+        pytest.fail(f"the Liberty names state {state}, which no deck instance holds")
+    return group, names[0]
+
+
+@pytest.mark.parametrize("run", list(RUNS))
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_ci_to_co_matches_the_deck(deck, run, edge):
+    group, name = _arc(edge)
+    figures = spicerun.figures(deck, run)
+    for quantity, table in (("delay", f"cell_{edge}"), ("slew", f"{edge}_transition")):
+        measured = figures[f"{name}_{edge}_{quantity}"] * 1e9
+        liberty = LIB.value(group, table, *RUNS[run][:2])
+        assert _close(measured, liberty), \
+            f"{table}: Liberty {liberty:.4f} ns, deck {measured:.4f} ns"
+
+
+@pytest.mark.parametrize("run, edge", EDGE_RUNS)
+def test_other_edge_or_scale_falls_outside(deck, run, edge):
+    group, name = _arc(edge)
+    measured = spicerun.figures(deck, run)[f"{name}_{edge}_delay"] * 1e9
+    grid = RUNS[run][:2]
+    delay = LIB.value(group, f"cell_{edge}", *grid)
+    other = LIB.value(group, f"cell_{OTHER[edge]}", *grid)
+    assert not _close(measured, other), f"the {OTHER[edge]} table also passes: {other:.4f} ns"
+    assert not _close(measured, 2 * delay) and not _close(measured, delay / 2)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_named_state_is_the_slowest_in_the_deck(deck, edge):
+    # the state was chosen at the middle of the grid and is checked here at another point
+    _, name = _arc(edge)
+    figures = spicerun.figures(deck, "timing")
+    delays = {instance: figures[f"{instance}_{edge}_delay"] for instance in INSTANCES}
+    slowest = max(delays.values())
+    assert delays[name] >= slowest - max(TIME_TOLERANCE * slowest, TIME_FLOOR_NS * 1e-9), delays

@@ -8,16 +8,17 @@ CoreSite rows.
 
 ## Cells
 
-The first release holds the cells below. The XOR2, the XNOR2 and the full
-adder are drawn and characterised so far, and the rest stand on the open list, `signoff/pending`.
+The first release holds the cells below. The five row cells are drawn and
+characterised, and the driver and the slice stand on the open list,
+`signoff/pending`.
 
 | Cell | Function | Sites | State |
 |---|---|---|---|
 | sg13dp_xor2_1 | X = A ^ B | 8 | drawn, DRC, LVS, LEF and abutment clean, Liberty and timing Verilog at three corners, routed in the block |
 | sg13dp_xnor2_1 | X = !(A ^ B) | 8 | drawn, DRC, LVS, LEF and abutment clean, Liberty and timing Verilog at three corners, routed in the block |
 | sg13dp_fa_1 | mirror full adder | 18 | drawn, DRC, LVS, LEF and abutment clean, Liberty and timing Verilog at three corners, routed in the block |
-| sg13dp_gp_1 | carry generate/propagate | | not drawn |
-| sg13dp_updn_1 | strobe gate | | not drawn |
+| sg13dp_gp_1 | carry generate/propagate | 8 | drawn, DRC, LVS, LEF and abutment clean, Liberty and timing Verilog at three corners, routed in the block |
+| sg13dp_updn_1 | strobe gate | 13 | drawn, DRC, LVS, LEF and abutment clean, Liberty and timing Verilog at three corners, routed in the block |
 | sg13dp_jdriver | latched bus driver (block) | | not drawn |
 | sg13dp_slice8 | 8-bit slice (block) | | not drawn |
 

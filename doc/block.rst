@@ -40,26 +40,24 @@ While EN is high, A + B + D + KI + CI equals UP + 256 (KO + CO).
 1.2 Cells of one bit
 --------------------
 
-Each bit holds the slice's cells in the order of the slice. A slice cell
-that sg13dp does not have yet is made of the kit cells given below, and is
-replaced by the sg13dp cell in the landing that draws it.
+Each bit holds one of each row cell, connected as in the slice and given
+below. Runs F and H had kit cells in place of the cells not drawn then.
 
-=================== ===================================================== ==================
-Slice cell          Cells in the block                                    Output
-=================== ===================================================== ==================
-sg13dp_fa_1         sg13dp_fa_1 (D on CI)                                 s(i), k(i+1)
-sg13dp_xor2_1       sg13dp_xor2_1                                         p(i)
-sg13dp_gp_1         sg13g2_a22oi_1, sg13g2_inv_1                          c(i+1)
-sg13dp_xnor2_1      sg13dp_xnor2_1                                        SB(i)
-sg13dp_updn_1       sg13g2_inv_1, sg13g2_nor2_2, sg13g2_nand2_2           UP(i), DN(i)
-=================== ===================================================== ==================
+=============== ============================================ ==================
+Cell            Inputs                                       Output
+=============== ============================================ ==================
+sg13dp_fa_1     A[i], B[i], D[i] (on CI)                     s(i), k(i+1)
+sg13dp_xor2_1   s(i), k(i)                                   p(i)
+sg13dp_gp_1     G1 = s(i), G2 = k(i), P = p(i), CI = c(i)    c(i+1)
+sg13dp_xnor2_1  p(i), c(i)                                   SB(i)
+sg13dp_updn_1   SB(i), EN                                    UP(i), DN(i)
+=============== ============================================ ==================
 
 Every input port has an sg13g2_buf_1 and every output port an sg13g2_buf_2.
-The netlist holds 109 instances, 24 of them sg13dp cells (eight each of
-sg13dp_fa_1, sg13dp_xor2_1 and sg13dp_xnor2_1). Its net names differ from
-the port names in more than case (a_in, not a), because the SPICE netlists
-that LVS compares fold case, and a net a[0] beside a port A[0] failed LVS in
-a trial run.
+The netlist holds 85 instances, 40 of them sg13dp cells (eight of each row
+cell). Its net names differ from the port names in more than case (a_in,
+not a), because the SPICE netlists that LVS compares fold case, and a net
+a[0] beside a port A[0] failed LVS in a trial run.
 
 1.3 Flow settings
 -----------------
@@ -91,48 +89,45 @@ resizer may still add buffers and resize the other kit cells.
 1.4 Results
 -----------
 
-The figures below are ORFS's own metrics of run H of the CI budget (commit
-32bbf28, on a clean clone pinned to two cores). Area, count, utilisation and
-slack are from ``6_report.json`` and the wire length from
-``5_2_route.json``. Fill cells are not counted. Run F (commit 5b6bc3c) had
-the XOR2 alone, with kit cells standing in for the full adder and the XNOR2.
+The figures below are ORFS's own metrics of runs F, H and I of the CI budget
+(commits 5b6bc3c, 32bbf28 and ac36c0a, each on a clean clone pinned to two
+cores). Area, count, utilisation and slack are from ``6_report.json`` and
+the wire length from ``5_2_route.json``. Fill cells are not counted. Run F
+had the XOR2 alone, with kit cells standing in for the other row cells, and
+run H had the XOR2, the XNOR2 and the full adder.
 
-=============================== ===================== =====================
-Figure                          Run H                 Run F
-=============================== ===================== =====================
-instances                       112                   141
-sg13dp instances                24                    24
-standard-cell area              1,224.72 um2          1,407.97 um2
-core area                       3,265.92 um2          3,265.92 um2
-utilisation                     37.5 %                43.1 %
-die area                        9,072 um2             9,072 um2
-wire length, detailed route     2,076 um              2,246 um
-fill cells                      584                   530
-worst setup slack, slow corner  0.048 ns              0.235 ns
-worst hold slack                2.08 ns               2.03 ns
-=============================== ===================== =====================
+=============================== ============== ============== ==============
+Figure                          Run I          Run H          Run F
+=============================== ============== ============== ==============
+instances                       85             112            141
+sg13dp instances                40             24             24
+standard-cell area              1,157.59 um2   1,224.72 um2   1,407.97 um2
+core area                       3,265.92 um2   3,265.92 um2   3,265.92 um2
+utilisation                     35.4 %         37.5 %         43.1 %
+die area                        9,072 um2      9,072 um2      9,072 um2
+wire length, detailed route     1,944 um       2,076 um       2,246 um
+fill cells                      600            584            530
+worst setup slack, slow corner  0.147 ns       0.048 ns       0.235 ns
+worst hold slack                2.07 ns        2.08 ns        2.03 ns
+=============================== ============== ============== ==============
 
-In run H the 112 instances are the netlist's 109 and three sg13g2_buf_1
-added by the resizer's timing repair, and none was removed. One
-sg13g2_inv_1 became sg13g2_inv_2. The area was also summed from the LEF
-outlines of the final netlist's cells (eight sg13dp_fa_1 of 32.6592 um2,
-16 two-input XOR and XNOR cells of 14.5152 um2 and 88 kit cells), which
-gives 1,224.72 um2 as ORFS does. The core holds 15 rows of 57.6 um,
-3,265.92 um2, and 1,224.72 / 3,265.92 is 37.5 %. The global router's
-estimate of the wire length in the same run was 2,027 um, 2.4 % under the
-detailed route's. In each bit one sg13dp_fa_1 of 32.66 um2 replaces two
-sg13dp_xor2_1, an sg13g2_and2_1 and an sg13g2_a21o_1 (50.80 um2 together).
-The slowest path, from A[0] to DN[7] at the slow corner, has 0.048 ns of
-slack at 5.0 ns.
+In run I the 85 instances are exactly the netlist's, and the resizer added
+and removed none. The area was also summed from the LEF outlines of the
+cells (eight of each row cell, 99.79 um2 a bit, and 45 port buffers of
+359.25 um2), which gives 1,157.59 um2 as ORFS does. The core holds 15 rows
+of 57.6 um, 3,265.92 um2, and 1,157.59 / 3,265.92 is 35.4 %. The global
+router's estimate of the wire length in the same run was 1,911 um, 1.7 %
+under the detailed route's. The slowest path, from A[0] to DN[7] at the
+slow corner, has 0.147 ns of slack at 5.0 ns.
 
 1.5 Checks
 ----------
 
-signoff's routed check passed in runs F and H: every row cell is used as
+signoff's routed check passed in runs F, H and I: every row cell is used as
 now drawn, the kit's DRC deck finds nothing in the GDS, and LVS matches
 every device. The check leaves out the block's timing, antennas and density.
 ORFS's own antenna check found no violating net after global and detailed
-routing in runs F and H, and its timing is the flow's (section 1.4). The
+routing in runs F, H and I, and its timing is the flow's (section 1.4). The
 block has no metal fill and is not a finished tile.
 
 ``tests/test_block.py`` simulates both the written netlist and the routed

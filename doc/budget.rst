@@ -32,12 +32,12 @@ total                                            100            55 min
 -----------------
 
 The runs below are whole ``.ci/run`` calls on a fresh clone of main with an
-empty HOME, on the 8-core development machine on 2026-12-19. Runs A to F
-built sg13dp_xor2_1 alone, and run H built sg13dp_xnor2_1 and sg13dp_fa_1
-as well. Runs A to C came before the characteriser, so
-the liberty and arcs checks ended at once. Runs A and B had no
+empty HOME, on the 8-core development machine on 2026-12-19 and 20. Runs
+A to F built sg13dp_xor2_1 alone, run H built sg13dp_xnor2_1 and
+sg13dp_fa_1 as well, and run I all five row cells. Runs A to C came before
+the characteriser, so the liberty and arcs checks ended at once. Runs A and B had no
 ``../shared/lock`` beside the clone, so their lock check had nothing to
-compare. Runs C to H had a copy of it, as CI has, and ran with CI=true and no
+compare. Runs C to I had a copy of it, as CI has, and ran with CI=true and no
 standard input.
 
 ==== ==================== ========= ============ ================ ==============
@@ -50,6 +50,7 @@ D    e196e07              2 (0, 1)  173 s        38.7 s           164 tests, 7.1
 E    e196e07              8         82 s         15.0 s           164 tests, 6.6 s
 F    5b6bc3c              2 (0, 1)  322 s        66.2 s           177 tests, 10.1 s
 H    32bbf28              2 (0, 1)  1,274 s      93.6 s           245 tests, 30.7 s
+I    ac36c0a              2 (0, 1)  1,522 s      119.5 s          295 tests, 58.0 s
 ==== ==================== ========= ============ ================ ==============
 
 In run B the signoff run spent 20 s in DRC, 21 s in the logic check and 23 s
@@ -64,7 +65,14 @@ other checks. Run H added the XNOR2 and the full adder. Its characteriser
 took 1,030 s of the 1,274 s, the block flow 88 s and the arcs check, the
 longest of the signoff run, 92 s. One of its 245 tests is a listed miss that
 is expected to fail: the energy of the full adder's A edge under B = 0 and
-CI = 1, which lies 9 % below the figure of its Liberty group.
+CI = 1, which lies 9 % below the figure of its Liberty group. Run I added
+the carry cell and the strobe gate. Its characteriser took 1,224 s of the
+1,522 s, the block flow 87 s and the arcs check 118 s. Five of its 295 tests
+are listed misses that are expected to fail: the full adder's energy case
+above, and four cases in which a rising and a falling delay lie within 5 %
+of each other at the cross-check's first grid point, so that a swapped edge
+cannot be told apart there (the carry cell's CI to CO and the strobe gate's
+EN to DN). Each is checked again at a second point, where it passes.
 
 1.3 Characterisation
 --------------------
@@ -109,15 +117,28 @@ count CPU time by cell. Taking the XOR2's and the XNOR2's share at the 207
 CPU-s of run D each leaves about 1,630 CPU-s, or 27 CPU-minutes, for the
 full adder, about 0.9 CPU-s for each transient.
 
+The counts of run I, with all five row cells, are given below.
+
+=================== =========== ====== ========== ===========
+Corner              Transients  Decks  CPU (s)    Wall (s)
+=================== =========== ====== ========== ===========
+typ_1p20V_25C       1,379       250    859.1      432.0
+slow_1p08V_125C     1,379       250    728.7      366.0
+fast_1p32V_m40C     1,379       250    847.1      426.1
+total               4,137       750    2,434.8    1,224.1
+=================== =========== ====== ========== ===========
+
+The carry cell and the strobe gate add 379 transients to each corner. Their
+CPU time, taken as the difference from run H's 2,046 CPU-s, is about
+390 CPU-s, or 0.34 CPU-s for each transient.
+
 1.4 Projection for the first release
 ------------------------------------
 
-The counts below are those of runs D and H for the cells built, and for
-the others are projected from the functions of the cells, with the CPU time
-of one transient scaled by the cell's device count. The carry cell has
-several side states in each arc, and its count depends on whether the rising
-and the falling edge of an arc choose the same slowest state, so both bounds
-are given. The XNOR2's CPU time is taken equal to the XOR2's. The J-driver's
+The counts below are those of runs D, H and I for the row cells, and the
+J-driver's is projected with the CPU time of one transient scaled by its
+device count. The XNOR2's CPU time is taken equal to the XOR2's, and the
+carry cell and the strobe gate share the 390 CPU-s of run I. The J-driver's
 count is an estimate for two arcs over a 7 x 7 grid and a search for each
 least pulse width, with a heavier netlist.
 
@@ -128,18 +149,18 @@ Cell           Transients,      CPU-s per          CPU-minutes,
 xor2_1         600              0.34              3.4
 xnor2_1        600              0.34              3.4
 fa_1           1,800            0.9               27
-gp_1           684 to 1,272     0.4               4.6 to 8.5
-updn_1         453              0.4               3.0
+gp_1, updn_1   1,137            0.34              6.5
 jdriver        about 360        1.5               9
-total          4,500 to 5,100                     50 to 55
+total          about 4,500                        about 49
 ============== ================ ================= =============
 
 The plan holds 24 CPU-minutes for about 2,400 runs, so the projection is
-over its share by 26 to 31 CPU-minutes, or 13 to 16 minutes on two cores.
-With the plan's 30 minutes for the whole signoff run and its other steps,
-CI would then come to about 70 minutes on two cores, over the 60 allowed,
-so characterisation must be cut before the driver lands. The full adder's
-588 table transients at 0.9 CPU-s are the largest single share.
+over its share by about 25 CPU-minutes, or 13 minutes on two cores. Run I
+spent 20.4 minutes of its 25.4 on characterisation. With the plan's 30
+minutes for the whole signoff run with the driver's and the slice's benches
+and the two fault copies, CI would come to about 60 minutes on two cores,
+at the limit, so characterisation must be cut before the driver lands. The
+full adder's 588 table transients at 0.9 CPU-s are the largest single share.
 Most of a transient's time is spent below a step limit of a quarter of the
 input ramp, which the deck applies over the whole run. In a trial on one deck
 of the smallest input slew at the typical corner (pin A under B = 0), a limit
@@ -160,15 +181,16 @@ took 88 s of wall time and 100 CPU-s (81 s user, 19 s system). In run H,
 with the full adder and the XNOR2 in place of kit cells, it took 88 s inside
 CI. The plan holds 6 CPU-minutes and 4 minutes on two cores for this step,
 so the block uses under a third of its share. Its cell count fell from 141
-to 112 in run H and will stay near that as the other row cells replace kit
-cells.
+to 112 in run H and 85 in run I, where every row cell is an sg13dp cell, and
+the flow took 87 s inside run I.
 
 1.6 Trend
 ---------
 
 On two cores one row cell costs about 24 s of signoff wall time (run B) and,
-with its Liberty, about 40 s (run D). Three cells took 94 s in run H, so the
-drawn checks and the model checks are far inside their share. The
+with its Liberty, about 40 s (run D). Three cells took 94 s in run H and
+five 120 s in run I, so the drawn checks and the model checks are far
+inside their share. The
 characterisation is the step that decides the budget (section 1.4), and
 the specification benches with two fault copies are still to be measured in
 their own landings against the table in 1.1.

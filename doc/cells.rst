@@ -365,6 +365,28 @@ P     0.161 um2         0.87 um         2.45 um               0.61 fF
 The largest parts of CI's wiring capacitance are 0.11 fF to VSS, 0.11 fF to
 con and 0.08 fF to G2, whose gate runs under the CI bar.
 
+4.4 Timing and power
+--------------------
+
+The carry cell is set beside sg13g2_a22oi_1 with sg13g2_inv_1 in section 5
+of the kit comparison, from the Liberty of run I of the CI budget. The
+CI-to-CO figures of the typical corner at a 96.6 ps input slew are given
+below, in ps.
+
+========= ============ ============ ============ ============
+Load (fF) sg13dp rise  kit rise     sg13dp fall  kit fall
+========= ============ ============ ============ ============
+1         96.7         101.7        113.7        125.9
+64.8      322.0        294.1        303.7        292.7
+300       1124.6       944.2        950.3        811.5
+========= ============ ============ ============ ============
+
+The cell is faster than the kit pair at light loads, where the carry chain
+works (a CI pin and the XNOR2's input in the next bit), and slower at heavy
+ones, because its output inverter (0.60 um and 0.90 um) is smaller than
+sg13g2_inv_1. It takes 14.52 um2 against 16.29 um2 and leaks 134.5 pW
+against 201.9 pW.
+
 ================
 5. sg13dp_updn_1
 ================
@@ -451,3 +473,15 @@ kit's grid point of 0.0966 ns and 23.4 fF, in the same run, UP rises
 141.7 ps and DN falls 170.2 ps after EN, a spread of -28.5 ps. The slice
 must therefore hold EN's slew at each bit near 0.06 ns and load UP and DN
 with the driver's pins alone.
+
+5.4 Timing and power
+--------------------
+
+The strobe gate is set beside sg13g2_inv_1, sg13g2_nor2_2 and
+sg13g2_nand2_2 in section 6 of the kit comparison, from the Liberty of run I
+of the CI budget. At the typical corner, a 96.6 ps input slew and 1 fF, EN
+rising gives UP after 67.4 ps against the kit's 93.9 ps and DN after
+49.2 ps against 57.4 ps. The NAND2 is small on purpose, so DN is slow into
+heavy loads (378.5 ps falling at 64.8 fF against 208.9 ps), and the cell is
+meant to drive the bus driver's input pins alone. It takes 23.59 um2
+against 27.22 um2 and leaks 252.0 pW against 389.5 pW.

@@ -2,6 +2,35 @@
 .. datasheet.rst  sg13dp cell datasheet
 .. ------------------------------------------------------------------------
 
+==========
+1. Cells
+==========
+
+The sg13dp row cells sit on the kit's CoreSite (0.48 um x 3.78 um) and abut
+the kit's sg13g2_stdcell cells in the same row, with the rails and taps of
+the physical conventions. The cells of the first release that are drawn so
+far are listed below, with their figures at the typical corner
+(typ_1p20V_25C) from the Liberty of run I of the CI budget. Pin capacitance
+is the Liberty's mean over the other inputs' states, and leakage is
+cell_leakage_power, the mean over the input states.
+
+============== ============================== ===== ========== ============================ ============
+Cell           Function                       Sites Area (um2) Input capacitance (fF)       Leakage (pW)
+============== ============================== ===== ========== ============================ ============
+sg13dp_xor2_1  X = A ^ B                      8     14.5152    A 4.72, B 4.71               172.2
+sg13dp_xnor2_1 X = !(A ^ B)                   8     14.5152    A 4.69, B 4.69               179.0
+sg13dp_fa_1    S = A ^ B ^ CI,                18    32.6592    A 8.56, B 7.95, CI 5.36      247.6
+               CO = A B + CI (A + B)
+sg13dp_gp_1    CO = G1 G2 + P CI              8     14.5152    G1 2.12, G2 2.21, P 2.20,    134.5
+                                                               CI 1.88
+sg13dp_updn_1  UP = !SB EN, DN = !(SB EN)     13    23.5872    SB 6.73, EN 6.60             252.0
+============== ============================== ===== ========== ============================ ============
+
+Each cell's circuit, layout and main timing figures are in the cell design
+document, and every arc beside the kit's nearest cells at three corners is
+in the kit comparison. The Liberty files ``lib/sg13dp_CORNER.lib`` hold the
+full tables, and ``verilog/CELL.v`` the function with typical delays.
+
 ===================
 2. Characterisation
 ===================

@@ -50,3 +50,12 @@ class CellLiberty:
     @staticmethod
     def value(group, table, slew, load):
         return libread.lookup(group.one(table), slew, load)
+
+
+# Liberty agrees with ngspice within 5 % or 2 ps, as signoff's arcs check asks
+TIME_TOLERANCE = 0.05
+TIME_FLOOR_NS  = 0.002
+
+
+def time_close(deck_ns, liberty_ns):
+    return abs(deck_ns - liberty_ns) <= max(TIME_TOLERANCE * deck_ns, TIME_FLOOR_NS)

@@ -5,6 +5,7 @@ import os
 
 import pytest
 
+import libcheck
 import spicerun
 from sg13dp import libread
 
@@ -21,10 +22,6 @@ RUNS = {
     "timing": (0.6408, 0.039, 5, "5p"),
     "energy": (0.174,  0.3,   20, "10p"),
 }
-
-# Liberty agrees with ngspice within 5 % or 2 ps
-TIME_TOLERANCE  = 0.05
-TIME_FLOOR_NS   = 0.002
 
 # The supply current of a settled cell carries a few nA of solver noise,
 # which is about 0.1 fJ over a 20 ns window. The tolerance is five times that.
@@ -83,10 +80,6 @@ OTHER_EDGE = {"cell_rise": "cell_fall", "cell_fall": "cell_rise",
 OTHER_WHEN = {"!B": "B", "B": "!B"}
 
 
-def _time_close(deck_ns, liberty_ns):
-    return abs(deck_ns - liberty_ns) <= max(TIME_TOLERANCE * deck_ns, TIME_FLOOR_NS)
-
-
 def _timing_pairs(deck, prefix, delay, slew):
     figures = _figures(deck, "timing")
     return [(figures[f"{prefix}_delay"] * 1e9, delay), (figures[f"{prefix}_slew"] * 1e9, slew)]
@@ -98,7 +91,7 @@ def test_delay_and_slew_match_the_deck(deck, prefix, when, sense, delay, slew):
     assert _group("timing", "A", when).get("timing_sense") == sense
     for measured, table in _timing_pairs(deck, prefix, delay, slew):
         liberty = _table("timing", "A", when, table, *grid)
-        assert _time_close(measured, liberty), \
+        assert libcheck.time_close(measured, liberty), \
             f"{table} when {when}: Liberty {liberty:.4f} ns, deck {measured:.4f} ns"
 
 
@@ -108,8 +101,8 @@ def test_swapped_edge_or_when_falls_outside(deck, prefix, when, sense, delay, sl
     for measured, table in _timing_pairs(deck, prefix, delay, slew):
         edge = _table("timing", "A", when, OTHER_EDGE[table], *grid)
         other = _table("timing", "A", OTHER_WHEN[when], table, *grid)
-        assert not _time_close(measured, edge), f"{table} when {when}: other edge {edge:.4f} ns"
-        assert not _time_close(measured, other), f"{table} when {when}: other when {other:.4f} ns"
+        assert not libcheck.time_close(measured, edge), f"{table} when {when}: other edge {edge:.4f} ns"
+        assert not libcheck.time_close(measured, other), f"{table} when {when}: other when {other:.4f} ns"
 
 
 # ========================================================================

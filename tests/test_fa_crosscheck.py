@@ -21,9 +21,6 @@ RUNS = {
     "energy": (0.174,  0.0648, 8, "5p"),
 }
 
-TIME_TOLERANCE = 0.05
-TIME_FLOOR_NS  = 0.002
-
 # The deck's windows and leakage differ from the characteriser's, which
 # moves the internal energy of an edge by a few percent.
 ENERGY_SHARE_TOLERANCE = 0.05
@@ -83,10 +80,6 @@ def deck(tmp_path_factory):
 _figures = spicerun.figures
 
 
-def _close(deck_ns, liberty_ns):
-    return abs(deck_ns - liberty_ns) <= max(TIME_TOLERANCE * deck_ns, TIME_FLOOR_NS)
-
-
 # ========================================================================
 # Delay and slew
 # ========================================================================
@@ -102,7 +95,7 @@ def test_delay_and_slew_match_the_deck(deck, output, related, edge, instances):
     for quantity, table in (("delay", f"cell_{edge}"), ("slew", f"{edge}_transition")):
         measured = figures[f"{name}_{output.lower()}_{edge}_{quantity}"] * 1e9
         liberty = _value(group, table, "timing")
-        assert _close(measured, liberty), \
+        assert libcheck.time_close(measured, liberty), \
             f"{table} of {related} to {output}: Liberty {liberty:.4f} ns, deck {measured:.4f} ns"
 
 
@@ -112,9 +105,9 @@ def test_other_edge_falls_outside(deck, output, related, edge, instances):
     name = _instance(chosen_state(group, edge), instances)
     measured = _figures(deck, "timing")[f"{name}_{output.lower()}_{edge}_delay"] * 1e9
     other = _value(group, f"cell_{OTHER[edge]}", "timing")
-    assert not _close(measured, other), f"the {OTHER[edge]} table also passes: {other:.4f} ns"
-    assert not _close(measured, 2 * _value(group, f"cell_{edge}", "timing"))
-    assert not _close(measured, _value(group, f"cell_{edge}", "timing") / 2)
+    assert not libcheck.time_close(measured, other), f"the {OTHER[edge]} table also passes: {other:.4f} ns"
+    assert not libcheck.time_close(measured, 2 * _value(group, f"cell_{edge}", "timing"))
+    assert not libcheck.time_close(measured, _value(group, f"cell_{edge}", "timing") / 2)
 
 
 @pytest.mark.parametrize("output, related, edge, instances", ARCS, ids=[_arc_id(a) for a in ARCS])
@@ -125,7 +118,7 @@ def test_named_state_is_the_slower_in_the_deck(deck, output, related, edge, inst
     figures = _figures(deck, "timing")
     delays = {instance: figures[f"{instance}_{output.lower()}_{edge}_delay"] for instance in instances}
     slowest = max(delays.values())
-    assert delays[name] >= slowest - max(TIME_TOLERANCE * slowest, TIME_FLOOR_NS * 1e-9), delays
+    assert delays[name] >= slowest - max(libcheck.TIME_TOLERANCE * slowest, libcheck.TIME_FLOOR_NS * 1e-9), delays
 
 
 # ========================================================================

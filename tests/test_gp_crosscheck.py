@@ -24,9 +24,6 @@ EDGE_RUNS = [pytest.param("timing", edge, id=f"timing-{edge}", marks=pytest.mark
              for edge in ("rise", "fall")] + \
             [pytest.param("edges", edge, id=f"edges-{edge}") for edge in ("rise", "fall")]
 
-TIME_TOLERANCE = 0.05
-TIME_FLOOR_NS  = 0.002
-
 # deck instance and the side state it holds; CO follows CI in each
 INSTANCES = {"g00": "!G1&!G2&P", "g01": "!G1&G2&P", "g10": "G1&!G2&P"}
 OTHER = {"rise": "fall", "fall": "rise"}
@@ -36,10 +33,6 @@ LIB = libcheck.CellLiberty(LIBERTY, CELL)
 @pytest.fixture(scope="module")
 def deck(tmp_path_factory):
     return spicerun.kept(tmp_path_factory.mktemp("gp_crosscheck"), DECK, NETLIST, RUNS, ROOT)
-
-
-def _close(deck_ns, liberty_ns):
-    return abs(deck_ns - liberty_ns) <= max(TIME_TOLERANCE * deck_ns, TIME_FLOOR_NS)
 
 
 def _arc(edge):
@@ -60,7 +53,7 @@ def test_ci_to_co_matches_the_deck(deck, run, edge):
     for quantity, table in (("delay", f"cell_{edge}"), ("slew", f"{edge}_transition")):
         measured = figures[f"{name}_{edge}_{quantity}"] * 1e9
         liberty = LIB.value(group, table, *RUNS[run][:2])
-        assert _close(measured, liberty), \
+        assert libcheck.time_close(measured, liberty), \
             f"{table}: Liberty {liberty:.4f} ns, deck {measured:.4f} ns"
 
 
@@ -71,8 +64,8 @@ def test_other_edge_or_scale_falls_outside(deck, run, edge):
     grid = RUNS[run][:2]
     delay = LIB.value(group, f"cell_{edge}", *grid)
     other = LIB.value(group, f"cell_{OTHER[edge]}", *grid)
-    assert not _close(measured, other), f"the {OTHER[edge]} table also passes: {other:.4f} ns"
-    assert not _close(measured, 2 * delay) and not _close(measured, delay / 2)
+    assert not libcheck.time_close(measured, other), f"the {OTHER[edge]} table also passes: {other:.4f} ns"
+    assert not libcheck.time_close(measured, 2 * delay) and not libcheck.time_close(measured, delay / 2)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -82,4 +75,4 @@ def test_named_state_is_the_slowest_in_the_deck(deck, edge):
     figures = spicerun.figures(deck, "timing")
     delays = {instance: figures[f"{instance}_{edge}_delay"] for instance in INSTANCES}
     slowest = max(delays.values())
-    assert delays[name] >= slowest - max(TIME_TOLERANCE * slowest, TIME_FLOOR_NS * 1e-9), delays
+    assert delays[name] >= slowest - max(libcheck.TIME_TOLERANCE * slowest, libcheck.TIME_FLOOR_NS * 1e-9), delays

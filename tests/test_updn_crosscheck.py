@@ -30,9 +30,6 @@ RUNS = {
     "spread_slow": (0.06,   0.010,  4, "1p", SLOW),
 }
 
-TIME_TOLERANCE = 0.05
-TIME_FLOOR_NS  = 0.002
-
 # the strobe gate's share of the slice's bit-to-bit skew, typical and slow
 SPREAD_LIMIT_PS = {"spread_typ": 3.0, "spread_slow": 5.0}
 
@@ -62,10 +59,6 @@ def deck(tmp_path_factory):
     return spicerun.kept(tmp_path_factory.mktemp("updn_crosscheck"), DECK, NETLIST, RUNS, ROOT)
 
 
-def _close(deck_ns, liberty_ns):
-    return abs(deck_ns - liberty_ns) <= max(TIME_TOLERANCE * deck_ns, TIME_FLOOR_NS)
-
-
 def spread_ps(figures):
     """EN rising to UP rising, less EN rising to DN falling."""
     return (figures["up_rise_delay"] - figures["dn_fall_delay"]) * 1e12
@@ -86,7 +79,7 @@ def test_en_edges_match_the_deck(deck, run, output, edge, when, prefix):
     for quantity, table in (("delay", f"cell_{edge}"), ("slew", f"{edge}_transition")):
         measured = figures[f"{prefix}_{edge}_{quantity}"] * 1e9
         liberty = LIB.value(group, table, *RUNS[run][:2])
-        assert _close(measured, liberty), \
+        assert libcheck.time_close(measured, liberty), \
             f"{table} of EN to {output}: Liberty {liberty:.4f} ns, deck {measured:.4f} ns"
 
 
@@ -97,8 +90,8 @@ def test_other_edge_or_scale_falls_outside(deck, run, output, edge, when, prefix
     grid = RUNS[run][:2]
     delay = LIB.value(group, f"cell_{edge}", *grid)
     other = LIB.value(group, f"cell_{OTHER[edge]}", *grid)
-    assert not _close(measured, other), f"the {OTHER[edge]} table also passes: {other:.4f} ns"
-    assert not _close(measured, 2 * delay) and not _close(measured, delay / 2)
+    assert not libcheck.time_close(measured, other), f"the {OTHER[edge]} table also passes: {other:.4f} ns"
+    assert not libcheck.time_close(measured, 2 * delay) and not libcheck.time_close(measured, delay / 2)
 
 
 # ========================================================================

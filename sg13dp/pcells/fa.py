@@ -26,7 +26,7 @@ lane as OBS.
 import klayout.db as db
 
 from sg13dp import tech
-from sg13dp.pcells.row import RowCell
+from sg13dp.pcells.row import RowCell, gap_above, gap_below, one_contact_row
 from sg13dp.tech import RULES
 
 SITES = 18
@@ -82,20 +82,11 @@ def _centre(placed, i):
 
 def _above(top, lanes):
     """Gaps from a stack's top to contacts centred in lanes; None takes Cnt.e."""
-    size = RULES["Cnt.a"]
-    return [RULES["Cnt.e"] if lane is None else round((lane[0] + lane[1] - size) / 2 - top, 3)
-            for lane in lanes]
+    return [RULES["Cnt.e"] if lane is None else gap_above(top, lane) for lane in lanes]
 
 
 def _below(bottom, lanes):
-    size = RULES["Cnt.a"]
-    return [RULES["Cnt.e"] if lane is None else round(bottom - (lane[0] + lane[1] + size) / 2, 3)
-            for lane in lanes]
-
-
-def _rail_side(w):
-    """Contact margin that leaves one contact row at the rail side of a finger."""
-    return round(w - RULES["Cnt.c"] - RULES["Cnt.a"], 3)
+    return [RULES["Cnt.e"] if lane is None else gap_below(bottom, lane) for lane in lanes]
 
 
 def build(layout, cell):
@@ -108,7 +99,7 @@ def build(layout, cell):
     carry_n = row.stack(
         CARRY_X, NMOS_Y, type="nmos", w=CARRY_N_W, nf=6,
         nets="CO VSS x1 cob x2 VSS x2", contacts="1 1 0 1 1 1 1", strips=CARRY_STRIPS,
-        contact_dx=f"{-OUT_SHIFT} 0 0 0 0 0 0", contact_top=_rail_side(CARRY_N_W),
+        contact_dx=f"{-OUT_SHIFT} 0 0 0 0 0 0", contact_top=one_contact_row(CARRY_N_W),
         gate_contacts="above above above none above above",
         gate_contact_gaps=_above(NMOS_Y + CARRY_N_W,
                                  (None, LANE[3], LANE[2], None, LANE[2], LANE[3])),
@@ -123,7 +114,7 @@ def build(layout, cell):
     carry_p = row.stack(
         carry_x, PMOS_TOP - CARRY_P_W, type="pmos", w=CARRY_P_W, nf=5,
         nets="VDD x1p cob x2p VDD x2p", contacts="1 0 1 1 1 1",
-        strips=" ".join(CARRY_STRIPS.split()[1:]), contact_bottom=_rail_side(CARRY_P_W),
+        strips=" ".join(CARRY_STRIPS.split()[1:]), contact_bottom=one_contact_row(CARRY_P_W),
         gate_contacts="none none below none none",
         gate_contact_gaps=_below(PMOS_TOP - CARRY_P_W, (None, None, LANE[4], None, None)),
         gates=("B", "A", "CI", "A", "B"),
@@ -151,7 +142,7 @@ def build(layout, cell):
     inv_x = sum_n.gate(6)[1] + float(SUM_STRIPS.split()[-1]) - float(S_STRIPS.split()[0])
     s_n = row.stack(
         inv_x, NMOS_Y, type="nmos", w=INV_N_W, nf=1, nets="VSS S", contacts="0 1",
-        strips=S_STRIPS, contact_dx=f"0 {OUT_SHIFT}", contact_top=_rail_side(INV_N_W),
+        strips=S_STRIPS, contact_dx=f"0 {OUT_SHIFT}", contact_top=one_contact_row(INV_N_W),
         gate_contacts="above", gates=("sb",))
     s_p = row.stack(
         inv_x, PMOS_TOP - INV_P_W, type="pmos", w=INV_P_W, nf=1, nets="VDD S", contacts="0 1",
@@ -178,14 +169,8 @@ def build(layout, cell):
     # --------------------------------------------------------------------
     # Rails
     # --------------------------------------------------------------------
-    for placed, strips in ((carry_n, (1, 5)), (sum_n, (0, 2, 7))):
-        for i in strips:
-            x0, y0, x1, y1 = placed.column(i)
-            row.m1("VSS", x0, 0, x1, y1)
-    for placed, strips in ((carry_p, (0, 4)), (sum_p, (0, 2, 7))):
-        for i in strips:
-            x0, y0, x1, y1 = placed.column(i)
-            row.m1("VDD", x0, y0, x1, tech.ROW_H)
+    for placed, strips in ((carry_n, (1, 5)), (sum_n, (0, 2, 7)), (carry_p, (0, 4)), (sum_p, (0, 2, 7))):
+        row.to_rails(placed, strips)
 
     # --------------------------------------------------------------------
     # Outputs

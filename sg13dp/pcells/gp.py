@@ -22,7 +22,7 @@ PMOS.
 import klayout.db as db
 
 from sg13dp import tech
-from sg13dp.pcells.row import RowCell
+from sg13dp.pcells.row import RowCell, gap_above, one_contact_row
 from sg13dp.tech import RULES
 
 SITES = 8
@@ -88,16 +88,6 @@ def lanes(width):
             for k in range(4)]
 
 
-def gap_above(top, lane):
-    """Gate contact gap from a stack's top to a contact centred in lane."""
-    return round((lane[0] + lane[1] - RULES["Cnt.a"]) / 2 - top, 3)
-
-
-def one_row(w):
-    """Contact margin that leaves one contact row at the other side of a finger."""
-    return round(w - RULES["Cnt.c"] - RULES["Cnt.a"], 3)
-
-
 def build(layout, cell, width=WIDTH):
     row = RowCell(layout, cell, SITES)
     w = width
@@ -113,7 +103,7 @@ def build(layout, cell, width=WIDTH):
     n_g = row.stack(
         STACK_X, NMOS_Y, type="nmos", w=w["G_N"], nf=2,
         nets="VSS a con", contacts="1 0 1", strips=f"{END} {G_STRIP} {CON_N_STRIP}",
-        contact_top=one_row(w["G_N"]), gate_contacts="above above",
+        contact_top=one_contact_row(w["G_N"]), gate_contacts="above above",
         gate_contact_gaps=[gap_above(NMOS_Y + w["G_N"], mid), gap_above(NMOS_Y + w["G_N"], high)],
         gates=("G1", "G2"), tap="bottom", tap_gap=0.33, tap_span=span)
     n_ci = row.stack(
@@ -149,7 +139,7 @@ def build(layout, cell, width=WIDTH):
     p_ci = row.stack(
         ci - CON_N_STRIP, PMOS_TOP - w["CI_P"], type="pmos", w=w["CI_P"], nf=1,
         nets="m con", contacts="1 1", strips=f"{CON_N_STRIP} {END}",
-        contact_top=one_row(w["CI_P"]), gates=("CI",))
+        contact_top=one_contact_row(w["CI_P"]), gates=("CI",))
     p_p = row.stack(
         p - CON_P_STRIP, PMOS_TOP - w["P_P"], type="pmos", w=w["P_P"], nf=1,
         nets="con m", contacts="0 1", strips=f"{CON_P_STRIP} {END}", gates=("P",))
@@ -170,12 +160,8 @@ def build(layout, cell, width=WIDTH):
     # --------------------------------------------------------------------
     # Rails
     # --------------------------------------------------------------------
-    for placed, i in ((n_g, 0), (n_p, 1), (n_inv, 0)):
-        x0, y0, x1, y1 = placed.column(i)
-        row.m1("VSS", x0, 0, x1, y1)
-    for placed, i in ((p_g, 1), (p_inv, 0)):
-        x0, y0, x1, y1 = placed.column(i)
-        row.m1("VDD", x0, y0, x1, tech.ROW_H)
+    for placed, i in ((n_g, 0), (n_p, 1), (n_inv, 0), (p_g, 1), (p_inv, 0)):
+        row.to_rails(placed, (i,))
 
     # --------------------------------------------------------------------
     # m, three strips on two bars

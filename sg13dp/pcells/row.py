@@ -12,8 +12,24 @@ import klayout.db as db
 
 from sg13dp import tech
 from sg13dp.pcells.mos_stack import PARAMS, stack_from_params
+from sg13dp.tech import RULES
 
 LIBRARY = "sg13dp"
+
+
+def one_contact_row(w):
+    """Contact margin that leaves one contact row at the far side of a finger."""
+    return round(w - RULES["Cnt.c"] - RULES["Cnt.a"], 3)
+
+
+def gap_above(top, lane):
+    """Gate contact gap from a stack's top to a contact centred in lane."""
+    return round((lane[0] + lane[1] - RULES["Cnt.a"]) / 2 - top, 3)
+
+
+def gap_below(bottom, lane):
+    """Gate contact gap from a stack's bottom to a contact centred in lane."""
+    return round(bottom - (lane[0] + lane[1] + RULES["Cnt.a"]) / 2, 3)
 
 
 class Placed:
@@ -84,6 +100,15 @@ class RowCell:
                 x0, y0, x1, y1 = box
                 self.metal.append((net, (x0 - 0.05, y0, x1 + 0.05, y1)))
         return placed
+
+    def to_rails(self, placed, strips):
+        """Strip columns of an NMOS stack down to VSS, of a PMOS stack up to VDD."""
+        for i in strips:
+            x0, y0, x1, y1 = placed.column(i)
+            if placed.stack.type == "pmos":
+                self.m1("VDD", x0, y0, x1, tech.ROW_H)
+            else:
+                self.m1("VSS", x0, 0, x1, y1)
 
     def m1(self, net, x0, y0, x1, y1):
         box = (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))

@@ -21,7 +21,7 @@ between the rows and on the UP bar just above the NOR2 NMOS.
 import klayout.db as db
 
 from sg13dp import tech
-from sg13dp.pcells.row import RowCell
+from sg13dp.pcells.row import RowCell, one_contact_row
 from sg13dp.tech import RULES
 
 SITES = 13
@@ -63,11 +63,6 @@ UP_INSET = 0.12      # UP bar ends inside the outer NOR2 strips
 EDGE = 0.12          # SB bar end from the cell's right side
 
 
-def _rail_side(w):
-    """Contact margin that leaves one contact row at the rail side of a finger."""
-    return round(w - RULES["Cnt.c"] - RULES["Cnt.a"], 3)
-
-
 def build(layout, cell):
     row = RowCell(layout, cell, SITES)
     w = row.width
@@ -92,7 +87,7 @@ def build(layout, cell):
     enb_gap = round(JOIN[0] + RULES["Cnt.d"] - NMOS_Y - NOR_N_W, 3)
     nor_n = row.stack(
         NOR_X, NMOS_Y, type="nmos", w=NOR_N_W, nf=4, nets="VSS UP VSS UP VSS",
-        strips=NOR_STRIPS, contact_top=_rail_side(NOR_N_W),
+        strips=NOR_STRIPS, contact_top=one_contact_row(NOR_N_W),
         gate_contacts="none above none none", gate_contact_gaps=f"0.14 {enb_gap} 0.14 0.14",
         gate_contact_dx=f"0 {ENB_DX} 0 0", gates=("SB", "enb", "enb", "SB"))
     nor_top = PMOS_Y + NOR_P_W
@@ -123,14 +118,9 @@ def build(layout, cell):
     # --------------------------------------------------------------------
     # Rails
     # --------------------------------------------------------------------
-    for placed, strips in ((nand_n, (0,)), (inv_n, (0, 2)), (nor_n, (0, 2, 4))):
-        for i in strips:
-            x0, y0, x1, y1 = placed.column(i)
-            row.m1("VSS", x0, 0, x1, y1)
-    for placed, strips in ((nand_p, (0, 2)), (inv_p, (0, 2)), (nor_p, (0, 4))):
-        for i in strips:
-            x0, y0, x1, y1 = placed.column(i)
-            row.m1("VDD", x0, y0, x1, tech.ROW_H)
+    for placed, strips in ((nand_n, (0,)), (inv_n, (0, 2)), (nor_n, (0, 2, 4)),
+                           (nand_p, (0, 2)), (inv_p, (0, 2)), (nor_p, (0, 4))):
+        row.to_rails(placed, strips)
 
     # --------------------------------------------------------------------
     # DN on the upper lane

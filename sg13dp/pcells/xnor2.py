@@ -58,17 +58,14 @@ def build(layout, cell):
     row.m1("n1", 2.245, high0, 3.615, high1)
 
     # strips to lanes and rails
-    x0, y0, x1, y1 = nmos.column(3)
-    row.m1("VSS", x0, 0, x1, y1)
+    row.to_rails(nmos, (3,))
     for i, net in ((1, "X"), (5, "n1")):
         x0, y0, x1, y1 = nmos.column(i)
         row.m1(net, x0, y0, x1, high0 + 0.1)
     for i, net in ((2, "X"), (4, "n1")):
         x0, y0, x1, y1 = pmos.column(i)
         row.m1(net, x0, high1 - 0.1, x1, y1)
-    for i in (0, 3, 5):
-        x0, y0, x1, y1 = pmos.column(i)
-        row.m1("VDD", x0, y0, x1, 3.78)
+    row.to_rails(pmos, (0, 3, 5))
 
     # p joins strips 0 and 2 under the X strip
     left, right = nmos.column(0), nmos.column(2)

@@ -71,17 +71,14 @@ def build(layout, cell):
     row.m1("A", 1.625, LANE_HIGH[0], 2.97, LANE_HIGH[1])
 
     # strips to lanes and rails
-    for i in (0, 3, 5):
-        x0, y0, x1, y1 = nmos.column(i)
-        row.m1("VSS", x0, 0, x1, y1)
+    row.to_rails(nmos, (0, 3, 5))
     for i, net in ((2, "X"), (4, "n1")):
         x0, y0, x1, y1 = nmos.column(i)
         row.m1(net, x0, y0, x1, low0 + 0.1)
     for i, net in ((1, "X"), (5, "n1")):
         x0, y0, x1, y1 = pmos.column(i)
         row.m1(net, x0, low1 - 0.1, x1, y1)
-    x0, y0, x1, y1 = pmos.column(3)
-    row.m1("VDD", x0, y0, x1, 3.78)
+    row.to_rails(pmos, (3,))
 
     # p joins strips 0 and 2 over the X strip
     left, right = pmos.column(0), pmos.column(2)

@@ -145,10 +145,11 @@ upper lane with n1.
 --------------------
 
 The XNOR2 is set beside sg13g2_xnor2_1 in section 3 of the kit comparison,
-from the Liberty of run H of the CI budget. At the typical corner, with a
-96.6 ps input slew and a 64.8 fF load, its delay from A is 476 ps rising and
-350 ps falling, against 458 ps and 374 ps for the kit's cell. Its leakage is
-179 pW against 195 pW, and its internal energy is about 8 % higher.
+from the Liberty of runs H and I of the CI budget, which give the same
+figures. At the typical corner, with a 96.6 ps input slew and a 64.8 fF
+load, its delay from A is 476 ps rising and 350 ps falling, against 458 ps
+and 374 ps for the kit's cell. Its leakage is 179 pW against 195 pW, and its
+internal energy is about 8 % higher.
 
 ==============
 3. sg13dp_fa_1
@@ -230,10 +231,11 @@ are joined by a GatPoly bridge above the sum PMOS, which is lowered to make
 room for it, and the carry's CI column reaches them on one Metal1 lane
 across the diffusion break. The cob lane is kept two lanes away from CI, so
 that the carry stage's output does not couple back into its input. The
-figures below were measured on the drawn layout (Metal1 as the centreline
-length of drawn wire, GatPoly outside Activ as its area over 0.13 um). The
-wiring capacitance is the sum of every capacitor on the net in the netlist
-that ``signoff extract`` writes, coupling included.
+figures below were measured on the layout of commit 32bbf28 (run H), whose
+geometry is unchanged since (Metal1 as the centreline length of drawn wire,
+GatPoly outside Activ as its area over 0.13 um). The wiring capacitance is
+the sum of every capacitor on the net in the netlist that ``signoff
+extract`` writes from that layout, coupling included.
 
 ===== ================= =============== ===================== ==============
 Input Gate area (W L)   Metal1 wire     GatPoly outside Activ Wiring C
@@ -253,9 +255,10 @@ as an obstruction.
 --------------------
 
 The full adder is set beside the kit composition in section 4 of the kit
-comparison, from the Liberty of run H of the CI budget. The figures below
-are those of the typical corner at a 96.6 ps input slew and a 64.8 fF load,
-in ps, with the composition's slowest path between the same pins.
+comparison, from the Liberty of runs H and I of the CI budget, which give
+the same figures. The figures below are those of the typical corner at a
+96.6 ps input slew and a 64.8 fF load, in ps, with the composition's slowest
+path between the same pins.
 
 =========== ============ ============ ============ ============
 Arc         sg13dp rise  kit rise     sg13dp fall  kit fall
@@ -348,10 +351,10 @@ extracted cells at the typical corner with G1 = G2 = 0 and P = 1 (its decks
 are not kept in the repository). The stage delay fell by 7 to 10 ps for each
 fF of CI capacitance, with no clear knee, and the widths taken are the
 smallest whose stage delay was within 5 % of the fastest tried. The input
-figures of the drawn cell are given below. Metal1 is the centreline length
-of drawn wire, GatPoly is its area outside Activ over 0.13 um, and the
-wiring capacitance is the sum of every capacitor on the net in the netlist
-that ``signoff extract`` writes.
+figures of the layout of commit ac36c0a (run I) are given below. Metal1 is
+the centreline length of drawn wire, GatPoly is its area outside Activ over
+0.13 um, and the wiring capacitance is the sum of every capacitor on the
+net in the netlist that ``signoff extract`` writes from that layout.
 
 ===== ================= =============== ===================== ==============
 Input Gate area (W L)   Metal1 wire     GatPoly outside Activ Wiring C

@@ -17,8 +17,12 @@ METAL1_PIN = (8, 2)
 METAL1_TEXT = (8, 25)
 PSD = (14, 0)
 NWELL = (31, 0)
+NBULAY = (32, 0)
 METAL2 = (10, 0)
 METAL2_PIN = (10, 2)
+VIA1 = (19, 0)
+METAL3 = (30, 0)
+VIA2 = (29, 0)
 PR_BOUNDARY = (189, 4)
 
 # ========================================================================
@@ -52,7 +56,17 @@ RULES = {
     "pSD.c1":  0.03,   # pSD enclosure of P+ Activ in PWell
     "pSD.d1":  0.03,   # pSD space to N+ Activ in NWell
     "pSD.i":   0.30,   # pSD enclosure of a PFET gate
+    "pSD.d":   0.18,   # pSD space to N+ Activ in PWell
     "pSD.j":   0.30,   # pSD space to an NFET gate
+    "pSD.k":   0.25,   # pSD area, um2
+    "NW.b1":   1.80,   # PWell between NWells of different nets
+    "NBL.c":   3.20,   # PWell between nBuLays of different nets
+    "NBL.d":   2.20,   # PWell between nBuLay and NWell of different nets
+    "NBL.e":   1.00,   # nBuLay space to unrelated N+ Activ
+    "NBL.f":   0.50,   # nBuLay space to unrelated P+ Activ
+    "nmosi.b": 1.24,   # nBuLay enclosure of iso-PWell Activ
+    "nmosi.c": 0.39,   # NWell space to iso-PWell Activ
+    "nmosi.d": 0.62,   # NWell and nBuLay ring width
 }
 
 GRID = 0.005           # drawing grid

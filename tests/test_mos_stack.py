@@ -141,3 +141,90 @@ def test_row_cell_refuses_before_klayout_can_swallow_the_error():
     row = RowCell(layout, layout.create_cell("c"), 4)
     with pytest.raises(StackError, match="under Act.a"):
         row.stack(0.5, 0.48, type="nmos", w=0.1, nf=1, contacts="0 0")
+
+
+# ========================================================================
+# nmos_iso, the isolated tub
+# ========================================================================
+ISO = {"type": "nmos_iso", "w": 0.5, "nf": 2, "ring_net": "n9", "well_net": "n5"}
+
+
+def _drawn(stack):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("iso")
+    draw(layout, cell, stack)
+    return lambda spec: db.Region(cell.begin_shapes_rec(layout.layer(*spec))).merged()
+
+
+def _um(box):
+    return tuple(round(v / 1000, 3) for v in (box.left, box.bottom, box.right, box.top))
+
+
+@pytest.mark.parametrize("nf,w", [(1, 0.7), (4, 1.88)])
+def test_iso_gate_count_and_total_width(nf, w):
+    stack = Stack(**{**ISO, "nf": nf, "w": w})
+    gates = _drawn(stack)(tech.GATPOLY) & _drawn(stack)(tech.ACTIV)
+    assert gates.count() == nf
+    assert sum(p.bbox().height() for p in gates.each()) == tech.to_dbu(nf * w)
+
+
+def test_iso_tub_layers_keep_the_isolation_rules():
+    stack = Stack(**{**ISO, "w": 1.0, "nf": 3})
+    region = _drawn(stack)
+    tub = stack.tub
+    grown = lambda d: tuple(round(v, 3) for v in (tub[0] - d, tub[1] - d, tub[2] + d, tub[3] + d))
+    assert _um(region(tech.NBULAY).bbox()) == grown(1.24)
+    well = region(tech.NWELL)
+    assert well.count() == 1 and next(well.each()).holes() == 1
+    assert _um(well.bbox()) == grown(1.64)
+    # the ring is NWell over nBuLay, at least nmosi.d wide on every side
+    ring = well & region(tech.NBULAY)
+    assert ring.width_check(tech.to_dbu(0.62)).is_empty()
+    # no Activ of the tub lies nearer the NWell than nmosi.c
+    inner = region(tech.ACTIV) - well
+    assert inner.separation_check(well, tech.to_dbu(0.39)).is_empty()
+    assert (inner - db.Region(db.Box(*(tech.to_dbu(v) for v in tub)))).is_empty()
+
+
+def test_iso_well_tap_is_p_plus_and_ring_tap_n_plus():
+    stack = Stack(**{**ISO, "well_tap": "right"})
+    region = _drawn(stack)
+    tap = db.Region(db.Box(*(tech.to_dbu(v) for v in stack.well_tap_box())))
+    assert (tap - region(tech.PSD)).is_empty()
+    ring = region(tech.ACTIV) & region(tech.NWELL)
+    assert not ring.is_empty() and (ring & region(tech.PSD)).is_empty()
+    assert stack.well_tap_box()[2] == pytest.approx(stack.length + 0.51)
+
+
+def test_iso_ring_contacts_only_on_the_chosen_sides():
+    stack = Stack(**{**ISO, "ring_contacts": "top"})
+    region = _drawn(stack)
+    ring = region(tech.ACTIV) & region(tech.NWELL)
+    contacts = region(tech.CONT) & ring
+    assert not contacts.is_empty()
+    assert contacts.bbox().bottom >= tech.to_dbu(stack.ring_tap_inner()[3])
+
+
+ISO_CASES = [
+    ("no ring net", {"ring_net": ""}, {"ring_net": "n9"}),
+    ("ring and well one net", {"ring_net": "n5"}, {"ring_net": "n9"}),
+    ("row tap on an iso stack", {"tap": "bottom"}, {"tap": "none"}),
+    ("unknown well tap side", {"well_tap": "top"}, {"well_tap": "right"}),
+    ("ring_out negative", {"ring_out": -0.005}, {"ring_out": 0.0}),
+    ("ring_out off grid", {"ring_out": 0.402}, {"ring_out": 0.405}),
+    ("unknown ring side", {"ring_contacts": "top middle"}, {"ring_contacts": "top left"}),
+    ("tub under pSD.k", {"tub": "-0.51 0 1.32 0.63"}, {"tub": "-0.51 0 1.32 0.635"}),
+    ("tub short of the stack", {"tub": "-0.51 0 1.315 0.7"}, {"tub": "-0.51 0 1.32 0.7"}),
+    ("well tap onto the stack", {"tub": "-0.505 0 1.32 0.7"}, {"tub": "-0.51 0 1.32 0.7"}),
+    ("tub of three numbers", {"tub": "-0.51 0 1.33"}, {"tub": "-0.51 0 1.32 0.7"}),
+    ("gate pad onto the ring tap", {"gate_contacts": "above none", "gate_contact_gap": 0.47},
+     {"gate_contacts": "above none", "gate_contact_gap": 0.465}),
+]
+
+
+@pytest.mark.parametrize("name,bad,good", ISO_CASES, ids=[c[0] for c in ISO_CASES])
+def test_iso_refuses_illegal_and_accepts_the_limit(name, bad, good):
+    with pytest.raises(StackError):
+        Stack(**{**ISO, **bad})
+    Stack(**{**ISO, **good})

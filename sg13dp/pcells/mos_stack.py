@@ -16,14 +16,25 @@ import klayout.db as db
 from sg13dp import tech
 from sg13dp.tech import RULES
 
-TYPES = ("nmos", "pmos")
+TYPES = ("nmos", "pmos", "nmos_iso")
 TAPS = ("none", "bottom", "top")
 GATE_CONTACTS = ("none", "above", "below")
+WELL_TAPS = ("left", "right")
+SIDES = ("bottom", "top", "left", "right")
 
 # least gap between the device Activ and its tap Activ: an nmos tap's pSD
 # (pSD.c1 past its Activ) keeps pSD.j from the gates, and a pmos stack's
 # pSD (pSD.i past the gates) keeps pSD.d1 from the N+ tap
 TAP_GAP = max(RULES["pSD.c1"] + RULES["pSD.j"], RULES["pSD.i"] + RULES["pSD.d1"])
+
+# isolated tub of nmos_iso: P+ well tap strip, N+ ring tap in the NWell ring
+WELL_TAP_W = RULES["Cnt.a"] + 2 * RULES["Cnt.c"]
+WELL_TAP_GAP = max(RULES["Act.b"], RULES["pSD.c1"] + RULES["pSD.d"])
+WELL_TAP_MIN_H = 0.635          # pSD.k over a strip of WELL_TAP_W
+RING_TAP_W = WELL_TAP_W
+RING_OUT = 0.40                 # NWell past nBuLay, as the kit's isolbox
+# side contacts start Cnt.b clear of the corner contacts of the top and bottom
+CORNER = RULES["Cnt.b"] - RULES["Cnt.c"] - (RING_TAP_W - RULES["Cnt.a"] - RULES["Cnt.c"])
 
 
 class StackError(ValueError):
@@ -45,6 +56,21 @@ def _list(value, count, default, name):
     return value
 
 
+def _grow(box, d):
+    x0, y0, x1, y1 = box
+    return (round(x0 - d, 4), round(y0 - d, 4), round(x1 + d, 4), round(y1 + d, 4))
+
+
+def _contact_run(low, high):
+    """Contact origins along a strip from low to high, Cnt.c inside each end."""
+    size, pitch = RULES["Cnt.a"], RULES["Cnt.a"] + RULES["Cnt.b"]
+    low, high = low + RULES["Cnt.c"], high - RULES["Cnt.c"]
+    count = int(math.floor((high - low - size) / pitch + 1e-9)) + 1
+    used = size + (count - 1) * pitch
+    start = _grid(low + (high - low - used) / 2)
+    return [round(start + k * pitch, 4) for k in range(count)]
+
+
 def _number(text, name):
     try:
         return float(text)
@@ -60,7 +86,8 @@ class Stack:
                  contact_margin=(RULES["Cnt.c"], RULES["Cnt.c"]), contact_lift=None,
                  gate_contacts=None, gate_contact_gap=RULES["Cnt.e"],
                  gate_contact_dx=None, tap="none", tap_gap=0.33,
-                 tap_span=None, gate_contact_gaps=None):
+                 tap_span=None, gate_contact_gaps=None, ring_net="", well_net="",
+                 tub=None, well_tap="left", ring_out=RING_OUT, ring_contacts=None):
         if type not in TYPES:
             raise StackError(f"type {type!r} is not one of {', '.join(TYPES)}")
         if tap not in TAPS:
@@ -136,6 +163,106 @@ class Stack:
             if self.contacts[i]:
                 self.contact_x(i)
         self._check_gate_pads()
+        if type == "nmos_iso":
+            self._check_tub(ring_net, well_net, tub, well_tap, ring_out, ring_contacts)
+
+    # --------------------------------------------------------------------
+    # Isolated tub
+    # --------------------------------------------------------------------
+    def _check_tub(self, ring_net, well_net, tub, well_tap, ring_out, ring_contacts):
+        self.ring_net, self.well_net = str(ring_net or ""), str(well_net or "")
+        if not self.ring_net or not self.well_net:
+            raise StackError("nmos_iso needs a ring net and a well net")
+        if self.ring_net == self.well_net:
+            raise StackError(f"ring and well are both {self.ring_net!r}; they must be separate nets")
+        if self.tap != "none":
+            raise StackError("nmos_iso draws its own well tap; tap must be none")
+        if well_tap not in WELL_TAPS:
+            raise StackError(f"well tap {well_tap!r} is not one of {', '.join(WELL_TAPS)}")
+        self.well_tap = well_tap
+        if ring_out < -1e-9 or not tech.on_grid(ring_out):
+            raise StackError(f"ring_out {ring_out} um is negative or off the grid")
+        self.ring_out = ring_out
+        if ring_contacts in (None, "", []):
+            self.ring_contacts = list(SIDES)
+        else:
+            self.ring_contacts = ring_contacts.split() if isinstance(ring_contacts, str) \
+                else list(ring_contacts)
+        for side in self.ring_contacts:
+            if side not in SIDES:
+                raise StackError(f"ring contact side {side!r} is not one of {', '.join(SIDES)}")
+
+        reach = WELL_TAP_W + WELL_TAP_GAP
+        if tub in (None, "", []):
+            x0 = -reach if well_tap == "left" else 0.0
+            x1 = self.length + (reach if well_tap == "right" else 0.0)
+            tub = (x0, 0.0, x1, max(self.w, WELL_TAP_MIN_H))
+        if isinstance(tub, str):
+            tub = tub.split()
+        tub = [_number(v, "tub") for v in tub]
+        if len(tub) != 4:
+            raise StackError(f"tub needs four numbers x0 y0 x1 y1, got {len(tub)}")
+        if any(not tech.on_grid(v) for v in tub):
+            raise StackError("tub corner off the grid")
+        x0, y0, x1, y1 = tub
+        if x0 > -reach + 1e-9 and well_tap == "left" or \
+           x1 < self.length + reach - 1e-9 and well_tap == "right":
+            raise StackError(f"tub leaves the well tap under {reach:.2f} um from the stack "
+                             "(Act.b, pSD.d)")
+        if x0 > 1e-9 or x1 < self.length - 1e-9 or y0 > 1e-9 or y1 < self.w - 1e-9:
+            raise StackError("tub does not hold the stack's Activ")
+        if y1 - y0 < WELL_TAP_MIN_H - 1e-9:
+            raise StackError(f"tub is {y1 - y0:.3f} um tall, under the {WELL_TAP_MIN_H} um "
+                             "a well tap needs (pSD.k)")
+        self.tub = (x0, y0, x1, y1)
+
+        # gate ends and pads keep Gat.d from the ring tap
+        ring = self.ring_tap_inner()
+        for i in range(self.nf):
+            pad = self.gate_pad(i)
+            low = min(-RULES["Gat.c"], pad[1] if pad else 0.0)
+            high = max(self.w + RULES["Gat.c"], pad[3] if pad else 0.0)
+            if low < ring[1] + RULES["Gat.d"] - 1e-9 or high > ring[3] - RULES["Gat.d"] + 1e-9:
+                raise StackError(f"GatPoly of gate {i} lies under Gat.d ({RULES['Gat.d']} um) "
+                                 "from the ring tap")
+
+    def well_tap_box(self):
+        x0, y0, x1, y1 = self.tub
+        if self.well_tap == "left":
+            return (x0, y0, x0 + WELL_TAP_W, y1)
+        return (x1 - WELL_TAP_W, y0, x1, y1)
+
+    def well_tap_column(self):
+        """Metal1 over the well tap's contacts, (x0, y0, x1, y1)."""
+        x0, y0, x1, y1 = self.well_tap_box()
+        ys = _contact_run(y0, y1)
+        cap = RULES["M1.c1"]
+        return (x0 + RULES["Cnt.c"], ys[0] - cap, x1 - RULES["Cnt.c"], ys[-1] + RULES["Cnt.a"] + cap)
+
+    def hole(self):
+        """The NWell ring's opening, the isolated PWell."""
+        return _grow(self.tub, RULES["nmosi.c"])
+
+    def nbulay(self):
+        return _grow(self.tub, RULES["nmosi.b"])
+
+    def nwell_outer(self):
+        return _grow(self.nbulay(), self.ring_out)
+
+    def ring_tap_inner(self):
+        """Inner edge of the N+ ring tap, NW.e inside the hole's edge."""
+        return _grow(self.hole(), RULES["NW.e"])
+
+    def ring_tap_outer(self):
+        return _grow(self.ring_tap_inner(), RING_TAP_W)
+
+    def ring_metal(self):
+        """Metal1 over the ring tap on each contacted side."""
+        ox0, oy0, ox1, oy1 = self.ring_tap_outer()
+        ix0, iy0, ix1, iy1 = self.ring_tap_inner()
+        boxes = {"bottom": (ox0, oy0, ox1, iy0), "top": (ox0, iy1, ox1, oy1),
+                 "left": (ox0, oy0, ix0, oy1), "right": (ix1, oy0, ox1, oy1)}
+        return [boxes[side] for side in self.ring_contacts]
 
     def _check_gate_pads(self):
         space = RULES["Gat.b"]
@@ -241,7 +368,7 @@ def _box(cell, layer, x0, y0, x1, y1):
 def draw(layout, cell, stack):
     """Draw one stack into cell with its Activ origin at (0, 0)."""
     layer = {name: layout.layer(*getattr(tech, name)) for name in
-             ("ACTIV", "GATPOLY", "CONT", "METAL1", "PSD", "NWELL")}
+             ("ACTIV", "GATPOLY", "CONT", "METAL1", "PSD", "NWELL", "NBULAY")}
     s = stack
     _box(cell, layer["ACTIV"], 0, 0, s.length, s.w)
 
@@ -283,6 +410,46 @@ def draw(layout, cell, stack):
 
     if s.tap != "none":
         _draw_tap(layout, cell, s, layer)
+    if s.type == "nmos_iso":
+        _draw_tub(cell, s, layer)
+
+
+def _region(*boxes):
+    region = db.Region()
+    for x0, y0, x1, y1 in boxes:
+        region.insert(db.Box(tech.to_dbu(x0), tech.to_dbu(y0), tech.to_dbu(x1), tech.to_dbu(y1)))
+    return region
+
+
+def _draw_tub(cell, s, layer):
+    size = RULES["Cnt.a"]
+
+    # P+ tap of the isolated PWell
+    tap = s.well_tap_box()
+    _box(cell, layer["ACTIV"], *tap)
+    enc = RULES["pSD.c1"]
+    _box(cell, layer["PSD"], tap[0] - enc, tap[1] - enc, tap[2] + enc, tap[3] + enc)
+    x0 = tap[0] + RULES["Cnt.c"]
+    for y0 in _contact_run(tap[1], tap[3]):
+        _box(cell, layer["CONT"], x0, y0, x0 + size, y0 + size)
+    _box(cell, layer["METAL1"], *s.well_tap_column())
+
+    # nBuLay, and the NWell ring around the hole
+    _box(cell, layer["NBULAY"], *s.nbulay())
+    cell.shapes(layer["NWELL"]).insert(_region(s.nwell_outer()) - _region(s.hole()))
+
+    # N+ ring tap, contacted on the chosen sides
+    cell.shapes(layer["ACTIV"]).insert(_region(s.ring_tap_outer()) - _region(s.ring_tap_inner()))
+    ox0, oy0, ox1, oy1 = s.ring_tap_outer()
+    ix0, iy0, ix1, iy1 = s.ring_tap_inner()
+    runs = {"bottom": [(x, oy0 + RULES["Cnt.c"]) for x in _contact_run(ox0, ox1)],
+            "top": [(x, iy1 + RULES["Cnt.c"]) for x in _contact_run(ox0, ox1)],
+            "left": [(ox0 + RULES["Cnt.c"], y) for y in _contact_run(iy0 + CORNER, iy1 - CORNER)],
+            "right": [(ix1 + RULES["Cnt.c"], y) for y in _contact_run(iy0 + CORNER, iy1 - CORNER)]}
+    for side in s.ring_contacts:
+        for x, y in runs[side]:
+            _box(cell, layer["CONT"], x, y, x + size, y + size)
+        _box(cell, layer["METAL1"], *dict(zip(s.ring_contacts, s.ring_metal()))[side])
 
 
 def _draw_tap(layout, cell, s, layer):
@@ -335,6 +502,13 @@ class MosStack(db.PCellDeclarationHelper):
                    choices=[(t, t) for t in TAPS])
         self.param("tap_gap", self.TypeDouble, "Tap gap", default=0.33)
         self.param("tap_span", self.TypeString, "Tap span x0 x1", default="")
+        self.param("ring_net", self.TypeString, "Ring net (nmos_iso)", default="")
+        self.param("well_net", self.TypeString, "Isolated PWell net (nmos_iso)", default="")
+        self.param("tub", self.TypeString, "Tub device area x0 y0 x1 y1 (nmos_iso)", default="")
+        self.param("well_tap", self.TypeString, "Well tap side (nmos_iso)", default="left",
+                   choices=[(t, t) for t in WELL_TAPS])
+        self.param("ring_out", self.TypeDouble, "NWell past nBuLay (nmos_iso)", default=RING_OUT)
+        self.param("ring_contacts", self.TypeString, "Contacted ring sides (nmos_iso)", default="")
 
     def display_text_impl(self):
         return f"mos_stack {self.type} nf={self.nf} w={self.w}"
@@ -348,7 +522,8 @@ class MosStack(db.PCellDeclarationHelper):
 
 PARAMS = ("type", "w", "l", "nf", "nets", "contacts", "strips", "contact_dx",
           "contact_bottom", "contact_top", "contact_lift", "gate_contacts", "gate_contact_gap",
-          "gate_contact_dx", "tap", "tap_gap", "tap_span", "gate_contact_gaps")
+          "gate_contact_dx", "tap", "tap_gap", "tap_span", "gate_contact_gaps",
+          "ring_net", "well_net", "tub", "well_tap", "ring_out", "ring_contacts")
 
 
 def stack_from_params(p):
@@ -365,4 +540,7 @@ def stack_from_params(p):
                  gate_contact_dx=p.get("gate_contact_dx") or None,
                  gate_contact_gaps=p.get("gate_contact_gaps") or None,
                  tap=p.get("tap", "none"), tap_gap=p.get("tap_gap", 0.33),
-                 tap_span=[_number(v, "tap_span") for v in span.split()] or None)
+                 tap_span=[_number(v, "tap_span") for v in span.split()] or None,
+                 ring_net=p.get("ring_net", ""), well_net=p.get("well_net", ""),
+                 tub=p.get("tub") or None, well_tap=p.get("well_tap", "left"),
+                 ring_out=p.get("ring_out", RING_OUT), ring_contacts=p.get("ring_contacts") or None)

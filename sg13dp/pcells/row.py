@@ -49,9 +49,12 @@ class Placed:
     def bottom(self):
         return self.y
 
-    def column(self, i):
-        x0, y0, x1, y1 = self.stack.column_box(i)
+    def shift(self, box):
+        x0, y0, x1, y1 = box
         return (self.x + x0, self.y + y0, self.x + x1, self.y + y1)
+
+    def column(self, i):
+        return self.shift(self.stack.column_box(i))
 
     def gate_contact(self, i):
         box = self.stack.gate_contact_box(i)
@@ -79,7 +82,7 @@ class RowCell:
                   "gate_contact_gap": 0.14, "tap": "none", "tap_gap": 0.33}
         values.update(params)
         for key in ("nets", "contacts", "strips", "contact_dx", "contact_lift", "gate_contacts",
-                    "gate_contact_dx", "gate_contact_gaps", "tap_span"):
+                    "gate_contact_dx", "gate_contact_gaps", "tap_span", "tub", "ring_contacts"):
             value = values.get(key, "")
             values[key] = value if isinstance(value, str) else " ".join(str(v) for v in value)
         stack = stack_from_params(values)
@@ -94,6 +97,10 @@ class RowCell:
         for i, net in enumerate(stack.nets):
             if stack.contacts[i]:
                 self.metal.append((net, placed.column(i)))
+        if stack.type == "nmos_iso":
+            self.metal.append((stack.well_net, placed.shift(stack.well_tap_column())))
+            for box in stack.ring_metal():
+                self.metal.append((stack.ring_net, placed.shift(box)))
         for i, net in enumerate(gates):
             box = placed.gate_contact(i)
             if box is not None:

@@ -1,12 +1,16 @@
 # ------------------------------------------------------------------------
-# abstract.py  LEF abstract of a row cell, read from its GDS
+# abstract.py  LEF abstract of a row cell or block, from GDS
 # ------------------------------------------------------------------------
 """Writes a LEF MACRO from the drawn cell.
 
 The size comes from prBoundary.  A port's pin is the Metal1 pin shape
 (8/2) under its text (8/25), which must lie on drawn Metal1 (8/0); every
-other Metal1 goes under OBS.  Directions come from the cell's Verilog
-function.
+other Metal1, and all Metal2 and Metal3, goes under OBS.  Directions come from the
+cell's Verilog function.
+
+A block spans whole rows and may label a port on several pin shapes, such
+as one VSS rail at the bottom and one at the top.  Texts on 8/25 that name
+no port are probe points of inner nets and are left out.
 """
 
 import argparse
@@ -56,8 +60,8 @@ def _region(layout, cell, spec):
     return db.Region(cell.begin_shapes_rec(index))
 
 
-def labels(layout, cell):
-    """Position of each port text on Metal1's text layer, in dbu."""
+def label_points(layout, cell):
+    """Every position of each text on Metal1's text layer, in dbu."""
     texts = {}
     index = _layer(layout, tech.METAL1_TEXT)
     if index is None:
@@ -66,10 +70,19 @@ def labels(layout, cell):
     while not iterator.at_end():
         shape = iterator.shape()
         if shape.is_text():
-            if shape.text_string in texts:
-                raise AbstractError(f"port {shape.text_string} is labelled twice")
-            texts[shape.text_string] = shape.text.transformed(iterator.trans()).position()
+            point = shape.text.transformed(iterator.trans()).position()
+            texts.setdefault(shape.text_string, []).append(point)
         iterator.next()
+    return texts
+
+
+def labels(layout, cell):
+    """Position of each port text on Metal1's text layer, in dbu."""
+    texts = {}
+    for name, points in label_points(layout, cell).items():
+        if len(points) > 1:
+            raise AbstractError(f"port {name} is labelled twice")
+        texts[name] = points[0]
     return texts
 
 
@@ -105,22 +118,36 @@ def outline(gds, cell_name):
     return layout, cell, boundary.bbox()
 
 
-def abstract(gds, cell_name, ports):
-    """The LEF MACRO text of cell_name in gds; ports is [(name, direction)]."""
+def abstract(gds, cell_name, ports, block=False):
+    """The LEF MACRO text of cell_name in gds; ports is [(name, direction)].
+
+    With block set, the cell may span several rows and a port may be
+    labelled on more than one pin shape.
+    """
     layout, cell, box = outline(gds, cell_name)
     dbu = layout.dbu
     if box.left != 0 or box.bottom != 0:
         raise AbstractError(f"{cell_name} prBoundary does not start at the origin")
     width, height = box.width() * dbu, box.height() * dbu
-    if abs(height - tech.ROW_H) > 1e-6:
+    if block:
+        rows = height / tech.ROW_H
+        if round(rows) < 1 or abs(rows - round(rows)) > 1e-6:
+            raise AbstractError(f"{cell_name} is {_num(height)} um tall, "
+                                f"not a whole number of {tech.ROW_H} um rows")
+    elif abs(height - tech.ROW_H) > 1e-6:
         raise AbstractError(f"{cell_name} is {height} um tall, not a row of {tech.ROW_H} um")
     sites = width / tech.SITE_W
     if abs(sites - round(sites)) > 1e-6:
         raise AbstractError(f"{cell_name} is {width} um wide, not a whole number of sites")
 
     metal = _region(layout, cell, tech.METAL1).merged()
+    upper = [("Metal2", _region(layout, cell, tech.METAL2).merged()),
+             ("Metal3", _region(layout, cell, tech.METAL3).merged())]
     pins = _region(layout, cell, tech.METAL1_PIN).merged()
-    texts = labels(layout, cell)
+    if block:
+        texts = label_points(layout, cell)
+    else:
+        texts = {name: [point] for name, point in labels(layout, cell).items()}
 
     # text on any other layer is a port drawn on the wrong metal
     for index in layout.layer_indexes():
@@ -137,42 +164,49 @@ def abstract(gds, cell_name, ports):
     for name, direction in ports:
         if name not in texts:
             raise AbstractError(f"port {name} has no label on Metal1")
-        shape = pin_under(pins, texts[name])
-        if shape.is_empty():
-            raise AbstractError(f"label {name} has no Metal1 pin shape under it")
-        if not (shape - metal).is_empty():
-            raise AbstractError(f"pin shape of {name} is not covered by drawn Metal1")
-        if not (shape & covered).is_empty():
+        port = db.Region()
+        for point in texts[name]:
+            shape = pin_under(pins, point)
+            if shape.is_empty():
+                raise AbstractError(f"label {name} has no Metal1 pin shape under it")
+            if not (shape - metal).is_empty():
+                raise AbstractError(f"pin shape of {name} is not covered by drawn Metal1")
+            port += shape
+        if not (port & covered).is_empty():
             raise AbstractError(f"pin shape of {name} is shared with another port")
-        covered += shape
-        body.append(_pin(name, direction, _rects(shape, dbu)))
+        covered += port
+        body.append(_pin(name, direction, _rects(port, dbu), abutment=not block))
 
     rest = metal - covered
     lines = [f"MACRO {cell_name}",
-             "  CLASS CORE ;",
+             "  CLASS BLOCK ;" if block else "  CLASS CORE ;",
              "  ORIGIN 0 0 ;",
              f"  FOREIGN {cell_name} 0 0 ;",
              f"  SIZE {_num(width)} BY {_num(height)} ;",
-             "  SYMMETRY X Y ;",
-             "  SITE CoreSite ;"]
-    for block in body:
-        lines.extend(block)
-    if not rest.is_empty():
+             "  SYMMETRY X Y ;"]
+    if not block:
+        lines.append("  SITE CoreSite ;")
+    for pin in body:
+        lines.extend(pin)
+    if not (rest.is_empty() and all(region.is_empty() for _, region in upper)):
         lines.append("  OBS")
-        lines.append("    LAYER Metal1 ;")
-        for r in _rects(rest, dbu):
-            lines.append("      RECT " + " ".join(_num(v) for v in r) + " ;")
+        for layer, region in [("Metal1", rest)] + upper:
+            if region.is_empty():
+                continue
+            lines.append(f"    LAYER {layer} ;")
+            for r in _rects(region, dbu):
+                lines.append("      RECT " + " ".join(_num(v) for v in r) + " ;")
         lines.append("  END")
     lines.append(f"END {cell_name}")
     return "\n".join(lines) + "\n"
 
 
-def _pin(name, direction, rects):
+def _pin(name, direction, rects, abutment=True):
     use = POWER.get(name, "SIGNAL")
     lines = [f"  PIN {name}",
              f"    DIRECTION {direction} ;",
              f"    USE {use} ;"]
-    if use != "SIGNAL":
+    if use != "SIGNAL" and abutment:
         lines.append("    SHAPE ABUTMENT ;")
     lines += ["    PORT", "      LAYER Metal1 ;"]
     lines += ["        RECT " + " ".join(_num(v) for v in r) + " ;" for r in rects]
@@ -197,6 +231,8 @@ def main(argv=None):
     parser.add_argument("--gds", help="default build/gds/CELL.gds")
     parser.add_argument("--func", help="default cells/CELL.func.v")
     parser.add_argument("--out", help="default build/lef/CELL.lef")
+    parser.add_argument("--block", action="store_true",
+                        help="CLASS BLOCK of whole rows, ports may be labelled more than once")
     args = parser.parse_args(argv)
     gds = args.gds or f"build/gds/{args.cell}.gds"
     func = args.func or f"cells/{args.cell}.func.v"
@@ -206,7 +242,7 @@ def main(argv=None):
         if module != args.cell:
             raise AbstractError(f"{func} defines {module}, not {args.cell}")
         ports = ports + [("VDD", "INOUT"), ("VSS", "INOUT")]
-        text = lef_file([abstract(gds, args.cell, ports)])
+        text = lef_file([abstract(gds, args.cell, ports, block=args.block)])
     except AbstractError as error:
         print(f"abstract: {error}", file=sys.stderr)
         return 1

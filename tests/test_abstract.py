@@ -6,7 +6,7 @@ import pytest
 
 from cases.layouts import row_cell
 from sg13dp import tech
-from sg13dp.abstract import AbstractError, abstract, read_ports
+from sg13dp.abstract import AbstractError, abstract, main, read_ports
 
 PORTS = [("A", "INPUT"), ("Y", "OUTPUT"), ("VDD", "INOUT"), ("VSS", "INOUT")]
 
@@ -135,3 +135,86 @@ def test_two_ports_on_one_pin_shape_fail(tmp_path):
     _edit(gds, tech.METAL1, db.Box(335, 1345, 545, 2365))
     with pytest.raises(AbstractError, match="shared with another port"):
         abstract(gds, "case_buf", PORTS)
+
+
+# ========================================================================
+# Two-row blocks
+# ========================================================================
+BLOCK_W = 2.88
+BLOCK_PORTS = [("UP", "INPUT"), ("Y", "OUTPUT"), ("VDD", "INOUT"), ("VSS", "INOUT")]
+BLOCK_PINS = [("VSS", (0, -0.22, BLOCK_W, 0.22)),
+              ("VDD", (0, 3.56, BLOCK_W, 4.0)),
+              ("VSS", (0, 7.34, BLOCK_W, 7.78)),
+              ("UP", (0.335, 1.345, 1.105, 1.555)),
+              ("Y", (0.335, 5.965, 1.585, 6.175))]
+PROBE = (1.38, 0.9)
+
+
+def _block(path, width=BLOCK_W, height=2 * tech.ROW_H, texts=None):
+    """Two rows with VSS at both edges, a probe text n5 on plain Metal1 and a
+    Metal2 strap; texts replaces the labels, as [(net, (x, y))]."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("case_driver")
+    layer = lambda spec: layout.layer(*spec)
+    box = lambda x0, y0, x1, y1: db.Box(*(tech.to_dbu(v) for v in (x0, y0, x1, y1)))
+
+    cell.shapes(layer(tech.PR_BOUNDARY)).insert(box(0, 0, width, height))
+    for net, pin in BLOCK_PINS:
+        cell.shapes(layer(tech.METAL1_PIN)).insert(box(*pin))
+        cell.shapes(layer(tech.METAL1)).insert(box(*pin))
+    cell.shapes(layer(tech.METAL1)).insert(box(1.3, 0.6, 1.46, 1.2))
+    cell.shapes(layer(tech.METAL2)).insert(box(1.82, 0.5, 2.02, 6.0))
+
+    if texts is None:
+        texts = [(net, ((b[0] + b[2]) / 2, (b[1] + b[3]) / 2)) for net, b in BLOCK_PINS]
+        texts.append(("n5", PROBE))
+    for net, (x, y) in texts:
+        cell.shapes(layer(tech.METAL1_TEXT)).insert(
+            db.Text(net, db.Trans(db.Vector(tech.to_dbu(x), tech.to_dbu(y)))))
+    layout.write(str(path))
+    return str(path)
+
+
+def test_block_gives_both_rails_and_metal2_obstruction(tmp_path):
+    lef = abstract(_block(tmp_path / "block.gds"), "case_driver", BLOCK_PORTS, block=True)
+    assert "CLASS BLOCK ;" in lef and "SIZE 2.88 BY 7.56 ;" in lef
+    assert "SITE" not in lef and "n5" not in lef and "ABUTMENT" not in lef
+    pin_vss = lef[lef.index("PIN VSS"):lef.index("END VSS")]
+    assert "USE GROUND ;" in pin_vss
+    assert "RECT 0 -0.22 2.88 0.22 ;" in pin_vss and "RECT 0 7.34 2.88 7.78 ;" in pin_vss
+    obs = lef[lef.index("OBS"):]
+    assert obs.index("LAYER Metal1 ;") < obs.index("RECT 1.3 0.6 1.46 1.2 ;") < \
+        obs.index("LAYER Metal2 ;") < obs.index("RECT 1.82 0.5 2.02 6 ;")
+
+
+def test_block_flag_of_the_command(tmp_path):
+    func = tmp_path / "case_driver.func.v"
+    func.write_text("module case_driver (UP, Y);\n  input UP;\n  output Y;\nendmodule\n")
+    out = tmp_path / "case_driver.lef"
+    assert main(["case_driver", "--gds", _block(tmp_path / "block.gds"),
+                 "--func", str(func), "--out", str(out), "--block"]) == 0
+    assert "CLASS BLOCK ;" in out.read_text()
+    assert main(["case_driver", "--gds", _block(tmp_path / "block.gds"),
+                 "--func", str(func), "--out", str(out)]) == 1
+
+
+@pytest.mark.parametrize("width,height,message", [
+    (BLOCK_W, 1.5 * tech.ROW_H, "whole number of 3.78 um rows"),
+    (BLOCK_W + 0.01, 2 * tech.ROW_H, "whole number of sites"),
+])
+def test_block_off_the_grid_fails(tmp_path, width, height, message):
+    gds = _block(tmp_path / "off.gds", width=width, height=height)
+    with pytest.raises(AbstractError, match=message):
+        abstract(gds, "case_driver", BLOCK_PORTS, block=True)
+
+
+@pytest.mark.parametrize("extra,message", [
+    (("VSS", PROBE), "label VSS has no Metal1 pin shape"),
+    (("Y", (1.0, 3.78)), "pin shape of VDD is shared with another port"),
+])
+def test_block_port_label_off_its_own_pin_fails(tmp_path, extra, message):
+    texts = [(net, ((b[0] + b[2]) / 2, (b[1] + b[3]) / 2)) for net, b in BLOCK_PINS]
+    gds = _block(tmp_path / "bad.gds", texts=texts + [extra])
+    with pytest.raises(AbstractError, match=message):
+        abstract(gds, "case_driver", BLOCK_PORTS, block=True)

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# test_verilog.py  timing Verilog written from the typical Liberty
+# test_verilog.py  cell Verilog with and without timing
 # ------------------------------------------------------------------------
 import os
 
@@ -56,3 +56,28 @@ def test_missing_liberty_fails(tmp_path):
     assert verilog.main(["sg13dp_xor2_1", "--lib", str(tmp_path / "none.lib"),
                          "--func", FUNC, "--out", str(tmp_path / "x.v")]) == 1
     assert not (tmp_path / "x.v").exists()
+
+
+def test_model_without_liberty_has_no_timing():
+    text = verilog.untimed_model(open(FUNC).read(), "sg13dp_xor2_1", "cells/sg13dp_xor2_1.func.v")
+    assert "specify" not in text
+    assert "// The model carries no timing because the cell has no Liberty yet." in text
+    assert text.index("`timescale 1ns/1ps") < text.index("`celldefine") < \
+        text.index("assign X = A ^ B;") < text.index("endmodule") < text.index("`endcelldefine")
+
+
+@pytest.mark.parametrize("content,message", [
+    (None, "cannot read"),
+    (b"\x89\xfe\x00\x13" + bytes(range(256)), "is not text"),
+    (b"module sg13dp_xor2_1 (A, B, X);\n  input A, B;\n  output X;\n  assign X = A ^",
+     "has no endmodule"),
+    (b"module sg13dp_xor2_1 A, B, X;\nendmodule\n", "has no module sg13dp_xor2_1"),
+], ids=["missing", "binary", "truncated", "no port list"])
+def test_missing_or_garbled_function_fails(tmp_path, capsys, content, message):
+    func = tmp_path / "f.v"
+    if content is not None:
+        func.write_bytes(content)
+    out = tmp_path / "x.v"
+    assert verilog.main(["sg13dp_xor2_1", "--no-timing", "--func", str(func), "--out", str(out)]) == 1
+    assert message in capsys.readouterr().err
+    assert not out.exists()

@@ -7,7 +7,9 @@ SHELL       := /bin/bash
 PYTHON ?= python3
 VENV   := build/venv
 PY     := $(VENV)/bin/python
-CELLS  := sg13dp_xor2_1 sg13dp_xnor2_1 sg13dp_fa_1 sg13dp_gp_1 sg13dp_updn_1
+ROW_CELLS := sg13dp_xor2_1 sg13dp_xnor2_1 sg13dp_fa_1 sg13dp_gp_1 sg13dp_updn_1
+BLOCKS    := sg13dp_jdriver
+CELLS     := $(ROW_CELLS) $(BLOCKS)
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 
 SOURCES   := $(wildcard sg13dp/*.py sg13dp/pcells/*.py)
@@ -50,19 +52,26 @@ build/lef/%.lef: build/gds/%.gds cells/%.func.v $(VENV)/ready
 build/extracted/%.spice: build/gds/%.gds cells/%.spice
 	signoff extract signoff/sg13dp.toml $* --out build/signoff/extract
 
-# one run writes the Liberty of every corner
-$(LIB) &: $(EXTRACTED) $(GDS) $(CELLS:%=cells/%.func.v) $(CHAR) $(VENV)/ready
-	$(PY) -m sg13dp.char $(CELLS) --out build/lib
+# one run writes the Liberty of every corner; the driver has none yet
+$(LIB) &: $(ROW_CELLS:%=build/extracted/%.spice) $(ROW_CELLS:%=build/gds/%.gds) \
+          $(ROW_CELLS:%=cells/%.func.v) $(CHAR) $(VENV)/ready
+	$(PY) -m sg13dp.char $(ROW_CELLS) --out build/lib
 
 build/verilog/%.v: $(TYPICAL) cells/%.func.v sg13dp/verilog.py sg13dp/libread.py
 	$(PY) -m sg13dp.verilog $* --lib $(TYPICAL) --func cells/$*.func.v --out $@
+
+$(BLOCKS:%=build/lef/%.lef): build/lef/%.lef: build/gds/%.gds cells/%.func.v $(VENV)/ready
+	$(PY) -m sg13dp.abstract $* --block --gds $< --func cells/$*.func.v --out $@
+
+$(BLOCKS:%=build/verilog/%.v): build/verilog/%.v: cells/%.func.v sg13dp/verilog.py $(VENV)/ready
+	$(PY) -m sg13dp.verilog $* --no-timing --func cells/$*.func.v --out $@
 
 # ========================================================================
 # Routed block
 # ========================================================================
 # Every run starts from an empty folder, so its wall time is that of a
 # clean clone.
-$(BLOCK_DB): $(GDS) $(LEF) $(LIB) $(wildcard block/*)
+$(BLOCK_DB): $(ROW_CELLS:%=build/gds/%.gds) $(ROW_CELLS:%=build/lef/%.lef) $(LIB) $(wildcard block/*)
 	@test -f "$(FLOW_HOME)/Makefile" || { echo "block: FLOW_HOME does not hold ORFS" >&2; exit 1; }
 	rm -rf build/block
 	mkdir -p build/block

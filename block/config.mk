@@ -14,8 +14,8 @@ export SDC_FILE      = $(BLOCK_DIR)/sg13dp_block.sdc
 # ========================================================================
 # sg13dp views beside the kit's
 # ========================================================================
-export ADDITIONAL_LEFS      = $(wildcard $(ROOT_DIR)/build/lef/sg13dp_*.lef)
-export ADDITIONAL_GDS       = $(wildcard $(ROOT_DIR)/build/gds/sg13dp_*.gds)
+export ADDITIONAL_LEFS      = $(filter-out %_jdriver.lef,$(wildcard $(ROOT_DIR)/build/lef/sg13dp_*.lef))
+export ADDITIONAL_GDS       = $(filter-out %_jdriver.gds,$(wildcard $(ROOT_DIR)/build/gds/sg13dp_*.gds))
 export ADDITIONAL_TYP_LIBS  = $(ROOT_DIR)/build/lib/sg13dp_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(ROOT_DIR)/build/lib/sg13dp_slow_1p08V_125C.lib
 export ADDITIONAL_FAST_LIBS = $(ROOT_DIR)/build/lib/sg13dp_fast_1p32V_m40C.lib

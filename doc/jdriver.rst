@@ -1,18 +1,196 @@
 .. ------------------------------------------------------------------------
-.. jdriver.rst  J-driver and slice, rules carried ahead of the layout
+.. jdriver.rst  datasheet section of the J-driver
 .. ------------------------------------------------------------------------
 
-===============================
-1. J-driver and slice (planned)
-===============================
+=================
+1. sg13dp_jdriver
+=================
 
-The direct-bootstrap latched bus driver ``sg13dp_jdriver`` and the 8-bit
-slice ``sg13dp_slice8`` are not drawn yet. This section holds the rules that
-their design, benches and views must meet beyond the locked specification.
-Each rule came from a case of the design review (``doc/design_review.rst``,
-section 1.2) and stands on ``signoff/pending`` until its bench runs.
+sg13dp_jdriver is the direct-bootstrap latched bus driver of "A CMOS latched
+driver using bootstrap technique for low-voltage applications" (sections 2
+to 4), rebuilt for sg13_lv devices at 1.2 V. UP high sets Y, DN low clears
+Y, and with UP low and DN high the keeper holds Y. In the held state M4, M5,
+M11 and M12 hold n5 at VSS and n9 at VDD, so Cb carries VDD. A pull-up lifts
+n5 through M3 and M2 and joins n9 to Y through M8. A pull-down lowers n9
+through M10 and M9 and joins n5 to Y through M7. X3 and X4 keep Y and report
+it as n3, which ends the boost once Y has arrived.
 
-1.1 Strobe protocol
+The driver is a block of two rows, 57.6 um x 7.56 um. signoff's figure
+sg13dp_jdriver.area_um2 (463.28 um2 in run J) takes the drawn extent, with
+the wells and implants past the outline.
+
+1.1 Ports
+---------
+
+The ports are listed in the order of the schematic and the LEF.
+
+==== ========= ==============================================================
+Port Direction Description
+==== ========= ==============================================================
+UP   input     set, active high; Metal1 at the left edge, 1.80 um up
+DN   input     clear, active low; Metal1 at the left edge, 5.76 um up
+Y    output    bus output; Metal1 at the right edge
+VDD  supply    1.2 V, Metal1 rail at y = 3.78 um over the logic region
+VSS  ground    0 V, Metal1 rails at y = 0 and y = 7.56 um, full width
+==== ========= ==============================================================
+
+UP high with DN low is outside the strobe protocol. signoff's logic check
+runs the driver with ``legal = "!(UP & !DN)"``, and its Verilog model is the
+set/reset latch of ``cells/sg13dp_jdriver.func.v``. The texts n5 and n9 on
+Metal1's text layer mark the two bootstrap nodes for probing. They carry no
+pin shape, and the extracted netlist keeps both names for inner nets.
+
+1.2 Devices
+-----------
+
+The schematic is ``cells/sg13dp_jdriver.spice``. All devices are sg13_lv with
+L = 0.13 um except Cb. The widths are the starting point of the design (sg13dp
+Architecture, section 4.3) and are to be set by the driver's benches. A
+finger of M0 or M1 is one half of a gate column, so those two devices have
+two fingers per column. The devices and their places are listed below.
+
+====== ==== ====== ====== ====== ==== ======= ============ ========== ==============
+Device Type Drain  Gate   Source Body Fingers Finger (um)  Total (um) Place
+====== ==== ====== ====== ====== ==== ======= ============ ========== ==============
+MBU1N  nmos upn    UP     VSS    VSS  2       0.60         1.20       substrate
+MBU1P  pmos upn    UP     VDD    VDD  2       1.20         2.40       VDD NWell
+MBU2N  nmos upi    upn    VSS    VSS  6       0.60         3.60       substrate
+MBU2P  pmos upi    upn    VDD    VDD  6       1.20         7.20       VDD NWell
+MBD1N  nmos dnn    DN     VSS    VSS  2       0.60         1.20       substrate
+MBD1P  pmos dnn    DN     VDD    VDD  2       1.20         2.40       VDD NWell
+MBD2N  nmos dni    dnn    VSS    VSS  5       0.60         3.00       substrate
+MBD2P  pmos dni    dnn    VDD    VDD  5       1.20         6.00       VDD NWell
+MNX1   nmos n1     upi    VSS    VSS  13      0.46         5.98       substrate
+MPX1   pmos n1     upi    VDD    VDD  13      1.23         15.99      VDD NWell
+MNX2   nmos n2     dni    VSS    VSS  12      0.415        4.98       substrate
+MPX2   pmos n2     dni    VDD    VDD  12      1.165        13.98      VDD NWell
+M0     pmos Y      n1     VDD    n9   28      2.145        60.06      n9 NWell
+M1     nmos Y      n2     VSS    VSS  12      3.00         36.00      substrate
+MNX3   nmos n3     Y      VSS    n5   1       0.50         0.50       tub
+MPX3   pmos n3     Y      VDD    n9   1       0.80         0.80       n9 NWell
+MNX4   nmos Y      n3     VSS    n5   1       0.50         0.50       tub
+MPX4   pmos Y      n3     VDD    n9   1       0.80         0.80       n9 NWell
+M3     nmos VDD    upi    a      n5   1       1.00         1.00       tub
+M2     nmos a      n3     n5     n5   1       1.00         1.00       tub
+M4     nmos n5     n1     b      n5   1       1.00         1.00       tub
+M5     nmos b      dni    VSS    VSS  1       0.80         0.80       substrate
+M6     nmos b      n3     VSS    VSS  1       0.80         0.80       substrate
+M10    pmos VSS    dni    c      n9   1       1.00         1.00       n9 NWell
+M9     pmos c      n3     n9     n9   1       1.00         1.00       n9 NWell
+M11    pmos n9     n2     d      n9   1       1.00         1.00       n9 NWell
+M12    pmos d      upi    VDD    VDD  1       0.80         0.80       VDD NWell
+M13    pmos d      n3     VDD    VDD  1       0.80         0.80       VDD NWell
+M8     nmos n9     upi    Y      n5   8       1.50         12.00      tub
+M7     pmos n5     dni    Y      n9   4       1.50         6.00       n9 NWell
+MCB    nmos n5     n9     n5     n5   4       1.00         4.00       tub, L = 0.50
+====== ==== ====== ====== ====== ==== ======= ============ ========== ==============
+
+The bodies are exactly those of the paper's circuit. The UP and DN buffers
+(MBU1 to MBD2) are a deviation from the paper, where UP and DN drive X1, X2,
+M3, M8, M12, M5, M7 and M10 directly. At these sizes that is 40 to 60 fF on
+each input, so the driver buffers both inputs inside, and the delay rows
+include the buffers.
+
+1.3 Tub and wells
+-----------------
+
+The n5-body NMOS devices share one isolated PWell, drawn by the nmos_iso
+type of mos_stack around M8 with M3, M2, M4, NX3, NX4 and Cb placed in the
+same tub. Its NWell and nBuLay ring is n9, tied by an N+ ring tap that is
+contacted on its top side and, every 6 um at most (LU.d), on its bottom side.
+The P+ tap of the isolated PWell is n5, at the tub's right end. The n9-body
+PMOS devices sit in one n9 NWell that spans M0, the tub and the right region,
+and an nBuLay as tall as the tub's joins the tub to the layer that the rules
+generate under the wide NWell. The boxes are listed below, in um, from the
+driver's origin.
+
+===================== ======================== ============ ============
+Shape                 Box (x0, y0, x1, y1)     Width (um)   Height (um)
+===================== ======================== ============ ============
+iso-PWell Activ area  32.89 2.84 46.25 4.72    13.36        1.88
+NWell opening         32.5 2.45 46.64 5.11     14.14        2.66
+tub nBuLay            31.65 1.6 47.49 5.96     15.84        4.36
+tub NWell ring, outer 31.25 1.2 47.89 6.36     16.64        5.16
+n9 NWell              22.76 0.9 56.93 6.66     34.17        5.76
+n9 nBuLay             23.76 1.6 55.93 5.96     32.17        4.36
+===================== ======================== ============ ============
+
+The rules that bind the tub and the wells are listed below with the margin
+that the drawing keeps. Bits of the slice are copies shifted by 7.56 um, so
+the vertical margins are taken to the next driver above.
+
+========= ================================================= =====================
+Rule      Requirement                                       Drawn
+========= ================================================= =====================
+nmosi.b   nBuLay 1.24 um around iso-PWell Activ             1.24 um
+nmosi.c   NWell 0.39 um from iso-PWell Activ                0.39 um
+nmosi.d   NWell and nBuLay ring at least 0.62 um wide       0.85 um
+NBL.c     3.2 um of PWell between nBuLays of two bits       7.56 - 4.36 = 3.2 um
+NBL.d     2.2 um from n9 nBuLay to the VDD NWell            5.81 um (x)
+NW.b1     1.8 um between the n9 and VDD NWells              4.81 um (x), 1.8 um (y)
+LU.d      tie Activ at most 6 um past a contact             3.05 um between the
+                                                            bottom contacts
+========= ================================================= =====================
+
+The nBuLay is 4.36 um tall so that a driver placed above keeps NBL.c. Three
+drivers stacked at the bit pitch pass signoff's DRC as one cell (run J). The
+tub's own junctions, n5 to n9 and n9 to the substrate, have no extracted
+device. The benches of the driver add them as the kit's isolbox.
+
+1.4 Floorplan
+-------------
+
+The driver is built from five regions, left to right. The logic region is
+laid out as two kit rows, so its NWell (y = 1.75 to 5.81 um) and rails meet
+those of the row cells placed left of the driver. Nets between regions run
+on Metal3 tracks and reach their devices through Metal2, and the regions are
+listed below.
+
+====== ================ ========================================================
+Region x (um)           Contents
+====== ================ ========================================================
+logic  0 to 17.95       UP buffer, X1, M5, M6, M12, M13 in the lower row; DN
+                        buffer and X2 in the upper row; VDD NWell and rail
+m1     18.4 to 22.31    M1, six gate columns through both rows, n2 bar at
+                        y = 3.78 um; substrate
+m0     22.76 to 30.65   M0, fourteen gate columns through both rows, n1 bar at
+                        the bottom, VDD rail at y = 3.78 um; n9 NWell
+tub    31.25 to 47.89   M3, M2, M4, NX3, NX4, Cb and M8 in the isolated PWell
+right  47.99 to 57.6    PX3, PX4, M10, M9, M11 and M7; n9 NWell; Y pin
+====== ================ ========================================================
+
+The VDD rail runs over the logic region and over M0 only. The m1 region
+carries the n2 bar at that height, and VDD crosses it on a Metal3 track.
+
+1.5 Views and checks
+--------------------
+
+The LEF macro is CLASS BLOCK, 57.6 um x 7.56 um, written by
+``sg13dp/abstract.py --block``. Its VSS pin holds both rails, and Metal1,
+Metal2 and Metal3 outside the pins are under OBS. The Verilog model is
+written with ``--no-timing`` until the driver has a Liberty, and signoff's
+liberty check notes the driver as a block without one.
+
+In run J the driver passed signoff's drc, lvs, pex, lef, original and logic
+checks. The logic check ran at all three corners. The fault
+driver_updn_swapped (``tests/faults/driver_updn_swapped.patch``) exchanges
+UP and DN in the schematic and the generator of a copy, which keeps LVS
+clean, and the logic check fails on it.
+
+The driver's delay, mismatch, input capacitance, boost, bootstrap
+capacitance and stress rows wait for its benches and stand on
+``signoff/pending``.
+
+==================================
+2. Rules for the benches and slice
+==================================
+
+These rules hold for the driver's benches and the slice beyond the locked
+specification. Each came from a case of the design review
+(``doc/design_review.rst``, section 1.2) and stands on ``signoff/pending``
+until its bench runs.
+
+2.1 Strobe protocol
 -------------------
 
 A strobe is a pulse on EN. SB may change only while EN is low, and EN stays
@@ -23,7 +201,7 @@ slow corner, at the largest load allowed on Y, with the specification's
 resistive bus, and both are stated in the datasheet. A slice logic bench
 strobes with a pulse of exactly t_en and checks every Y.
 
-1.2 Load range and oxide stress
+2.2 Load range and oxide stress
 -------------------------------
 
 The stress bench runs at every load of the driver's Liberty load index, up
@@ -32,22 +210,20 @@ to 4 pF, and must hold 1.65 V between any two terminals there as it does at
 set to the largest load at which the stress row was met, so that timing tools
 refuse a heavier bus.
 
-1.3 Skew patterns
+2.3 Skew patterns
 -----------------
 
 Bit-to-bit skew is taken over all-rise, all-fall, 0x55 to 0xAA, 0xAA to 0x55,
 0x15 to 0xEA and 0xEA to 0x15. The last two put one rising line between two
 falling ones (0.8 pF + 4 x 0.1 pF) and another between two rising ones
 (0.8 pF), the widest spread of coupled load on the shielded bus. The
-coupling share of the skew budget is worked out from these patterns, and the
-driver's mismatch and output resistance targets are set from it before the
-driver's layout starts.
+coupling share of the skew budget is worked out from these patterns.
 
-1.4 Tub junctions in every deck
+2.4 Tub junctions in every deck
 -------------------------------
 
 The extracted driver has no device for its tub junctions. Every deck that
 simulates a driver adds the kit's ``isolbox`` diode (iso-PWell n5, ring n9,
-substrate VSS, with the drawn tub's width and length) once per driver tub:
-the driver benches, the slice benches and the characteriser's decks for the
-driver. A deck test checks the line in each of them.
+substrate VSS, with the drawn tub's width and length from section 1.3) once
+per driver tub: the driver benches, the slice benches and the characteriser's
+decks for the driver. A deck test checks the line in each of them.

@@ -5,13 +5,14 @@ import klayout.db as db
 
 from sg13dp.pcells.fa import FullAdder
 from sg13dp.pcells.gp import CarryCell
+from sg13dp.pcells.jdriver import JDriver
 from sg13dp.pcells.mos_stack import MosStack
 from sg13dp.pcells.updn import StrobeGate
 from sg13dp.pcells.xnor2 import Xnor2
 from sg13dp.pcells.xor2 import Xor2
 
 CELLS = {"sg13dp_xor2_1": Xor2, "sg13dp_xnor2_1": Xnor2, "sg13dp_fa_1": FullAdder,
-         "sg13dp_gp_1": CarryCell, "sg13dp_updn_1": StrobeGate}
+         "sg13dp_gp_1": CarryCell, "sg13dp_updn_1": StrobeGate, "sg13dp_jdriver": JDriver}
 
 _library = None
 

@@ -9,8 +9,8 @@ CoreSite rows.
 ## Cells
 
 The first release holds the cells below. The five row cells are drawn and
-characterised, and the driver and the slice stand on the open list,
-`signoff/pending`.
+characterised. The driver is drawn but has no benches or Liberty yet, and
+what it lacks stands on the open list, `signoff/pending`, with the slice.
 
 | Cell | Function | Sites | State |
 |---|---|---|---|
@@ -19,7 +19,7 @@ characterised, and the driver and the slice stand on the open list,
 | sg13dp_fa_1 | mirror full adder | 18 | drawn, DRC, LVS, LEF and abutment clean, Liberty and timing Verilog at three corners, routed in the block |
 | sg13dp_gp_1 | carry generate/propagate | 8 | drawn, DRC, LVS, LEF and abutment clean, Liberty and timing Verilog at three corners, routed in the block |
 | sg13dp_updn_1 | strobe gate | 13 | drawn, DRC, LVS, LEF and abutment clean, Liberty and timing Verilog at three corners, routed in the block |
-| sg13dp_jdriver | latched bus driver (block) | | not drawn |
+| sg13dp_jdriver | latched bus driver (block, 57.6 um x 7.56 um) | | drawn, DRC, LVS and LEF clean, logic checked at three corners; no benches or Liberty yet |
 | sg13dp_slice8 | 8-bit slice (block) | | not drawn |
 
 ## Use
@@ -67,6 +67,6 @@ yet. No release is cut while that list holds a row.
 | block/ | routed block: netlist, SDC, ORFS configuration and its Tcl hooks |
 | signoff/ | sg13dp.toml, the locked sg13dp.limits.toml, pending |
 | lef/, lib/, verilog/ | committed LEF, Liberty and timing Verilog, copied from build/ by `make views` |
-| doc/ | conventions, datasheet, cell designs, routed block, kit comparison, design review, budget |
-| tests/ | pytest tests, with the inputs they write in cases/ (layouts, decks, the block testbench) and files from elsewhere in fixtures/ |
+| doc/ | conventions, datasheet, cell designs, the driver, routed block, kit comparison, design review, budget |
+| tests/ | pytest tests, with the inputs they write in cases/ (layouts, decks, the block testbench) and files from elsewhere in fixtures/; faults/ holds the patches that plant deliberate test bugs for signoff's faults check |
 | .ci/run | installs, tests, builds and signs off |

@@ -27,7 +27,7 @@ BLOCK_DB  := $(BLOCK_RUN)/6_final.odb
 
 all: signoff
 
-build: $(GDS) $(LEF) $(LIB) $(VERILOG) $(BLOCK_DB)
+build: $(GDS) $(LEF) $(EXTRACTED) $(LIB) $(VERILOG) $(BLOCK_DB)
 
 block: $(BLOCK_DB)
 
@@ -52,7 +52,7 @@ build/lef/%.lef: build/gds/%.gds cells/%.func.v $(VENV)/ready
 build/extracted/%.spice: build/gds/%.gds cells/%.spice
 	signoff extract signoff/sg13dp.toml $* --out build/signoff/extract
 
-# one run writes the Liberty of every corner; the driver has none yet
+# one run writes the Liberty of every corner, for the row cells only
 $(LIB) &: $(ROW_CELLS:%=build/extracted/%.spice) $(ROW_CELLS:%=build/gds/%.gds) \
           $(ROW_CELLS:%=cells/%.func.v) $(CHAR) $(VENV)/ready
 	$(PY) -m sg13dp.char $(ROW_CELLS) --out build/lib

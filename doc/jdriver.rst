@@ -15,9 +15,9 @@ n5 through M3 and M2 and joins n9 to Y through M8. A pull-down lowers n9
 through M10 and M9 and joins n5 to Y through M7. X3 and X4 keep Y and report
 it as n3, which ends the boost once Y has arrived.
 
-The driver is a block of two rows, 57.6 um x 7.56 um. signoff's figure
-sg13dp_jdriver.area_um2 (463.28 um2 in run J) takes the drawn extent, with
-the wells and implants past the outline.
+The driver is a block of two rows, 59.04 um x 7.56 um (123 sites). signoff's
+figure sg13dp_jdriver.area_um2 takes the drawn extent, with the wells and
+implants past the outline (474.8 um2 in run K).
 
 1.1 Ports
 ---------
@@ -27,11 +27,11 @@ The ports are listed in the order of the schematic and the LEF.
 ==== ========= ==============================================================
 Port Direction Description
 ==== ========= ==============================================================
-UP   input     set, active high; Metal1 at the left edge, 1.80 um up
-DN   input     clear, active low; Metal1 at the left edge, 5.76 um up
-Y    output    bus output; Metal1 at the right edge
-VDD  supply    1.2 V, Metal1 rail at y = 3.78 um over the logic region
-VSS  ground    0 V, Metal1 rails at y = 0 and y = 7.56 um, full width
+UP   input     set, active high (Metal1 from x = 0.30 um, y = 1.80 um)
+DN   input     clear, active low (Metal1 from x = 0.30 um, y = 5.76 um)
+Y    output    bus output (Metal1 to 0.12 um from the right edge)
+VDD  supply    1.2 V rail at y = 3.78 um over the logic region
+VSS  ground    0 V rails at y = 0 and y = 7.56 um, full width
 ==== ========= ==============================================================
 
 UP high with DN low is outside the strobe protocol. signoff's logic check
@@ -96,8 +96,9 @@ include the buffers.
 
 The n5-body NMOS devices share one isolated PWell, drawn by the nmos_iso
 type of mos_stack around M8 with M3, M2, M4, NX3, NX4 and Cb placed in the
-same tub. Its NWell and nBuLay ring is n9, tied by an N+ ring tap that is
-contacted on its top side and, every 6 um at most (LU.d), on its bottom side.
+same tub. Its NWell and nBuLay ring is n9. The ring's N+ tap is contacted
+along its top side and at three points of its bottom side, each tied to n9
+on Metal3, so that no part of the tap lies more than 5 um from a contact.
 The P+ tap of the isolated PWell is n5, at the tub's right end. The n9-body
 PMOS devices sit in one n9 NWell that spans M0, the tub and the right region,
 and an nBuLay as tall as the tub's joins the tub to the layer that the rules
@@ -115,9 +116,15 @@ n9 NWell              22.76 0.9 56.93 6.66     34.17        5.76
 n9 nBuLay             23.76 1.6 55.93 5.96     32.17        4.36
 ===================== ======================== ============ ============
 
+The tub's nBuLay is 15.84 um long, against the 12 um of the plan's estimate
+(sg13dp Architecture, section 4.4), so its junction between n5 and n9 is
+larger than that estimate assumed. The benches take it at the drawn size.
+
 The rules that bind the tub and the wells are listed below with the margin
 that the drawing keeps. Bits of the slice are copies shifted by 7.56 um, so
-the vertical margins are taken to the next driver above.
+the vertical margins are taken to the next driver above, and the horizontal
+ones to the VDD NWell of the logic region and to a row cell placed against
+the right edge, whose NWell reaches 0.24 um past its side.
 
 ========= ================================================= =====================
 Rule      Requirement                                       Drawn
@@ -125,17 +132,30 @@ Rule      Requirement                                       Drawn
 nmosi.b   nBuLay 1.24 um around iso-PWell Activ             1.24 um
 nmosi.c   NWell 0.39 um from iso-PWell Activ                0.39 um
 nmosi.d   NWell and nBuLay ring at least 0.62 um wide       0.85 um
-NBL.c     3.2 um of PWell between nBuLays of two bits       7.56 - 4.36 = 3.2 um
-NBL.d     2.2 um from n9 nBuLay to the VDD NWell            5.81 um (x)
-NW.b1     1.8 um between the n9 and VDD NWells              4.81 um (x), 1.8 um (y)
-LU.d      tie Activ at most 6 um past a contact             3.05 um between the
-                                                            bottom contacts
+NBL.c     3.2 um of PWell between nBuLays of two bits       3.2 um (y)
+NBL.d     2.2 um from the n9 nBuLay to another NWell        5.81 um (x, left),
+                                                            2.87 um (x, right)
+NW.b1     1.8 um between the n9 NWell and another NWell     4.81 um (x, left),
+                                                            1.87 um (x, right),
+                                                            1.8 um (y)
+LU.d      tie Activ at most 6 um past a contact             contacts 5 um apart
 ========= ================================================= =====================
 
-The nBuLay is 4.36 um tall so that a driver placed above keeps NBL.c. Three
-drivers stacked at the bit pitch pass signoff's DRC as one cell (run J). The
-tub's own junctions, n5 to n9 and n9 to the substrate, have no extracted
-device. The benches of the driver add them as the kit's isolbox.
+The nBuLay is 4.36 um tall so that a driver placed above keeps NBL.c. The
+test ``tests/test_jdriver.py`` stacks three drivers at the bit pitch with a
+row cell in both rows on either side, mirrored in the upper row as the slice
+places them, and runs signoff's DRC on the result.
+
+The paper's body ties forward-bias junctions at every edge: the P+ sources of
+M0, PX3 and PX4 (VDD) against the n9 NWell in a pull-down, and the N+ sources
+of NX3, NX4 (VSS) and M4 (b) against the n5 PWell in a pull-up. With the
+substrate this forms a PNPN path from VDD to VSS through the tub. The layout
+surrounds the tub with its N+ ring tap and holds the n5 PWell by its own P+
+tap, keeps the n9 NWell 4.81 um from the VDD NWell with M1 and its substrate
+between them, and runs substrate taps under both VSS rails along the whole
+width. The junction currents are measured by the driver's benches. The tub's
+junctions, n5 to n9 and n9 to the substrate, have no extracted device, and
+the benches add them as the kit's isolbox.
 
 1.4 Floorplan
 -------------
@@ -149,14 +169,15 @@ listed below.
 ====== ================ ========================================================
 Region x (um)           Contents
 ====== ================ ========================================================
-logic  0 to 17.95       UP buffer, X1, M5, M6, M12, M13 in the lower row; DN
-                        buffer and X2 in the upper row; VDD NWell and rail
-m1     18.4 to 22.31    M1, six gate columns through both rows, n2 bar at
-                        y = 3.78 um; substrate
-m0     22.76 to 30.65   M0, fourteen gate columns through both rows, n1 bar at
-                        the bottom, VDD rail at y = 3.78 um; n9 NWell
+logic  0 to 17.95       UP buffer, X1, M5, M6, M12 and M13 in the lower row, DN
+                        buffer and X2 in the upper row, in the VDD NWell
+m1     18.4 to 22.31    M1 in the substrate, six gate columns through both rows
+                        under the n2 bar at y = 3.78 um
+m0     22.76 to 30.65   M0 in the n9 NWell, fourteen gate columns through both
+                        rows over the n1 bar at the bottom
 tub    31.25 to 47.89   M3, M2, M4, NX3, NX4, Cb and M8 in the isolated PWell
-right  47.99 to 57.6    PX3, PX4, M10, M9, M11 and M7; n9 NWell; Y pin
+right  47.99 to 59.04   PX3, PX4, M10, M9, M11 and M7 in the n9 NWell, the Y pin
+                        and the margin to a row cell on the right
 ====== ================ ========================================================
 
 The VDD rail runs over the logic region and over M0 only. The m1 region
@@ -165,17 +186,17 @@ carries the n2 bar at that height, and VDD crosses it on a Metal3 track.
 1.5 Views and checks
 --------------------
 
-The LEF macro is CLASS BLOCK, 57.6 um x 7.56 um, written by
+The LEF macro is CLASS BLOCK, 59.04 um x 7.56 um, written by
 ``sg13dp/abstract.py --block``. Its VSS pin holds both rails, and Metal1,
 Metal2 and Metal3 outside the pins are under OBS. The Verilog model is
 written with ``--no-timing`` until the driver has a Liberty, and signoff's
 liberty check notes the driver as a block without one.
 
-In run J the driver passed signoff's drc, lvs, pex, lef, original and logic
-checks. The logic check ran at all three corners. The fault
-driver_updn_swapped (``tests/faults/driver_updn_swapped.patch``) exchanges
-UP and DN in the schematic and the generator of a copy, which keeps LVS
-clean, and the logic check fails on it.
+In run K the driver passed signoff's drc, lvs, pex, lef, original and logic
+checks, the logic check at all three corners. The fault driver_updn_swapped
+(``tests/faults/driver_updn_swapped.patch``) exchanges UP and DN in the
+schematic and the generator of a copy, which keeps LVS clean, and the logic
+check fails on it.
 
 The driver's delay, mismatch, input capacitance, boost, bootstrap
 capacitance and stress rows wait for its benches and stand on

@@ -146,6 +146,9 @@ def abstract(gds, cell_name, ports, block=False):
     pins = _region(layout, cell, tech.METAL1_PIN).merged()
     if block:
         texts = label_points(layout, cell)
+        for name, direction in ports:
+            if POWER.get(name) is None and len(texts.get(name, [])) > 1:
+                raise AbstractError(f"signal port {name} is labelled {len(texts[name])} times")
     else:
         texts = {name: [point] for name, point in labels(layout, cell).items()}
 

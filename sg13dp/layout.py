@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# layout.py  write each cell's GDS from its PCell
+# layout.py  write each cell's GDS from its generator
 # ------------------------------------------------------------------------
 import argparse
 import os
@@ -12,19 +12,18 @@ from sg13dp import pcells
 
 def write_cell(name, path):
     pcells.library()
+    if name not in pcells.BUILDERS:
+        raise SystemExit(f"no cell {name} in library sg13dp")
     layout = db.Layout()
     layout.dbu = 0.001
-    top = layout.create_cell(name, "sg13dp", {})
-    if top is None:
-        raise SystemExit(f"no cell {name} in library sg13dp")
+    top = layout.create_cell(name)
+    pcells.BUILDERS[name](layout, top)
+
     # a plain top cell, flat, with no PCell context in the file
-    static = layout.cell(layout.convert_cell_to_static(top.cell_index()))
-    layout.delete_cell(top.cell_index())
-    static.name = name
-    static.flatten(-1, True)
-    if static.bbox().empty():
-        raise SystemExit(f"{name} came out empty; its PCell raised an error")
-    for index in [c.cell_index() for c in layout.each_cell() if c.cell_index() != static.cell_index()]:
+    top.flatten(-1, True)
+    if top.bbox().empty():
+        raise SystemExit(f"{name} came out empty")
+    for index in [c.cell_index() for c in layout.each_cell() if c.cell_index() != top.cell_index()]:
         if layout.is_valid_cell_index(index):
             layout.delete_cell(index)
     options = db.SaveLayoutOptions()

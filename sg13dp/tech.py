@@ -62,8 +62,6 @@ RULES = {
     "NW.b1":   1.80,   # PWell between NWells of different nets
     "NBL.c":   3.20,   # PWell between nBuLays of different nets
     "NBL.d":   2.20,   # PWell between nBuLay and NWell of different nets
-    "NBL.e":   1.00,   # nBuLay space to unrelated N+ Activ
-    "NBL.f":   0.50,   # nBuLay space to unrelated P+ Activ
     "nmosi.b": 1.24,   # nBuLay enclosure of iso-PWell Activ
     "nmosi.c": 0.39,   # NWell space to iso-PWell Activ
     "nmosi.d": 0.62,   # NWell and nBuLay ring width

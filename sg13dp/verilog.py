@@ -90,7 +90,7 @@ def untimed_model(func_text, cell, func_path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="write a cell's timing Verilog")
+    parser = argparse.ArgumentParser(description="write a cell's Verilog model")
     parser.add_argument("cell")
     source = parser.add_mutually_exclusive_group(required=True)
     source.add_argument("--lib", help="typical Liberty")

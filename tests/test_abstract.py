@@ -200,8 +200,8 @@ def test_block_flag_of_the_command(tmp_path):
 
 
 @pytest.mark.parametrize("width,height,message", [
-    (BLOCK_W, 1.5 * tech.ROW_H, "whole number of 3.78 um rows"),
-    (BLOCK_W + 0.01, 2 * tech.ROW_H, "whole number of sites"),
+    (BLOCK_W, 2 * tech.ROW_H + 0.005, "whole number of 3.78 um rows"),
+    (BLOCK_W + 0.005, 2 * tech.ROW_H, "whole number of sites"),
 ])
 def test_block_off_the_grid_fails(tmp_path, width, height, message):
     gds = _block(tmp_path / "off.gds", width=width, height=height)
@@ -211,7 +211,8 @@ def test_block_off_the_grid_fails(tmp_path, width, height, message):
 
 @pytest.mark.parametrize("extra,message", [
     (("VSS", PROBE), "label VSS has no Metal1 pin shape"),
-    (("Y", (1.0, 3.78)), "pin shape of VDD is shared with another port"),
+    (("VSS", (1.0, 3.78)), "pin shape of VSS is shared with another port"),
+    (("UP", (0.5, 6.07)), "signal port UP is labelled 2 times"),
 ])
 def test_block_port_label_off_its_own_pin_fails(tmp_path, extra, message):
     texts = [(net, ((b[0] + b[2]) / 2, (b[1] + b[3]) / 2)) for net, b in BLOCK_PINS]

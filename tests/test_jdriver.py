@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------
 import os
 import re
+import subprocess
 import sys
 
 import klayout.db as db
@@ -10,6 +11,8 @@ import pytest
 
 import rowcells
 from sg13dp import pcells, tech
+
+sys.path.insert(0, os.path.join(rowcells.ROOT, "tests", "cases"))
 from sg13dp.pcells import jdriver
 
 CELL = "sg13dp_jdriver"
@@ -34,34 +37,33 @@ def plan():
 # Sizes: generator, schematic and datasheet
 # ========================================================================
 def generator_sizes():
-    """{device: (fingers, finger width um, total um, length um)} from SIZES."""
+    """{device: (fingers, finger width um, total um, length um)} of the generator."""
     sizes = {}
-    for name, value in jdriver.SIZES.items():
-        if name in ("BU1", "BU2", "BD1", "BD2", "X1", "X2"):
-            nf, wp, wn = value
-            prefix = {"X1": ("MNX1", "MPX1"), "X2": ("MNX2", "MPX2")}.get(
-                name, (f"M{name}N", f"M{name}P"))
-            sizes[prefix[0]] = (nf, wn, round(nf * wn, 3), 0.13)
-            sizes[prefix[1]] = (nf, wp, round(nf * wp, 3), 0.13)
-        elif name in ("M0", "M1"):
-            nf, w = value
-            sizes[name] = (2 * nf, w, round(2 * nf * w, 3), 0.13)
-        else:
-            nf, w = value[0], value[1]
-            length = value[2] if len(value) > 2 else 0.13
-            key = {"CB": "MCB", "NX3": "MNX3", "NX4": "MNX4", "PX3": "MPX3",
-                   "PX4": "MPX4"}.get(name, name)
-            sizes[key] = (nf, w, round(nf * w, 3), length)
+    for name, (nf, wp, wn) in jdriver.INVERTERS.items():
+        prefix = {"X1": ("MNX1", "MPX1"), "X2": ("MNX2", "MPX2")}.get(
+            name, (f"M{name}N", f"M{name}P"))
+        sizes[prefix[0]] = (nf, wn, round(nf * wn, 3), 0.13)
+        sizes[prefix[1]] = (nf, wp, round(nf * wp, 3), 0.13)
+    for group, (nf, w) in jdriver.STACKS.items():
+        for name in group.split():
+            fingers = 2 * nf if name in ("M0", "M1") else nf
+            key = {"NX3": "MNX3", "NX4": "MNX4", "PX3": "MPX3", "PX4": "MPX4"}.get(name, name)
+            sizes[key] = (fingers, w, round(fingers * w, 3), 0.13)
+    nf, w, length = jdriver.CB
+    sizes["MCB"] = (nf, w, round(nf * w, 3), length)
     return sizes
 
 
-def schematic_sizes():
+def schematic_devices():
+    """{device: (type, drain, gate, source, body, fingers, total um, length um)}."""
     found = {}
     for line in open(os.path.join(rowcells.ROOT, "cells", f"{CELL}.spice")):
         if line.startswith("M"):
             fields = line.split()
             keys = dict(f.split("=") for f in fields[6:])
-            found[fields[0]] = (int(keys["ng"]), round(float(keys["w"].rstrip("u")), 3),
+            kind = fields[5].split("_")[-1]
+            found[fields[0]] = (kind, *fields[1:5], int(keys["ng"]),
+                                round(float(keys["w"].rstrip("u")), 3),
                                 round(float(keys["l"].rstrip("u")), 3))
     return found
 
@@ -80,14 +82,24 @@ def doc_table(title):
 def test_schematic_holds_the_generator_sizes():
     generated = generator_sizes()
     drawn = {name: (nf, total, length) for name, (nf, _, total, length) in generated.items()}
-    assert schematic_sizes() == drawn
+    assert {name: device[5:] for name, device in schematic_devices().items()} == drawn
 
 
-def test_datasheet_devices_equal_the_generator():
+def test_datasheet_devices_equal_the_generator_and_schematic():
     generated = generator_sizes()
     rows = doc_table("1.2 Devices")
     listed = {row[0]: (int(row[6]), float(row[7]), float(row[8])) for row in rows}
     assert listed == {name: (nf, w, total) for name, (nf, w, total, _) in generated.items()}
+    terminals = {row[0]: tuple(row[1:6]) for row in rows}
+    assert terminals == {name: device[:5] for name, device in schematic_devices().items()}
+
+
+def test_datasheet_floorplan_equals_the_generator(plan):
+    rows = doc_table("1.4 Floorplan")
+    listed = {row[0]: (float(row[1]), float(row[3])) for row in rows}
+    assert listed == {name: span for name, span in plan["regions"].items()}
+    text = open(DOC).read()
+    assert f"{plan['width']:g} um x 7.56 um" in text
 
 
 def test_datasheet_tub_equals_the_generator(plan):
@@ -153,3 +165,25 @@ def test_inner_labels_carry_no_pin(driver_gds):
 
 def test_gate_widths_match_the_schematic(driver_gds):
     assert rowcells.gate_heights(driver_gds, CELL) == rowcells.fingers(CELL)
+
+
+def test_right_edge_keeps_the_well_rules_to_a_row_cell(plan):
+    nwell, nbulay = plan["n9_nwell"], plan["n9_nbulay"]
+    neighbour = plan["width"] - tech.NWELL_EXT
+    assert neighbour - nwell[2] >= tech.RULES["NW.b1"] - 1e-9
+    assert neighbour - nbulay[2] >= tech.RULES["NBL.d"] - 1e-9
+
+
+def test_stacked_bits_pass_the_kit_drc_between_row_cells():
+    import driver_stack
+    gds = os.path.join(rowcells.ROOT, "build", "gds")
+    for name in (CELL, "sg13dp_xor2_1"):
+        if not os.path.isfile(os.path.join(gds, f"{name}.gds")):
+            raise AssertionError(f"build/gds/{name}.gds is missing; run make first")
+    path = os.path.join(rowcells.ROOT, "build", "cases", f"{driver_stack.NAME}.gds")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    driver_stack.build(os.path.join(gds, f"{CELL}.gds"),
+                       os.path.join(gds, "sg13dp_xor2_1.gds"), path)
+    result = subprocess.run(["signoff", "run", "tests/cases/driver_stack.toml", "--only", "drc"],
+                            cwd=rowcells.ROOT, capture_output=True, text=True, timeout=600)
+    assert re.search(r"^PASS\s+drc\b", result.stdout, re.M), result.stdout + result.stderr

@@ -180,7 +180,7 @@ def test_iso_tub_layers_keep_the_isolation_rules():
     assert _um(well.bbox()) == grown(1.64)
     # the ring is NWell over nBuLay, at least nmosi.d wide on every side
     ring = well & region(tech.NBULAY)
-    assert ring.width_check(tech.to_dbu(0.62)).is_empty()
+    assert ring.width_check(tech.to_dbu(tech.RULES["nmosi.d"])).is_empty()
     # no Activ of the tub lies nearer the NWell than nmosi.c
     inner = region(tech.ACTIV) - well
     assert inner.separation_check(well, tech.to_dbu(0.39)).is_empty()
@@ -207,24 +207,47 @@ def test_iso_ring_contacts_only_on_the_chosen_sides():
 
 
 ISO_CASES = [
-    ("no ring net", {"ring_net": ""}, {"ring_net": "n9"}),
-    ("ring and well one net", {"ring_net": "n5"}, {"ring_net": "n9"}),
-    ("row tap on an iso stack", {"tap": "bottom"}, {"tap": "none"}),
-    ("unknown well tap side", {"well_tap": "top"}, {"well_tap": "right"}),
-    ("ring_out negative", {"ring_out": -0.005}, {"ring_out": 0.0}),
-    ("ring_out off grid", {"ring_out": 0.402}, {"ring_out": 0.405}),
-    ("unknown ring side", {"ring_contacts": "top middle"}, {"ring_contacts": "top left"}),
-    ("tub under pSD.k", {"tub": "-0.51 0 1.32 0.63"}, {"tub": "-0.51 0 1.32 0.635"}),
-    ("tub short of the stack", {"tub": "-0.51 0 1.315 0.7"}, {"tub": "-0.51 0 1.32 0.7"}),
-    ("well tap onto the stack", {"tub": "-0.505 0 1.32 0.7"}, {"tub": "-0.51 0 1.32 0.7"}),
-    ("tub of three numbers", {"tub": "-0.51 0 1.33"}, {"tub": "-0.51 0 1.32 0.7"}),
+    ("no ring net", {"ring_net": ""}, {"ring_net": "n9"}, "ring net and a well net"),
+    ("no well net", {"well_net": ""}, {"well_net": "n5"}, "ring net and a well net"),
+    ("ring and well one net", {"ring_net": "n5"}, {"ring_net": "n9"}, "separate nets"),
+    ("row tap on an iso stack", {"tap": "bottom"}, {"tap": "none"}, "tap must be none"),
+    ("unknown well tap side", {"well_tap": "top"}, {"well_tap": "right"}, "well tap"),
+    ("ring_out negative", {"ring_out": -0.005}, {"ring_out": 0.0}, "ring_out"),
+    ("ring_out off grid", {"ring_out": 0.402}, {"ring_out": 0.405}, "ring_out"),
+    ("unknown ring side", {"ring_contacts": "top middle"}, {"ring_contacts": "top left"},
+     "ring contact side"),
+    ("tub under pSD.k", {"tub": "-0.51 0 1.32 0.63"}, {"tub": "-0.51 0 1.32 0.635"}, "pSD.k"),
+    ("tub short of the stack", {"tub": "-0.51 0 1.315 0.7"}, {"tub": "-0.51 0 1.32 0.7"},
+     "does not hold"),
+    ("tub above the stack's bottom", {"tub": "-0.51 0.005 1.32 0.7"},
+     {"tub": "-0.51 0 1.32 0.7"}, "does not hold"),
+    ("left well tap onto the stack", {"tub": "-0.505 0 1.32 0.7"}, {"tub": "-0.51 0 1.32 0.7"},
+     "well tap under"),
+    ("right well tap onto the stack", {"well_tap": "right", "tub": "0 0 1.825 0.7"},
+     {"well_tap": "right", "tub": "0 0 1.83 0.7"}, "well tap under"),
+    ("tub corner off grid", {"tub": "-0.512 0 1.32 0.7"}, {"tub": "-0.515 0 1.32 0.7"},
+     "off the grid"),
+    ("tub entry not a number", {"tub": "-0.51 0 x 0.7"}, {"tub": "-0.51 0 1.32 0.7"},
+     "not a number"),
+    ("tub of three numbers", {"tub": "-0.51 0 1.33"}, {"tub": "-0.51 0 1.32 0.7"}, "four numbers"),
     ("gate pad onto the ring tap", {"gate_contacts": "above none", "gate_contact_gap": 0.47},
-     {"gate_contacts": "above none", "gate_contact_gap": 0.465}),
+     {"gate_contacts": "above none", "gate_contact_gap": 0.465}, "from the ring tap"),
 ]
 
 
-@pytest.mark.parametrize("name,bad,good", ISO_CASES, ids=[c[0] for c in ISO_CASES])
-def test_iso_refuses_illegal_and_accepts_the_limit(name, bad, good):
-    with pytest.raises(StackError):
+@pytest.mark.parametrize("name,bad,good,message", ISO_CASES, ids=[c[0] for c in ISO_CASES])
+def test_iso_refuses_illegal_and_accepts_the_limit(name, bad, good, message):
+    with pytest.raises(StackError, match=message):
         Stack(**{**ISO, **bad})
     Stack(**{**ISO, **good})
+
+
+def test_iso_least_tub_draws_legal_tap_areas():
+    stack = Stack(**{**ISO, "tub": "-0.51 0 1.32 0.635"})
+    region = _drawn(stack)
+    tap = db.Region(db.Box(*(tech.to_dbu(v) for v in stack.well_tap_box())))
+    implant = region(tech.PSD).interacting(tap)
+    assert implant.area() >= tech.RULES["pSD.k"] * 1e6
+    metal = region(tech.METAL1).interacting(tap)
+    assert metal.count() == 1 and metal.area() >= tech.RULES["M1.d"] * 1e6
+    assert (region(tech.CONT) & tap).count() >= 1

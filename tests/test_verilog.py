@@ -72,7 +72,14 @@ def test_model_without_liberty_has_no_timing():
     (b"module sg13dp_xor2_1 (A, B, X);\n  input A, B;\n  output X;\n  assign X = A ^",
      "has no endmodule"),
     (b"module sg13dp_xor2_1 A, B, X;\nendmodule\n", "has no module sg13dp_xor2_1"),
-], ids=["missing", "binary", "truncated", "no port list"])
+    (b"module sg13dp_xor2_1 (X);\n  output X;\nendmodule\nassign X = 1;\n",
+     "text after endmodule"),
+    (b"module sg13dp_xor2_1 (X);\nendmodule\nmodule other (Y);\nendmodule\n",
+     "exactly one module"),
+    (b"module sg13dp_xor2_1 (X);\n  specify\n  endspecify\nendmodule\n",
+     "holds a specify block"),
+], ids=["missing", "binary", "truncated", "no port list", "text after", "two modules",
+        "specify"])
 def test_missing_or_garbled_function_fails(tmp_path, capsys, content, message):
     func = tmp_path / "f.v"
     if content is not None:

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------
 import klayout.db as db
 
+from sg13dp.pcells import fa, gp, jdriver, updn, xnor2, xor2
 from sg13dp.pcells.fa import FullAdder
 from sg13dp.pcells.gp import CarryCell
 from sg13dp.pcells.jdriver import JDriver
@@ -13,6 +14,12 @@ from sg13dp.pcells.xor2 import Xor2
 
 CELLS = {"sg13dp_xor2_1": Xor2, "sg13dp_xnor2_1": Xnor2, "sg13dp_fa_1": FullAdder,
          "sg13dp_gp_1": CarryCell, "sg13dp_updn_1": StrobeGate, "sg13dp_jdriver": JDriver}
+
+# Generators called directly, so that an error reaches the caller; a PCell's
+# produce_impl reports it only as a printed message and keeps what it drew.
+BUILDERS = {"sg13dp_xor2_1": xor2.build, "sg13dp_xnor2_1": xnor2.build,
+            "sg13dp_fa_1": fa.build, "sg13dp_gp_1": gp.build,
+            "sg13dp_updn_1": updn.build, "sg13dp_jdriver": jdriver.build}
 
 _library = None
 

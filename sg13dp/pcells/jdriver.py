@@ -1,21 +1,12 @@
 # ------------------------------------------------------------------------
 # jdriver.py  sg13dp_jdriver, direct-bootstrap latched bus driver
 # ------------------------------------------------------------------------
-"""Two rows, 7.56 um tall, VSS at the bottom and top edges, VDD between.
+"""Layout generator of the J-driver, two rows with one isolated tub.
 
-Regions, left to right:
-
-    logic   UP and DN buffers, X1, X2, M5, M6, M12, M13 (VDD NWell, substrate)
-    m1      M1, gates joined in the middle under the n2 bar (substrate)
-    m0      M0, gates joined at the bottom under the n1 bar (n9 NWell)
-    tub     M3, M2, M4, NX3, NX4, Cb and M8 in the isolated PWell (n5)
-    right   M7, M9, M10, M11, PX3, PX4 (n9 NWell)
-
-Each stack keeps its Metal1 local.  Nets between stacks run on Metal3
-tracks; a stack reaches a track by a Metal2 stub, gate stubs on the pad side
-of the stack and strip stubs on the other side, so that no two stubs run
-side by side 0.255 um apart.  Channels between regions carry Metal2 jogs
-between two tracks of one net.
+Nets between stacks run on Metal3 tracks, which a stack reaches by Metal2
+stubs.  Gate stubs leave on the side of the gate pads and strip stubs on the
+other side, because a gate stub beside a strip stub would be 0.255 um from
+it, under M2.b.
 """
 
 import math
@@ -23,8 +14,7 @@ import math
 import klayout.db as db
 
 from sg13dp import tech
-from sg13dp.pcells.mos_stack import RING_TAP_W as RING_W
-from sg13dp.pcells.mos_stack import WELL_TAP_GAP, WELL_TAP_W
+from sg13dp.pcells.mos_stack import RING_TAP_W, WELL_TAP_GAP, WELL_TAP_W, Stack
 from sg13dp.pcells.row import RowCell
 from sg13dp.tech import RULES
 
@@ -32,28 +22,37 @@ HEIGHT = 2 * tech.ROW_H
 MID = tech.ROW_H
 
 # ========================================================================
-# Device sizes: fingers, finger width and gate length (um); an inverter has
-# a PMOS and an NMOS finger width, M0 and M1 two fingers a gate column
+# Device sizes, um
 # ========================================================================
-SIZES = {
-    "BU1": (2, 1.20, 0.60),
-    "BU2": (6, 1.20, 0.60),
-    "BD1": (2, 1.20, 0.60),
-    "BD2": (5, 1.20, 0.60),
-    "X1":  (13, 1.23, 0.46),
+# fingers, PMOS finger and NMOS finger of each inverter
+INVERTERS = {
+    "BU1": (2,  1.20,  0.60),
+    "BU2": (6,  1.20,  0.60),
+    "BD1": (2,  1.20,  0.60),
+    "BD2": (5,  1.20,  0.60),
+    "X1":  (13, 1.23,  0.46),
     "X2":  (12, 1.165, 0.415),
-    "M1":  (6, 3.00),
-    "M0":  (14, 2.145),
-    "M12": (1, 0.80), "M13": (1, 0.80),
-    "M5":  (1, 0.80), "M6":  (1, 0.80),
-    "M3":  (1, 1.00), "M2": (1, 1.00), "M4": (1, 1.00),
-    "NX3": (1, 0.50), "NX4": (1, 0.50),
-    "CB":  (4, 1.00, 0.50),
-    "M8":  (8, 1.50),
-    "M7":  (4, 1.50),
-    "M10": (1, 1.00), "M9": (1, 1.00), "M11": (1, 1.00),
-    "PX3": (1, 0.80), "PX4": (1, 0.80),
 }
+
+# fingers of each device and finger width of each stack; M0 and M1 count
+# gate columns, which hold one finger in either row
+STACKS = {
+    "M1":       (6, 3.00),
+    "M0":       (14, 2.145),
+    "M5 M6":    (1, 0.80),
+    "M12 M13":  (1, 0.80),
+    "M3 M2 M4": (1, 1.00),
+    "NX3":      (1, 0.50),
+    "NX4":      (1, 0.50),
+    "M8":       (8, 1.50),
+    "M7":       (4, 1.50),
+    "M10 M9":   (1, 1.00),
+    "M11":      (1, 1.00),
+    "PX4 PX3":  (1, 0.80),
+}
+
+# fingers, finger width and gate length of the bootstrap capacitor
+CB = (4, 1.00, 0.50)
 
 # ========================================================================
 # Heights, um
@@ -63,14 +62,15 @@ P1_TOP, N1_BOT = HEIGHT - P0_BOT, HEIGHT - N0_TOP
 GAP0, GAP1 = 1.80, HEIGHT - 1.80        # gate pads and Metal2 lanes of the rows
 NWELL_A = (tech.NWELL_Y0, HEIGHT - tech.NWELL_Y0)
 
-M1_BOT, M1_W = 0.48, SIZES["M1"][1]
+M1_BOT, M1_W = 0.48, STACKS["M1"][1]
 P0_MISC = 2.50                          # M12 and M13, pSD.i under the VDD tap
 M0_BOT = 1.21                           # NW.c inside the n9 NWell at 0.90
 NWELL_C = (0.90, HEIGHT - 0.90)
 ZONE = (2.84, 4.72)                     # iso-PWell Activ, 1.24 inside a 4.36 nBuLay
 
-# Metal3 tracks, centre heights; Y2 and b_low share a height in disjoint spans
-TRACK = {"Y2":  0.48, "b_low": 0.48, "upi": 0.92, "n1": 1.36, "n3": 2.24, "n3b": 3.12,
+# Metal3 track centres; Y2 and b_low share a height over separate spans
+TRACK = {"Y2":  0.48, "b_low": 0.48, "upi": 0.92, "n1": 1.36, "n9_low": 1.80, "n3": 2.24,
+         "n3b": 3.12,
          "VDD": MID,  "n2":    4.44, "Y":   4.88, "n5": 5.32, "n9": 5.76, "d":   6.20,
          "dni": 6.64, "b":     7.08}
 
@@ -80,6 +80,8 @@ PAD_SHORT = V + 2 * 0.01
 STACK_GAP = 0.30
 FLAT_GROW = 0.11                        # gate pad Metal1 to 0.29 x 0.32 um, M1.d
 M2_RUN = 0.70                           # a stub alone reaches M2.d
+RING_STEP = 5.0                         # ring tap contacts along the bottom, LU.d
+RING_CLEAR = 0.55                       # from a gate pad or a passing stub
 
 
 class DriverCell(RowCell):
@@ -91,7 +93,7 @@ class DriverCell(RowCell):
             self.layer[name] = layout.layer(*getattr(tech, name))
         self.tracks = {}          # track -> x of each Via2 on it
 
-    def m2(self, net, x0, y0, x1, y1):
+    def m2(self, x0, y0, x1, y1):
         self._box("METAL2", min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
 
     def m3(self, x0, y0, x1, y1):
@@ -105,18 +107,18 @@ class DriverCell(RowCell):
             self.m1(net, x - PAD_SHORT / 2, y - PAD_LONG / 2, x + PAD_SHORT / 2, y + PAD_LONG / 2)
         else:
             self.m1(net, x - PAD_LONG / 2, y - PAD_SHORT / 2, x + PAD_LONG / 2, y + PAD_SHORT / 2)
-        self.m2(net, x - PAD_SHORT / 2, y - PAD_LONG / 2, x + PAD_SHORT / 2, y + PAD_LONG / 2)
+        self.m2(x - PAD_SHORT / 2, y - PAD_LONG / 2, x + PAD_SHORT / 2, y + PAD_LONG / 2)
 
     def via2(self, net, x, y):
         h = V / 2
         self._box("VIA2", x - h, y - h, x + h, y + h)
-        self.m2(net, x - PAD_SHORT / 2, y - PAD_LONG / 2, x + PAD_SHORT / 2, y + PAD_LONG / 2)
+        self.m2(x - PAD_SHORT / 2, y - PAD_LONG / 2, x + PAD_SHORT / 2, y + PAD_LONG / 2)
         self.tracks.setdefault(net, []).append(x)
 
     def rail_stack(self, net, x, y):
         """Via1 and Via2 on a rail, with M2.d's Metal2 between them."""
-        self.rail_via(net, x, y)
-        self.m2(net, x - PAD_SHORT / 2, y - M2_RUN / 2, x + PAD_SHORT / 2, y + M2_RUN / 2)
+        self.rail_via(x, y)
+        self.m2(x - PAD_SHORT / 2, y - M2_RUN / 2, x + PAD_SHORT / 2, y + M2_RUN / 2)
         self.via2(net, x, y)
 
     def stub(self, net, x, y, track=None, via=True, flat=False, grow=True, side=None):
@@ -130,9 +132,9 @@ class DriverCell(RowCell):
         if via:
             self.via1(net, x, y, vertical=not flat)
             if flat and grow:
-                grow = FLAT_GROW * toward
-                self.m1(net, x - PAD_LONG / 2, y - PAD_SHORT / 2 + min(grow, 0),
-                        x + PAD_LONG / 2, y + PAD_SHORT / 2 + max(grow, 0))
+                reach = FLAT_GROW * toward
+                self.m1(net, x - PAD_LONG / 2, y - PAD_SHORT / 2 + min(reach, 0),
+                        x + PAD_LONG / 2, y + PAD_SHORT / 2 + max(reach, 0))
         w = PAD_SHORT / 2
         low, high = min(y, ty), max(y, ty)
         if high - low < M2_RUN:
@@ -140,13 +142,13 @@ class DriverCell(RowCell):
                 high = low + M2_RUN
             else:
                 low = high - M2_RUN
-        self.m2(net, x - w, low, x + w, high)
+        self.m2(x - w, low, x + w, high)
         self.via2(track or net, x, ty)
 
     def jog(self, net, x, low, high):
         """Metal2 between two tracks of one net at a free x."""
         w = PAD_SHORT / 2
-        self.m2(net, x - w, TRACK[low], x + w, TRACK[high])
+        self.m2(x - w, TRACK[low], x + w, TRACK[high])
         self.via2(low, x, TRACK[low])
         self.via2(high, x, TRACK[high])
 
@@ -156,11 +158,11 @@ class DriverCell(RowCell):
             y = TRACK[name]
             self.m3(min(xs) - PAD_LONG / 2, y - half, max(xs) + PAD_LONG / 2, y + half)
 
-    def rail_via(self, net, x, y):
+    def rail_via(self, x, y):
         """Via1 onto a rail, no extra Metal1."""
         h = V / 2
         self._box("VIA1", x - h, y - h, x + h, y + h)
-        self.m2(net, x - PAD_SHORT / 2, y - PAD_LONG / 2, x + PAD_SHORT / 2, y + PAD_LONG / 2)
+        self.m2(x - PAD_SHORT / 2, y - PAD_LONG / 2, x + PAD_SHORT / 2, y + PAD_LONG / 2)
 
 
 def column_centre(placed, i):
@@ -173,10 +175,6 @@ def gate_centre(placed, i):
     return round((x0 + x1) / 2, 4)
 
 
-def stack_length(nf, l=tech.L_MIN, inner=0.38):
-    return round(2 * 0.34 + (nf - 1) * inner + nf * l, 4)
-
-
 # ========================================================================
 # Inverters of the logic region
 # ========================================================================
@@ -187,7 +185,7 @@ def inverter(cell, x, row, name, net_out):
     the gap and carried by a Metal2 lane there; returns the placed stacks,
     the input pad's centre and the drain centres.
     """
-    nf, wp, wn = SIZES[name]
+    nf, wp, wn = INVERTERS[name]
     nets_n = " ".join("VSS" if i % 2 == 0 else net_out for i in range(nf + 1))
     nets_p = " ".join("VDD" if i % 2 == 0 else net_out for i in range(nf + 1))
     if row == 0:
@@ -222,7 +220,7 @@ def inverter(cell, x, row, name, net_out):
         cx = column_centre(nmos, i)
         cell.via1(net_out, cx, lane)
         drains.append(cx)
-    cell.m2(net_out, drains[0] - PAD_LONG / 2, lane - PAD_SHORT / 2,
+    cell.m2(drains[0] - PAD_LONG / 2, lane - PAD_SHORT / 2,
             drains[-1] + PAD_LONG / 2, lane + PAD_SHORT / 2)
     return nmos, pmos, cx0, drains
 
@@ -261,16 +259,16 @@ def build(layout, cell):
     bd2 = inverter(d, x, 1, "BD2", "dni")
     for stage, lane, net in ((bu2, GAP0, "upn"), (bd2, GAP1, "dnn")):
         input_pad(d, net, stage[2], lane)
-    d.m2("upn", bu1[3][0], GAP0 - PAD_SHORT / 2, bu2[2], GAP0 + PAD_SHORT / 2)
-    d.m2("dnn", bd1[3][0], GAP1 - PAD_SHORT / 2, bd2[2], GAP1 + PAD_SHORT / 2)
+    d.m2(bu1[3][0], GAP0 - PAD_SHORT / 2, bu2[2], GAP0 + PAD_SHORT / 2)
+    d.m2(bd1[3][0], GAP1 - PAD_SHORT / 2, bd2[2], GAP1 + PAD_SHORT / 2)
 
     x = round(bu2[0].x + bu2[0].stack.length + 0.70, 3)
     x1 = inverter(d, x, 0, "X1", "n1")
     x2 = inverter(d, x, 1, "X2", "n2")
     for stage, lane, net in ((x1, GAP0, "upi"), (x2, GAP1, "dni")):
         input_pad(d, net, stage[2], lane)
-    d.m2("upi", bu2[3][0], GAP0 - PAD_SHORT / 2, x1[2], GAP0 + PAD_SHORT / 2)
-    d.m2("dni", bd2[3][0], GAP1 - PAD_SHORT / 2, x2[2], GAP1 + PAD_SHORT / 2)
+    d.m2(bu2[3][0], GAP0 - PAD_SHORT / 2, x1[2], GAP0 + PAD_SHORT / 2)
+    d.m2(bd2[3][0], GAP1 - PAD_SHORT / 2, x2[2], GAP1 + PAD_SHORT / 2)
 
     # long nets leave the lanes by stubs at the last drain
     d.stub("upi", bu2[3][-1], GAP0, via=False)
@@ -281,10 +279,10 @@ def build(layout, cell):
     logic_end = max(x1[0].x + x1[0].stack.length, x2[0].x + x2[0].stack.length)
 
     # --------------------------------------------------------------------
-    # M5, M6 (row 0, pads above) and, beside them, M12, M13 (row 1, pads below)
+    # M5 and M6, gate pads above, and beside them M12 and M13, pads below
     # --------------------------------------------------------------------
     x = round(logic_end + 0.70, 3)
-    w5 = SIZES["M5"][1]
+    w5 = STACKS["M5 M6"][1]
     m56 = d.stack(x, N0_TOP - w5, type="nmos", w=w5, nf=2, nets="VSS b VSS",
                   strips="0.34 0.38 0.34", gate_contacts="above above",
                   gate_contact_gap=0.20, gates=("dni", "n3"))
@@ -295,7 +293,7 @@ def build(layout, cell):
     d.stub("b", column_centre(m56, 1), N0_TOP - 0.30, track="b_low")
 
     x = round(m56.x + m56.stack.length + 0.60, 3)
-    w12 = SIZES["M12"][1]
+    w12 = STACKS["M12 M13"][1]
     m1213 = d.stack(x, P0_MISC, type="pmos", w=w12, nf=2, nets="VDD d VDD",
                     strips="0.34 0.38 0.34", gate_contacts="below below",
                     gate_contact_gap=0.20, gates=("upi", "n3"))
@@ -321,7 +319,7 @@ def build(layout, cell):
     # ====================================================================
     channel = round(nwell_a + 0.45, 3)               # b jog between the tracks
     d.jog("b", channel, "b_low", "b")
-    nf1 = SIZES["M1"][0]
+    nf1 = STACKS["M1"][0]
     nets = " ".join("VSS" if i % 2 == 0 else "Y" for i in range(nf1 + 1))
     x = round(channel + 0.55, 3)
     m1_low = d.stack(x, M1_BOT, type="nmos", w=M1_W, nf=nf1, nets=nets)
@@ -347,7 +345,7 @@ def build(layout, cell):
     # M0, fourteen columns of two fingers, n1 bar below, VDD rail between
     # ====================================================================
     nwell_c = round(m1_end + 0.45, 3)
-    nf0, w0 = SIZES["M0"]
+    nf0, w0 = STACKS["M0"]
     nets = " ".join("VDD" if i % 2 == 0 else "Y" for i in range(nf0 + 1))
     x = round(nwell_c + 0.45, 3)
     m0_low = d.stack(x, M0_BOT, type="pmos", w=w0, nf=nf0, nets=nets)
@@ -382,23 +380,23 @@ def build(layout, cell):
     zy, ztop = ZONE
     pad_y = zy - 0.20 - 0.08                  # gate contact centres below the zone
 
-    chain = d.stack(zx, zy, type="nmos", w=SIZES["M3"][1], nf=3, nets="VDD a n5 b",
+    chain = d.stack(zx, zy, type="nmos", w=STACKS["M3 M2 M4"][1], nf=3, nets="VDD a n5 b",
                     contacts="1 0 1 1", strips="0.34 0.38 0.38 0.34",
                     gate_contacts="below below below", gate_contact_gap=0.20,
                     gates=("upi", "n3", "n1"))
     x = round(zx + chain.stack.length + STACK_GAP, 3)
-    nx3 = d.stack(x, zy, type="nmos", w=SIZES["NX3"][1], nf=1, nets="VSS n3",
+    nx3 = d.stack(x, zy, type="nmos", w=STACKS["NX3"][1], nf=1, nets="VSS n3",
                   gate_contacts="above", gate_contact_gap=0.20, gates=("Y",))
     x = round(x + nx3.stack.length + STACK_GAP, 3)
-    nx4 = d.stack(x, zy, type="nmos", w=SIZES["NX4"][1], nf=1, nets="Y VSS",
+    nx4 = d.stack(x, zy, type="nmos", w=STACKS["NX4"][1], nf=1, nets="Y VSS",
                   gate_contacts="below", gate_contact_gap=0.20, gates=("n3",))
     x = round(x + nx4.stack.length + STACK_GAP, 3)
-    nfc, wc, lc = SIZES["CB"]
+    nfc, wc, lc = CB
     cb = d.stack(x, zy, type="nmos", w=wc, l=lc, nf=nfc, nets=" ".join(["n5"] * (nfc + 1)),
                  gate_contacts=" ".join(["below"] * nfc), gate_contact_gap=0.20)
     x = round(x + cb.stack.length + STACK_GAP, 3)
-    nf8, w8 = SIZES["M8"]
-    zone_end = round(x + stack_length(nf8) + WELL_TAP_GAP + WELL_TAP_W, 3)
+    nf8, w8 = STACKS["M8"]
+    zone_end = round(x + Stack(type="nmos", w=w8, nf=nf8).length + WELL_TAP_GAP + WELL_TAP_W, 3)
     m8 = d.stack(x, zy, type="nmos_iso", w=w8, nf=nf8,
                  nets=" ".join("n9" if i % 2 == 0 else "Y" for i in range(nf8 + 1)),
                  gate_contacts=" ".join(["below"] * nf8), gate_contact_gap=0.20,
@@ -414,10 +412,10 @@ def build(layout, cell):
     d.stub("n5", column_centre(chain, 2), strip_via)
     d.stub("b", column_centre(chain, 3), strip_via)
 
-    # NX3: gate Y up, strips down; NX4: gate n3 down, strips up
+    # NX3 with its gate up and strips down, NX4 the other way round
     pad = nx3.gate_contact(0)
     d.stub("Y", gate_centre(nx3, 0), (pad[1] + pad[3]) / 2, flat=True)
-    nx_via = zy + SIZES["NX3"][1] / 2
+    nx_via = zy + STACKS["NX3"][1] / 2
     for placed, i, net in ((nx3, 0, "VSS"), (nx3, 1, "n3"), (nx4, 0, "Y"), (nx4, 1, "VSS")):
         cx = column_centre(placed, i)
         d.m1(net, cx - PAD_SHORT / 2, nx_via - 0.22, cx + PAD_SHORT / 2, nx_via + 0.22)
@@ -451,19 +449,33 @@ def build(layout, cell):
     xn9 = column_centre(m8, 4)
     d.stub("n9", xn9, ring_high + 0.15)
 
-    # bottom side of the ring tap: contacts at least every 6 um (LU.d), clear
-    # of the gate pads above it
+    # Contacts on the ring tap's bottom side, tied to n9 below the tub, keep
+    # LU.d. Each sits clear of the gate pads and the stubs that pass it.
     ox0, oy0, ox1, _ = m8.shift(iso.ring_tap_outer())
-    pads = [gate_centre(chain, i) for i in range(3)] + [gate_centre(nx4, 0),
-                                                          gate_centre(cb, 1), gate_centre(m8, 0)]
-    count = int((ox1 - ox0) // 5.0) + 1
-    for k in range(1, count + 1):
-        xc = ox0 + k * (ox1 - ox0) / (count + 1)
-        while any(abs(xc - p) < 0.55 for p in pads):
-            xc += 0.10
-        xc = round(xc, 2)
-        d._box("CONT", xc - 0.08, oy0 + 0.07, xc + 0.08, oy0 + 0.23)
-        d.m1("n9", xc - 0.18, oy0, xc + 0.18, oy0 + RING_W)
+    busy = [gate_centre(chain, i) for i in range(3)] + [
+        gate_centre(nx4, 0), gate_centre(m8, 0), column_centre(nx3, 0), column_centre(nx3, 1)]
+    ring_y = oy0 + RING_TAP_W / 2
+    free = [round(ox0 + 0.05 * n, 2) for n in range(int((ox1 - ox0) / 0.05) + 1)]
+    free = [x for x in free if ox0 + 0.3 <= x <= ox1 - 0.3 and
+            all(abs(x - other) >= RING_CLEAR for other in busy)]
+    placed, last = [], ox0
+    while last < ox1 - RING_STEP:
+        reach = [x for x in free if last < x <= last + RING_STEP]
+        if not reach:
+            raise ValueError(f"no room for a ring contact within {RING_STEP} um of x = {last:.2f} um")
+        last = reach[-1]
+        placed.append(last)
+    for xc in placed:
+        d._box("CONT", xc - 0.08, ring_y - 0.08, xc + 0.08, ring_y + 0.08)
+        d.m1("n9", xc - 0.18, oy0, xc + 0.18, oy0 + RING_TAP_W)
+        d.stub("n9", xc, ring_y, track="n9_low")
+    d.jog("n9", round(m0_end + 0.30, 3), "n9_low", "n9")
+
+    # every tub stack inside the isolated PWell's Activ area
+    for placed in (chain, nx3, nx4, cb, m8):
+        if placed.x < zx - 1e-6 or placed.x + placed.stack.length > zone_end + 1e-6 or \
+           placed.y < zy - 1e-6 or placed.top() > ztop + 1e-6:
+            raise ValueError(f"a tub stack at x = {placed.x} um leaves the isolated PWell")
 
     nbulay = m8.shift(iso.nbulay())
     tub_nwell = m8.shift(iso.nwell_outer())
@@ -472,7 +484,7 @@ def build(layout, cell):
     # Right region: PX4 PX3, M10 M9, M11 and M7 in the n9 NWell
     # ====================================================================
     x = round(nbulay[2] + 0.50, 3)
-    wx = SIZES["PX3"][1]
+    wx = STACKS["PX4 PX3"][1]
     x34 = d.stack(x, 2.52, type="pmos", w=wx, nf=2, nets="Y VDD n3",
                   gate_contacts="below below", gate_contact_gap=0.20, gates=("n3", "Y"))
     d.stub("n3", gate_centre(x34, 0), 2.24, flat=True)
@@ -482,7 +494,7 @@ def build(layout, cell):
     d.stub("n3", column_centre(x34, 2), 3.10, track="n3b")
 
     x = round(x + x34.stack.length + 0.60, 3)
-    c_chain = d.stack(x, 2.52, type="pmos", w=SIZES["M10"][1], nf=2, nets="VSS c n9",
+    c_chain = d.stack(x, 2.52, type="pmos", w=STACKS["M10 M9"][1], nf=2, nets="VSS c n9",
                       contacts="1 0 1", strips="0.34 0.38 0.34",
                       gate_contacts="above below", gate_contact_gap=0.20, gates=("dni", "n3"))
     pad = c_chain.gate_contact(0)
@@ -492,13 +504,13 @@ def build(layout, cell):
     d.stub("n9", column_centre(c_chain, 2), 3.20)
 
     x = round(x + c_chain.stack.length + 0.60, 3)
-    m11 = d.stack(x, 4.72, type="pmos", w=SIZES["M11"][1], nf=1, nets="n9 d",
+    m11 = d.stack(x, 4.72, type="pmos", w=STACKS["M11"][1], nf=1, nets="n9 d",
                   gate_contacts="below", gate_contact_gap=0.20, gates=("n2",))
     d.stub("n2", gate_centre(m11, 0), 4.44, flat=True)
     d.stub("n9", column_centre(m11, 0), 5.50)
     d.stub("d", column_centre(m11, 1), 5.30)
 
-    nf7, w7 = SIZES["M7"]
+    nf7, w7 = STACKS["M7"]
     x7 = round(m11.x + m11.stack.length + 0.60, 3)
     m7 = d.stack(x7, 4.26, type="pmos", w=w7, nf=nf7,
                  nets=" ".join("n5" if i % 2 == 0 else "Y" for i in range(nf7 + 1)),
@@ -516,13 +528,17 @@ def build(layout, cell):
     y_x = round(jog_x + 0.50, 3)
     d.jog("Y", y_x, "Y2", "Y")
     nwell_end = round(y_x + 0.40, 3)
-    width = round(_sites(nwell_end + 0.60) * tech.SITE_W, 3)
+
+    # A row cell placed right of the driver has its NWell 0.24 um past its
+    # side, so the outline keeps NW.b1 to the n9 NWell beyond that.
+    width = round(_sites(nwell_end + RULES["NW.b1"] + tech.NWELL_EXT) * tech.SITE_W, 3)
     d.width = width
 
-    # Y pin on Metal1 over the Y jog
+    # Y pin on Metal1 over the Y jog, reaching towards the right edge
     d.m1("Y", y_x - 0.105, 2.0, y_x + 0.105, 3.6)
+    d.m1("Y", y_x - 0.105, 2.70, width - 0.12, 2.90)
     for yv in (2.3, 3.3):
-        d.rail_via("Y", y_x, yv)
+        d.rail_via(y_x, yv)
 
     # n9 NWell of M0, the tub ring and the right region, open over the tub
     well = _region((nwell_c, NWELL_C[0], nwell_end, NWELL_C[1])) - \
@@ -571,7 +587,7 @@ def _y_column(d, low, high, i, low_vias, high_vias):
     for y in high_vias:
         d.via1("Y", cx, y)
     w = PAD_SHORT / 2
-    d.m2("Y", cx - w, low_vias[0], cx + w, high_vias[-1])
+    d.m2(cx - w, low_vias[0], cx + w, high_vias[-1])
     d.via2("Y", cx, TRACK["Y"])
 
 
@@ -579,8 +595,8 @@ def _to_rail(d, net, x, y, rail):
     """Via1 at (x, y) and Metal2 to a Via1 on a rail."""
     d.via1(net, x, y)
     w = PAD_SHORT / 2
-    d.m2(net, x - w, min(y, rail), x + w, max(y, rail))
-    d.rail_via(net, x, rail)
+    d.m2(x - w, min(y, rail), x + w, max(y, rail))
+    d.rail_via(x, rail)
 
 
 def _tap(d, kind, x0, x1, y):

@@ -30,11 +30,13 @@ TAP_GAP = max(RULES["pSD.c1"] + RULES["pSD.j"], RULES["pSD.i"] + RULES["pSD.d1"]
 # isolated tub of nmos_iso: P+ well tap strip, N+ ring tap in the NWell ring
 WELL_TAP_W = RULES["Cnt.a"] + 2 * RULES["Cnt.c"]
 WELL_TAP_GAP = max(RULES["Act.b"], RULES["pSD.c1"] + RULES["pSD.d"])
-WELL_TAP_MIN_H = 0.635          # pSD.k over a strip of WELL_TAP_W
+# least tap height whose pSD, Cnt.c past the Activ, reaches pSD.k's area
+WELL_TAP_MIN_H = math.ceil(round((RULES["pSD.k"] / (WELL_TAP_W + 2 * RULES["pSD.c1"])
+                                  - 2 * RULES["pSD.c1"]) / tech.GRID, 6)) * tech.GRID
 RING_TAP_W = WELL_TAP_W
 RING_OUT = 0.40                 # NWell past nBuLay, as the kit's isolbox
 # side contacts start Cnt.b clear of the corner contacts of the top and bottom
-CORNER = RULES["Cnt.b"] - RULES["Cnt.c"] - (RING_TAP_W - RULES["Cnt.a"] - RULES["Cnt.c"])
+CORNER = RULES["Cnt.b"] - 2 * RULES["Cnt.c"]
 
 
 class StackError(ValueError):
@@ -233,11 +235,9 @@ class Stack:
         return (x1 - WELL_TAP_W, y0, x1, y1)
 
     def well_tap_column(self):
-        """Metal1 over the well tap's contacts, (x0, y0, x1, y1)."""
+        """Metal1 over the well tap, its full height to keep M1.d on one contact."""
         x0, y0, x1, y1 = self.well_tap_box()
-        ys = _contact_run(y0, y1)
-        cap = RULES["M1.c1"]
-        return (x0 + RULES["Cnt.c"], ys[0] - cap, x1 - RULES["Cnt.c"], ys[-1] + RULES["Cnt.a"] + cap)
+        return (x0 + RULES["Cnt.c"], y0, x1 - RULES["Cnt.c"], y1)
 
     def hole(self):
         """The NWell ring's opening, the isolated PWell."""

@@ -19,7 +19,7 @@ what it lacks stands on the open list, `signoff/pending`, with the slice.
 | sg13dp_fa_1 | mirror full adder | 18 | drawn, DRC, LVS, LEF and abutment clean, Liberty and timing Verilog at three corners, routed in the block |
 | sg13dp_gp_1 | carry generate/propagate | 8 | drawn, DRC, LVS, LEF and abutment clean, Liberty and timing Verilog at three corners, routed in the block |
 | sg13dp_updn_1 | strobe gate | 13 | drawn, DRC, LVS, LEF and abutment clean, Liberty and timing Verilog at three corners, routed in the block |
-| sg13dp_jdriver | latched bus driver (block, 57.6 um x 7.56 um) | | drawn, DRC, LVS and LEF clean, logic checked at three corners; no benches or Liberty yet |
+| sg13dp_jdriver | latched bus driver (block of two rows) | 123 | drawn, DRC, LVS and LEF clean, logic checked at three corners, no benches or Liberty yet |
 | sg13dp_slice8 | 8-bit slice (block) | | not drawn |
 
 ## Use
@@ -31,7 +31,8 @@ Two commands do all the set-up on a fresh machine:
 
 `make` extracts every cell with `signoff extract`, characterises it with
 ngspice at the three corners of the specification and writes LEF, Liberty and
-timing Verilog under `build/`. `make views` copies them into `lef/`, `lib/`
+timing Verilog under `build/`. The driver has no Liberty yet, so its Verilog
+is the function alone. `make views` copies them into `lef/`, `lib/`
 and `verilog/`, and no other step writes into the committed view folders.
 `make comparison RUN="..."` writes `doc/comparison.rst` from the built Liberty
 and the kit's, naming the run given.

@@ -28,7 +28,9 @@ sg13dp_updn_1  UP = !SB EN, DN = !(SB EN)     13    23.5872    SB 6.73, EN 6.60 
 
 Each cell's circuit, layout and main timing figures are in the cell design
 document, and every arc beside the kit's nearest cells at three corners is
-in the kit comparison. The Liberty files ``lib/sg13dp_CORNER.lib`` hold the
+in the kit comparison. The J-driver, a block of two rows, is described in
+its own section (``doc/jdriver.rst``). It has no Liberty yet and is left out
+of the table above. The Liberty files ``lib/sg13dp_CORNER.lib`` hold the
 full tables, and ``verilog/CELL.v`` the function with typical delays.
 
 ===================

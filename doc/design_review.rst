@@ -132,9 +132,9 @@ section 4.3), not of runs in this project.
 
 Four cases were raised by a second reading of the plan and the
 specification. Each holds for the plan as written. None could be simulated
-yet, because neither the driver nor the slice exists, so each rule is
-written into the description of its part (``doc/jdriver.rst``) and each case
-stands on ``signoff/pending`` until its bench runs. Their figures are the
+yet, because the driver's benches and the slice do not exist, so each rule
+is written into the description of its part (``doc/jdriver.rst``) and each
+case stands on ``signoff/pending`` until its bench runs. Their figures are the
 estimates given with the cases. The cases are listed below.
 
 .. list-table::
@@ -168,7 +168,10 @@ estimates given with the cases. The cases are listed below.
      - The skew patterns add 0x15 to 0xEA and back, the coupling share is
        worked out from them, and the driver's mismatch and output resistance
        targets are set from that before its layout starts.
-     - not built yet, listed as release1:case:skew_patterns
+     - not built yet, listed as release1:case:skew_patterns. The driver was
+       drawn with the plan's starting widths before these targets exist. Its
+       widths stay parameters of the generator and are set against the
+       targets when the driver is sized.
    * - 4
      - Only the driver benches add the isolbox diode, so the slice benches
        and the characteriser simulate tubs with no junction capacitance.

@@ -109,17 +109,17 @@ class DriverCell(RowCell):
             self.m1(net, x - PAD_LONG / 2, y - PAD_SHORT / 2, x + PAD_LONG / 2, y + PAD_SHORT / 2)
         self.m2(x - PAD_SHORT / 2, y - PAD_LONG / 2, x + PAD_SHORT / 2, y + PAD_LONG / 2)
 
-    def via2(self, net, x, y):
+    def via2(self, track, x, y):
         h = V / 2
         self._box("VIA2", x - h, y - h, x + h, y + h)
         self.m2(x - PAD_SHORT / 2, y - PAD_LONG / 2, x + PAD_SHORT / 2, y + PAD_LONG / 2)
-        self.tracks.setdefault(net, []).append(x)
+        self.tracks.setdefault(track, []).append(x)
 
-    def rail_stack(self, net, x, y):
+    def rail_stack(self, track, x, y):
         """Via1 and Via2 on a rail, with M2.d's Metal2 between them."""
         self.rail_via(x, y)
         self.m2(x - PAD_SHORT / 2, y - M2_RUN / 2, x + PAD_SHORT / 2, y + M2_RUN / 2)
-        self.via2(net, x, y)
+        self.via2(track, x, y)
 
     def stub(self, net, x, y, track=None, via=True, flat=False, grow=True, side=None):
         """Via1 at (x, y), Metal2 to the net's track and Via2 onto it.
@@ -145,7 +145,7 @@ class DriverCell(RowCell):
         self.m2(x - w, low, x + w, high)
         self.via2(track or net, x, ty)
 
-    def jog(self, net, x, low, high):
+    def jog(self, x, low, high):
         """Metal2 between two tracks of one net at a free x."""
         w = PAD_SHORT / 2
         self.m2(x - w, TRACK[low], x + w, TRACK[high])
@@ -249,26 +249,20 @@ def build(layout, cell):
     # Logic region
     # ====================================================================
     x = 0.60
-    bu1 = inverter(d, x, 0, "BU1", "upn")
-    bd1 = inverter(d, x, 1, "BD1", "dnn")
+    stages = []
+    for (up_name, up_out), (dn_name, dn_out) in (
+            (("BU1", "upn"), ("BD1", "dnn")), (("BU2", "upi"), ("BD2", "dni")),
+            (("X1", "n1"), ("X2", "n2"))):
+        stages.append((inverter(d, x, 0, up_name, up_out), inverter(d, x, 1, dn_name, dn_out)))
+        x = round(stages[-1][0][0].x + stages[-1][0][0].stack.length + 0.70, 3)
+    (bu1, bd1), (bu2, bd2), (x1, x2) = stages
+
     input_pad(d, "UP", bu1[2], GAP0, via=False, left=0.45)
     input_pad(d, "DN", bd1[2], GAP1, via=False, left=0.45)
-
-    x = round(bu1[0].x + bu1[0].stack.length + 0.70, 3)
-    bu2 = inverter(d, x, 0, "BU2", "upi")
-    bd2 = inverter(d, x, 1, "BD2", "dni")
-    for stage, lane, net in ((bu2, GAP0, "upn"), (bd2, GAP1, "dnn")):
+    for source, stage, lane, net in ((bu1, bu2, GAP0, "upn"), (bd1, bd2, GAP1, "dnn"),
+                                     (bu2, x1, GAP0, "upi"), (bd2, x2, GAP1, "dni")):
         input_pad(d, net, stage[2], lane)
-    d.m2(bu1[3][0], GAP0 - PAD_SHORT / 2, bu2[2], GAP0 + PAD_SHORT / 2)
-    d.m2(bd1[3][0], GAP1 - PAD_SHORT / 2, bd2[2], GAP1 + PAD_SHORT / 2)
-
-    x = round(bu2[0].x + bu2[0].stack.length + 0.70, 3)
-    x1 = inverter(d, x, 0, "X1", "n1")
-    x2 = inverter(d, x, 1, "X2", "n2")
-    for stage, lane, net in ((x1, GAP0, "upi"), (x2, GAP1, "dni")):
-        input_pad(d, net, stage[2], lane)
-    d.m2(bu2[3][0], GAP0 - PAD_SHORT / 2, x1[2], GAP0 + PAD_SHORT / 2)
-    d.m2(bd2[3][0], GAP1 - PAD_SHORT / 2, x2[2], GAP1 + PAD_SHORT / 2)
+        d.m2(source[3][0], lane - PAD_SHORT / 2, stage[2], lane + PAD_SHORT / 2)
 
     # long nets leave the lanes by stubs at the last drain
     d.stub("upi", bu2[3][-1], GAP0, via=False)
@@ -318,7 +312,7 @@ def build(layout, cell):
     # M1, six columns of two fingers, n2 bar in the middle
     # ====================================================================
     channel = round(nwell_a + 0.45, 3)               # b jog between the tracks
-    d.jog("b", channel, "b_low", "b")
+    d.jog(channel, "b_low", "b")
     nf1 = STACKS["M1"][0]
     nets = " ".join("VSS" if i % 2 == 0 else "Y" for i in range(nf1 + 1))
     x = round(channel + 0.55, 3)
@@ -469,7 +463,7 @@ def build(layout, cell):
         d._box("CONT", xc - 0.08, ring_y - 0.08, xc + 0.08, ring_y + 0.08)
         d.m1("n9", xc - 0.18, oy0, xc + 0.18, oy0 + RING_TAP_W)
         d.stub("n9", xc, ring_y, track="n9_low")
-    d.jog("n9", round(m0_end + 0.30, 3), "n9_low", "n9")
+    d.jog(round(m0_end + 0.30, 3), "n9_low", "n9")
 
     # every tub stack inside the isolated PWell's Activ area
     for placed in (chain, nx3, nx4, cb, m8):
@@ -524,9 +518,9 @@ def build(layout, cell):
     right_end = m7.x + m7.stack.length
     d._box("PSD", x34.x - 0.18, 2.22, right_end + 0.18, 6.06)
     jog_x = round(right_end + 0.45, 3)
-    d.jog("n3", jog_x, "n3", "n3b")
+    d.jog(jog_x, "n3", "n3b")
     y_x = round(jog_x + 0.50, 3)
-    d.jog("Y", y_x, "Y2", "Y")
+    d.jog(y_x, "Y2", "Y")
     nwell_end = round(y_x + 0.40, 3)
 
     # A row cell placed right of the driver has its NWell 0.24 um past its

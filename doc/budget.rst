@@ -34,7 +34,8 @@ total                                            100            55 min
 The runs below are whole ``.ci/run`` calls on a fresh clone of main with an
 empty HOME, on the 8-core development machine on 2026-12-19 and 20. Runs
 A to F built sg13dp_xor2_1 alone, run H built sg13dp_xnor2_1 and
-sg13dp_fa_1 as well, and run I all five row cells. Runs A to C came before
+sg13dp_fa_1 as well, run I all five row cells, and runs J and K the five row
+cells and the J-driver, drawn but without Liberty or benches. Runs A to C came before
 the characteriser, so the liberty and arcs checks ended at once. Runs A and B had no
 ``../shared/lock`` beside the clone, so their lock check had nothing to
 compare. Runs C to I had a copy of it, as CI has, and ran with CI=true and no
@@ -51,6 +52,8 @@ E    e196e07              8         82 s         15.0 s           164 tests, 6.6
 F    5b6bc3c              2 (0, 1)  322 s        66.2 s           177 tests, 10.1 s
 H    32bbf28              2 (0, 1)  1,274 s      93.6 s           245 tests, 30.7 s
 I    ac36c0a              2 (0, 1)  1,522 s      119.5 s          295 tests, 58.0 s
+J    aeb375c              2 (0, 1)  1,183 s      178.9 s          333 tests, 51.2 s
+K    18c8b7e              2 (0, 1)  994 s        152.1 s          346 tests, 58.2 s
 ==== ==================== ========= ============ ================ ==============
 
 In run B the signoff run spent 20 s in DRC, 21 s in the logic check and 23 s
@@ -73,6 +76,18 @@ above, and four cases in which a rising and a falling delay lie within 5 %
 of each other at the cross-check's first grid point, so that a swapped edge
 cannot be told apart there (the carry cell's CI to CO and the strobe gate's
 EN to DN). Each is checked again at a second point, where it passes.
+
+Runs J and K added the J-driver. Its layout, LEF, extraction and untimed
+Verilog take a few seconds of the build, and it adds no characterisation.
+In run K the signoff run took 152 s: the logic check, which now simulates
+the driver at three corners, 105 s, the arcs check 97 s, and the fault copy
+of driver_updn_swapped 46 s, side by side. The test that runs signoff's DRC
+on three stacked drivers between row cells adds about 10 s to pytest. The
+characteriser ran the same 4,137 transients in runs I, J and K, for 1,224 s,
+866 s and 703 s of wall time (1,560 and 1,399 CPU-s in J and K). The spread
+comes from other work that shared the machine during runs I and J, so run K
+is the figure for the budget. The same five listed misses fail as expected
+in J and K.
 
 1.3 Characterisation
 --------------------
@@ -155,11 +170,13 @@ total          about 4,500                        about 49
 ============== ================ ================= =============
 
 The plan holds 24 CPU-minutes for about 2,400 runs, so the projection is
-over its share by about 25 CPU-minutes, or 13 minutes on two cores. Run I
-spent 20.4 minutes of its 25.4 on characterisation. With the plan's 30
+over its share by about 25 CPU-minutes, or 13 minutes on two cores. Run K
+spent 11.7 minutes of its 16.6 on characterisation. With the plan's 30
 minutes for the whole signoff run with the driver's and the slice's benches
-and the two fault copies, CI would come to about 60 minutes on two cores,
-at the limit, so characterisation must be cut before the driver lands. The
+and the two fault copies, CI would come to about 55 to 60 minutes on two
+cores, at the limit. The driver is drawn (runs J and K) but not yet
+characterised, so characterisation must be cut before the driver's Liberty
+and benches land. The
 full adder's 588 table transients at 0.9 CPU-s are the largest single share.
 Most of a transient's time is spent below a step limit of a quarter of the
 input ramp, which the deck applies over the whole run. In a trial on one deck
@@ -190,7 +207,8 @@ the flow took 87 s inside run I.
 On two cores one row cell costs about 24 s of signoff wall time (run B) and,
 with its Liberty, about 40 s (run D). Three cells took 94 s in run H and
 five 120 s in run I, so the drawn checks and the model checks are far
-inside their share. The
+inside their share. The drawn J-driver, its logic check and one fault copy
+brought the signoff run to 152 s in run K. The
 characterisation is the step that decides the budget (section 1.4), and
 the specification benches with two fault copies are still to be measured in
 their own landings against the table in 1.1.

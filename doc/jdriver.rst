@@ -103,7 +103,9 @@ The P+ tap of the isolated PWell is n5, at the tub's right end. The n9-body
 PMOS devices sit in one n9 NWell that spans M0, the tub and the right region,
 and an nBuLay as tall as the tub's joins the tub to the layer that the rules
 generate under the wide NWell. The boxes are listed below, in um, from the
-driver's origin.
+driver's origin, as the generator drew them at commit 18c8b7e (the layout of
+run K). ``tests/test_jdriver.py`` holds this table, the device table and the
+floorplan below equal to the generator on every run.
 
 ===================== ======================== ============ ============
 Shape                 Box (x0, y0, x1, y1)     Width (um)   Height (um)
@@ -121,7 +123,7 @@ The tub's nBuLay is 15.84 um long, against the 12 um of the plan's estimate
 larger than that estimate assumed. The benches take it at the drawn size.
 
 The rules that bind the tub and the wells are listed below with the margin
-that the drawing keeps. Bits of the slice are copies shifted by 7.56 um, so
+that the drawing of run K keeps. Bits of the slice are copies shifted by 7.56 um, so
 the vertical margins are taken to the next driver above, and the horizontal
 ones to the VDD NWell of the logic region and to a row cell placed against
 the right edge, whose NWell reaches 0.24 um past its side.
@@ -160,7 +162,8 @@ the benches add them as the kit's isolbox.
 1.4 Floorplan
 -------------
 
-The driver is built from five regions, left to right. The logic region is
+The driver is built from five regions, left to right, at the x spans of
+run K's layout. The logic region is
 laid out as two kit rows, so its NWell (y = 1.75 to 5.81 um) and rails meet
 those of the row cells placed left of the driver. Nets between regions run
 on Metal3 tracks and reach their devices through Metal2, and the regions are

@@ -74,8 +74,8 @@ PAIRS = {
 }
 
 SLEW = grid.SLEWS_NS[1]
-LOADS = (grid.LOADS_PF[0], grid.LOADS_PF[3], grid.LOADS_PF[-1])
-ENERGY_LOAD = grid.LOADS_PF[3]
+LOADS = (grid.KIT_LOADS_PF[0], grid.KIT_LOADS_PF[3], grid.KIT_LOADS_PF[-1])
+ENERGY_LOAD = grid.KIT_LOADS_PF[3]
 
 # the ps, fJ and pW of the document assume these units
 UNITS = {

@@ -12,7 +12,7 @@ from sg13dp.libread import LibertyError
 
 # the table entry each specify delay takes, a fanout of about four
 SLEW_NS = grid.SLEWS_NS[1]
-LOAD_PF = grid.LOADS_PF[1]
+LOAD_PF = grid.KIT_LOADS_PF[1]
 
 
 class VerilogError(ValueError):

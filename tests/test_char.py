@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------
 import os
 import re
+from array import array
 
 import pytest
 
@@ -71,38 +72,131 @@ def test_timestep_too_small_fails():
         measure.parse(text, NAMES)
 
 
-def test_real_run_with_a_failing_measure_fails(tmp_path):
-    cell = characterise.prepare("sg13dp_xor2_1", os.path.join(ROOT, "build", "extracted"),
+def _xor2_extracted():
+    return characterise.prepare("sg13dp_xor2_1", os.path.join(ROOT, "build", "extracted"),
                                 os.path.join(ROOT, "cells"), os.path.join(ROOT, "build", "gds"))
-    job = characterise.transient_job(cell, TYP, "A", (("B", 0),), 0, [0], "case")
-    # a crossing that never comes
-    text = job.deck.replace("quit", "meas tran never trig v(a) val=0.6 rise=9 targ v(x) val=0.6 rise=9\nquit")
+
+
+def _one_point_sweep(state=(("B", 0),)):
+    cell = _xor2_extracted()
+    outputs = logic.switching(cell.function, "A", state)
+    return cell, deck.Sweep("case", state, outputs, ((0, grid.SLEWS_NS[0]),), ((0, grid.LOADS_PF[0]),))
+
+
+def _worker(tmp_path):
     folder = tmp_path / "worker"
     folder.mkdir()
     (folder / ".spiceinit").write_text(corners.spiceinit())
-    with pytest.raises(CharError, match="never"):
-        simulate(Job("case", text, job.names + ["never"], 1), str(folder))
+    return str(folder)
+
+
+def test_real_run_gives_every_figure_and_removes_its_waves(tmp_path):
+    cell, sweep = _one_point_sweep()
+    job = characterise.transient_job(cell, TYP, "A", [sweep], "case")
+    folder = _worker(tmp_path)
+    result = simulate(job, folder)
+    assert set(result.values) == {item.name for item in job.measures}
+    assert 0 < result.values["case/dlyo0_1_0_0"] < 1e-9
+    assert not [name for name in os.listdir(folder) if name.endswith(".raw")]
+
+
+def test_real_run_with_a_crossing_that_never_comes_fails(tmp_path):
+    cell, sweep = _one_point_sweep()
+    job = characterise.transient_job(cell, TYP, "A", [sweep], "case")
+    raw = job.measures[0].raw
+    job.measures.append(measure.Measure("never", raw, "first", ("v(x)", 0.6, 1.0)))
+    with pytest.raises(CharError, match="never crosses"):
+        simulate(job, _worker(tmp_path))
+
+
+# ========================================================================
+# Raw files
+# ========================================================================
+def _raw(path, vectors, points=None, flags="real", cut=0):
+    """A binary raw file in ngspice's form, of {name: values} with time first."""
+    names = list(vectors)
+    count = len(vectors["time"])
+    header = ["Title: * case", "Date: none", "Plotname: Transient Analysis", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {points or count}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}"
+               for index, name in enumerate(names)]
+    data = array("d", [vectors[name][point] for point in range(count) for name in names])
+    body = data.tobytes()
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body[:len(body) - cut])
+    return str(path)
+
+
+# a ramp from 0 to 1.2 V over 1 ns on v(a), and v(x) falling over 2 to 3 ns
+WAVES = {"time": [0.0, 1e-9, 2e-9, 3e-9, 4e-9],
+         "v(a)": [0.0, 1.2, 1.2, 1.2, 1.2],
+         "v(x)": [1.2, 1.2, 1.2, 0.0, 0.0],
+         "i(vvdd)": [0.0, 1e-6, 1e-6, 0.0, 0.0]}
+
+
+def test_raw_figures_against_hand_values(tmp_path):
+    waves = measure.read_raw(_raw(tmp_path / "case.raw", WAVES))
+    take = lambda kind, *args: measure.evaluate(measure.Measure("case", "case.raw", kind, args), waves)
+    # a at 0.6 V at 0.5 ns, x at 0.6 V at 2.5 ns
+    assert take("delay", "v(a)", 0.6, "rise", "v(x)", 0.6, "fall", 0.0) == pytest.approx(2e-9)
+    assert take("delay", "v(x)", 0.96, "fall", "v(x)", 0.24, "fall", 0.0) == pytest.approx(0.6e-9)
+    assert take("first", "v(x)", 0.6, 1e-9) == pytest.approx(2.5e-9)
+    assert take("last", "v(x)", 0.6, 0.0, 4e-9) == pytest.approx(2.5e-9)
+    assert take("find", "v(x)", 2.25e-9) == pytest.approx(0.9)
+    # trapezoids: 0.5 fC up to 1 ns, 1 fC to 2 ns, 0.5 fC to 3 ns
+    assert take("integ", "i(vvdd)", 0.0, 4e-9) == pytest.approx(2e-15)
+    assert take("integ", "i(vvdd)", 0.5e-9, 1.5e-9) == pytest.approx(0.875e-15)
+
+
+def test_rising_crossing_is_not_taken_for_a_falling_one(tmp_path):
+    waves = measure.read_raw(_raw(tmp_path / "case.raw", WAVES))
+    with pytest.raises(CharError, match="never crosses"):
+        measure.evaluate(measure.Measure("case", "case.raw", "delay",
+                                         ("v(a)", 0.6, "rise", "v(x)", 0.6, "rise", 0.0)), waves)
+    with pytest.raises(CharError, match="never crosses"):
+        measure.evaluate(measure.Measure("case", "case.raw", "last", ("v(x)", 0.6, 3e-9, 4e-9)), waves)
+
+
+def test_figures_outside_the_run_fail(tmp_path):
+    waves = measure.read_raw(_raw(tmp_path / "case.raw", WAVES))
+    for kind, args in (("find", ("v(x)", 5e-9)), ("integ", ("i(vvdd)", 1e-9, 5e-9)),
+                       ("find", ("v(q)", 1e-9))):
+        with pytest.raises(CharError):
+            measure.evaluate(measure.Measure("case", "case.raw", kind, args), waves)
+
+
+@pytest.mark.parametrize("fault", ["truncated", "count", "complex", "text", "missing", "time"])
+def test_garbled_or_missing_raw_fails(tmp_path, fault):
+    path = tmp_path / "case.raw"
+    if fault == "truncated":
+        _raw(path, WAVES, cut=8)
+    elif fault == "count":
+        _raw(path, WAVES, points=6)
+    elif fault == "complex":
+        _raw(path, WAVES, flags="complex")
+    elif fault == "text":
+        path.write_text("Title: * case\nNo. Variables: 2\nValues:\n0 0.0 1.2\n")
+    elif fault == "time":
+        _raw(path, dict(WAVES, time=[0.0, 2e-9, 1e-9, 3e-9, 4e-9]))
+    with pytest.raises(CharError):
+        measure.read_raw(str(path))
 
 
 # ========================================================================
 # Side states and edges
 # ========================================================================
 @pytest.mark.parametrize("order", [0, 1])
-def test_slowest_state_in_both_orders(order):
-    candidates = [(("B", 0),), 2.0e-10], [(("B", 1),), 3.0e-10]
-    pairs = [tuple(candidates[0]), tuple(candidates[1])]
-    if order:
-        pairs.reverse()
-    assert characterise.slowest(pairs) == (("B", 1),)
+def test_largest_takes_each_point_from_either_table(order):
+    first = [[1.0, 5.0], [3.0, 2.0]]
+    second = [[2.0, 4.0], [3.0, 7.0]]
+    tables = [first, second] if order == 0 else [second, first]
+    assert characterise.largest(tables) == [[2.0, 5.0], [3.0, 7.0]]
 
 
-def test_slowest_of_equals_is_the_first():
-    assert characterise.slowest([("first", 1.0), ("second", 1.0)]) == "first"
-
-
-def test_slowest_of_nothing_fails():
-    with pytest.raises(CharError):
-        characterise.slowest([])
+def test_largest_of_nothing_or_of_two_shapes_fails():
+    with pytest.raises(CharError, match="no table"):
+        characterise.largest([])
+    with pytest.raises(CharError, match="shape"):
+        characterise.largest([[[1.0, 2.0]], [[1.0, 2.0, 3.0]]])
 
 
 def test_edges_follow_the_sense():
@@ -123,7 +217,7 @@ def _xor2(netlist="", ports=()):
 
 def _figures(start, end, supply=-1e-14, charge=-5e-15, edge=1, load=3, crossings=(2e-10, 2e-10),
              slew=3e-10):
-    tag = f"{edge}_{load}"
+    tag = f"{edge}_3_{load}"
     values = {f"qdd{tag}": supply, f"qin{tag}": charge, f"dlyo0_{tag}": 2e-10,
               f"slo0_{tag}": slew, f"xfo0_{tag}": crossings[0], f"xlo0_{tag}": crossings[1],
               f"vso0_{tag}": start, f"veo0_{tag}": end}
@@ -172,7 +266,7 @@ def test_slew_that_is_not_positive_fails():
 
 
 def test_energy_and_capacitance_arithmetic():
-    _, window, _, _ = deck.timeline(grid.SLEWS_NS[3], grid.LOADS_PF[3])
+    window = deck.window_s(grid.SLEWS_NS[3], grid.LOADS_PF[3])
     load = grid.LOADS_PF[3] * 1e-12 * 1.2 ** 2
 
     # edge 1 raises A under B=0, so the cell goes from A0 B0 to A1 B0
@@ -205,10 +299,34 @@ def _two_outputs():
     return characterise.Cell("case", function, "/none/case.spice", ["A", "B", "X", "Y", "VDD", "VSS"], 0)
 
 
-def test_two_outputs_on_one_edge_are_both_loaded_and_measured():
-    job = characterise.transient_job(_two_outputs(), TYP, "A", (("B", 1),), 0, [2], "case")
-    assert "alter clx" in job.deck and "alter cly" in job.deck
-    assert {"dlyo0_1_2", "dlyo1_1_2", "dlyo0_2_2", "dlyo1_2_2"} <= set(job.names)
+def test_two_outputs_on_one_edge_are_swept_one_at_a_time():
+    cell = _two_outputs()
+    found = [sweep for sweep in characterise.sweeps(cell, "A") if sweep.state == (("B", 1),)]
+    assert [sweep.swept for sweep in found] == ["X", "Y"]
+    assert all(sweep.fixed_pf == characterise.OTHER_LOAD_PF for sweep in found)
+    job = characterise.transient_job(cell, TYP, "A", found, "case")
+    assert "alter clx = 1e-15" in job.deck and "alter cly = 3e-13" in job.deck
+    assert "alter clx = 3e-13" in job.deck and "alter cly = 1e-15" in job.deck
+    names = {item.name for item in job.measures}
+    assert {"B1.X/dlyo0_1_0_8", "B1.X/dlyo1_1_0_8", "B1.Y/dlyo0_2_6_8", "B1.Y/dlyo1_2_6_8"} <= names
+
+
+def test_heavier_fixed_load_lengthens_the_window():
+    cell = _two_outputs()
+    sweep = deck.Sweep("case", (("B", 1),), logic.switching(cell.function, "A", (("B", 1),)),
+                       ((0, grid.SLEWS_NS[0]),), ((0, grid.LOADS_PF[0]),), "X", 0.3)
+    text, found = deck.transient("case", "/none/case.spice", cell.ports, TYP, cell.function, "A",
+                                 [sweep], "case")
+    fall = [item for item in found if item.name == "case/qdd2_0_0"][0]
+    assert fall.args[2] - fall.args[1] == pytest.approx(deck.window_s(grid.SLEWS_NS[0], 0.3))
+
+
+def test_swept_output_must_switch():
+    cell = _two_outputs()
+    sweep = deck.Sweep("case", (("B", 0),), {"X": "positive_unate"}, ((0, 0.0186),), ((0, 0.001),),
+                       "Y", 0.001)
+    with pytest.raises(CharError, match="swept"):
+        deck.transient("case", "/none/case.spice", cell.ports, TYP, cell.function, "A", [sweep], "case")
 
 
 def test_two_rising_outputs_each_take_off_their_load():
@@ -216,24 +334,31 @@ def test_two_rising_outputs_each_take_off_their_load():
     function = logic.Function("case", ["A", "B", "X", "Y"], ["A", "B"],
                               {"X": logic.parse_expression("A & B"), "Y": logic.parse_expression("A")})
     cell = characterise.Cell("case", function, "/none/case.spice", ["A", "B", "X", "Y", "VDD", "VSS"], 0)
-    load, tag = 3, "1_3"
+    load, tag = 3, "1_3_3"
     values = {f"qdd{tag}": -2e-13, f"qin{tag}": -5e-15}
     for position in (0, 1):
         values.update({f"dlyo{position}_{tag}": 2e-10, f"slo{position}_{tag}": 3e-10,
                        f"xfo{position}_{tag}": 2e-10, f"xlo{position}_{tag}": 2e-10,
                        f"vso{position}_{tag}": 0.0, f"veo{position}_{tag}": TYP.vdd})
-    figures = characterise.edge_figures(values, TYP, cell, "A", (("B", 1),), 3, load, 1, LEAKAGE)
-    _, window, _, _ = deck.timeline(grid.SLEWS_NS[3], grid.LOADS_PF[load])
+    window = deck.window_s(grid.SLEWS_NS[3], grid.LOADS_PF[load])
     leak = (LEAKAGE[(("A", 0), ("B", 1))] + LEAKAGE[(("A", 1), ("B", 1))]) / 2 * window
-    internal = 2e-13 * TYP.vdd - leak - 2 * grid.LOADS_PF[load] * 1e-12 * TYP.vdd ** 2
+    supply = 2e-13 * TYP.vdd - leak
+
+    both = characterise.edge_figures(values, TYP, cell, "A", (("B", 1),), 3, load, 1, LEAKAGE)
+    internal = supply - 2 * grid.LOADS_PF[load] * 1e-12 * TYP.vdd ** 2
     for output in ("X", "Y"):
-        assert figures["outputs"][output]["energy"] == pytest.approx(internal / 2)
+        assert both["outputs"][output]["energy"] == pytest.approx(internal / 2)
+
+    # X swept, Y at the fixed load
+    one = characterise.edge_figures(values, TYP, cell, "A", (("B", 1),), 3, load, 1, LEAKAGE, "X")
+    loads = grid.LOADS_PF[load] + characterise.OTHER_LOAD_PF
+    assert one["outputs"]["Y"]["energy"] == pytest.approx((supply - loads * 1e-12 * TYP.vdd ** 2) / 2)
 
 
 @pytest.mark.parametrize("edge", [1, 2])
 def test_two_outputs_share_the_internal_energy(edge):
     # under B = 1, A rising raises X and lowers Y, and A falling the reverse
-    load, tag = 3, f"{edge}_3"
+    load, tag = 3, f"{edge}_3_3"
     values = {f"qdd{tag}": -2e-14, f"qin{tag}": -5e-15}
     for position, rises in enumerate((edge == 1, edge == 2)):
         values.update({f"dlyo{position}_{tag}": 2e-10, f"slo{position}_{tag}": 3e-10,
@@ -242,7 +367,7 @@ def test_two_outputs_share_the_internal_energy(edge):
                        f"veo{position}_{tag}": TYP.vdd if rises else 0.0})
     figures = characterise.edge_figures(values, TYP, _two_outputs(), "A", (("B", 1),), 3, load,
                                         edge, LEAKAGE)
-    _, window, _, _ = deck.timeline(grid.SLEWS_NS[3], grid.LOADS_PF[load])
+    window = deck.window_s(grid.SLEWS_NS[3], grid.LOADS_PF[load])
     leak = (LEAKAGE[(("A", 0), ("B", 1))] + LEAKAGE[(("A", 1), ("B", 1))]) / 2 * window
     internal = 2e-14 * TYP.vdd - leak - grid.LOADS_PF[load] * 1e-12 * TYP.vdd ** 2
     outputs = figures["outputs"]
@@ -373,19 +498,40 @@ def test_unknown_corner_fails():
         corners.find([TYP], "nocorner")
 
 
-def test_grid_is_the_kit_grid():
+def test_grid_holds_the_kit_grid():
     path = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib",
                         "sg13g2_stdcell_typ_1p20V_25C.lib")
     template = libread.read(path).one("lu_table_template", "TIMING_DELAY_7x7ds1")
     assert tuple(libread.floats(template.complex_args("index_1")[0])) == grid.SLEWS_NS
-    assert tuple(libread.floats(template.complex_args("index_2")[0])) == grid.LOADS_PF
+    kit_loads = tuple(libread.floats(template.complex_args("index_2")[0]))
+    assert kit_loads == grid.KIT_LOADS_PF
+    assert set(kit_loads) < set(grid.LOADS_PF)
+    assert list(grid.LOADS_PF) == sorted(set(grid.LOADS_PF))
+    assert set(grid.ADDED_LOADS_PF) == set(grid.LOADS_PF) - set(kit_loads)
+    slew, load = grid.CAPACITANCE_POINT
+    assert slew in grid.SLEWS_NS and load in grid.LOADS_PF
 
 
 def test_ramp_is_the_slew_over_sixty_percent():
-    ramp, window, starts, stop = deck.timeline(0.3, 0.1)
-    assert ramp == pytest.approx(0.5e-9)
-    assert starts[2] - starts[1] == pytest.approx(window)
-    assert stop == pytest.approx(starts[2] + window)
+    assert deck.ramp_s(0.3) == pytest.approx(0.5e-9)
+    assert deck.window_s(0.3, 0.1) == pytest.approx((0.5 + deck.SETTLE_NS + 6.0) * 1e-9)
+
+
+def test_timeline_chains_every_slew_after_one_lead_edge():
+    slews = (0.0186, 0.3, 1.263)
+    starts, wave, stop = deck.timeline(slews, 0.1)
+    first = deck.START_NS * 1e-9 + deck.window_s(slews[0], 0.1)
+    assert starts[(0, 1)] == pytest.approx(first)
+    assert starts[(0, 2)] == pytest.approx(first + deck.window_s(slews[0], 0.1))
+    assert starts[(1, 1)] == pytest.approx(first + 2 * deck.window_s(slews[0], 0.1))
+    assert starts[(2, 2)] + deck.window_s(slews[2], 0.1) == pytest.approx(stop)
+    # the input is high at the start, low before each rise and high before each fall
+    assert wave[0] == (0, 1)
+    for (position, edge), start in starts.items():
+        ramp = deck.ramp_s(slews[position])
+        before, after = (0, 1) if edge == 1 else (1, 0)
+        assert (start, before) in wave and (pytest.approx(start + ramp), after) in wave
+    assert [time for time, _ in wave] == sorted(time for time, _ in wave)
 
 
 def test_netlist_without_the_cell_fails(tmp_path):
@@ -404,13 +550,22 @@ def test_transient_deck_measures_both_edges():
     cell = characterise.Cell("sg13dp_xor2_1", logic.read_function(
         os.path.join(ROOT, "cells", "sg13dp_xor2_1.func.v"), "sg13dp_xor2_1"),
         "/none/x.spice", ["A", "B", "X", "VDD", "VSS"], 0)
-    job = characterise.transient_job(cell, TYP, "A", (("B", 1),), 2, [0, 6], "case")
+    state = (("B", 1),)
+    sweep = deck.Sweep("B1.all", state, logic.switching(cell.function, "A", state),
+                       ((2, grid.SLEWS_NS[2]), (5, grid.SLEWS_NS[5])), ((0, 0.001), (6, 0.108)))
+    job = characterise.transient_job(cell, TYP, "A", [sweep], "case")
     assert job.runs == 2
-    assert "vb b 0 1.2" in job.deck
+    assert "alter vb dc = 1.2" in job.deck
+    assert job.deck.count("\ntran ") == 2 and "alter clx = 1.08e-13" in job.deck
+    found = {item.name: item for item in job.measures}
     # negative sense: the output falls at edge 1, where the input rises
-    assert re.search(r"meas tran dlyo0_1_6 trig v\(a\) val=0.6 rise=1 .* targ v\(x\) val=0.6 fall=1", job.deck)
-    assert re.search(r"meas tran slo0_2_0 trig v\(x\) val=0.24 rise=1 .* targ v\(x\) val=0.96 rise=1", job.deck)
-    assert "alter clx = 3e-13" in job.deck
+    delay = found["B1.all/dlyo0_1_5_6"]
+    assert delay.kind == "delay" and delay.args[:6] == ("v(a)", 0.6, "rise", "v(x)", 0.6, "fall")
+    assert delay.raw == "typ_1p20V_25C.sg13dp_xor2_1.case.A.B1.all.6.raw"
+    slew = found["B1.all/slo0_2_2_0"]
+    assert slew.args[:6] == ("v(x)", pytest.approx(0.24), "rise", "v(x)", pytest.approx(0.96), "rise")
+    assert found["B1.all/qdd2_2_0"].args[0] == "i(vvdd)"
+    assert len(found) == 2 * 2 * 2 * 8
 
 
 # ========================================================================
@@ -422,17 +577,21 @@ def _case_model():
     place alone to the energies)."""
     function = logic.read_function(os.path.join(ROOT, "cells", "sg13dp_xor2_1.func.v"), "sg13dp_xor2_1")
 
+    slews, loads = len(grid.SLEWS_NS), len(grid.LOADS_PF)
+
     def table(offset):
-        return Table([[offset + 10 * s + l for l in range(7)] for s in range(7)])
+        return Table([[offset + 10 * s + l for l in range(loads)] for s in range(slews)])
 
     groups = []
     for place, arc in enumerate(logic.arcs(function)):
         base = 1000 * place
         groups.append(TimingGroup("X", arc.pin, arc.sense, arc.when, table(base), table(base + 100),
                                   table(base + 200), table(base + 300),
-                                  Table([[0.001 * (s + 1) + place for _ in range(7)] for s in range(7)]),
-                                  Table([[0.002 * (s + 1) + place for _ in range(7)] for s in range(7)]),
-                                  arc.states[0], arc.states[0]))
+                                  Table([[0.001 * (s + 1) + place for _ in range(loads)]
+                                         for s in range(slews)]),
+                                  Table([[0.002 * (s + 1) + place for _ in range(loads)]
+                                         for s in range(slews)]),
+                                  arc.states))
     inputs = [InputPin("A", [0.004, 0.006], [0.005, 0.005]), InputPin("B", [0.004, 0.004], [0.004, 0.004])]
     leakage = [("!A&!B", 100.0), ("!A&B", 200.0), ("A&!B", 300.0), ("A&B", 400.0)]
     return CellModel("sg13dp_xor2_1", 14.5152, function, inputs, leakage, groups)
@@ -456,10 +615,10 @@ def test_written_liberty_reads_back_by_grid_point(tmp_path):
     timing = [g for g in output.each("timing") if g.get("when") == "B"][0]
     assert timing.get("related_pin") == "A"
     assert timing.get("timing_sense") == "negative_unate"
-    assert libread.lookup(timing.one("cell_rise"), 1.263, 0.0648) == 1053
-    assert libread.lookup(timing.one("rise_transition"), 1.263, 0.0648) == 1153
-    assert libread.lookup(timing.one("cell_fall"), 0.0186, 0.3) == 1206
-    assert libread.lookup(timing.one("fall_transition"), 0.0186, 0.3) == 1306
+    assert libread.lookup(timing.one("cell_rise"), 1.263, 0.0648) == 1055
+    assert libread.lookup(timing.one("rise_transition"), 1.263, 0.0648) == 1155
+    assert libread.lookup(timing.one("cell_fall"), 0.0186, 0.3) == 1208
+    assert libread.lookup(timing.one("fall_transition"), 0.0186, 0.004) == 1301
     power = [g for g in output.each("internal_power") if g.get("when") == "!A"][0]
     assert power.get("related_pin") == "B"
     assert libread.lookup(power.one("rise_power"), 0.0966, 0.3) == pytest.approx(2.002)
@@ -472,20 +631,60 @@ def test_written_liberty_reads_back_by_grid_point(tmp_path):
     assert cell.number("area") == pytest.approx(14.5152)
 
 
-@pytest.mark.parametrize("slower", [0, 1])
-def test_each_edge_takes_its_own_slowest_state(slower):
-    # X = A & (B | C): A follows under three side states, all positive
+def _merge_case(order):
+    """X = A & (B | C): A follows X under three side states.  The two
+    figure sets differ so that each state is the larger at some points,
+    and delay, slew and energy each peak in different states."""
     function = logic.Function("case", ["A", "B", "C", "X"], ["A", "B", "C"],
                               {"X": logic.parse_expression("A & (B | C)")})
     cell = characterise.Cell("case", function, "", [], 0)
-    states = [(("B", 0), ("C", 1)), (("B", 1), ("C", 0))]
-    rise = {states[0]: 2e-10, states[1]: 3e-10} if slower else {states[0]: 3e-10, states[1]: 2e-10}
-    fall = {states[0]: 5e-10, states[1]: 4e-10} if slower else {states[0]: 4e-10, states[1]: 5e-10}
-    screen = {}
+    states = logic.arcs(function)[0].states
+    point = characterise.capacitance_point()
+
+    def run(state_index, edge):
+        figures = {}
+        for slew in range(len(grid.SLEWS_NS)):
+            for load in range(len(grid.LOADS_PF)):
+                up = (slew + load) % 2 == state_index % 2
+                figure = {"rises": edge == 1, "delay": (3e-10 if up else 2e-10) + state_index * 1e-12,
+                          "slew": 2e-10 if up else 3e-10, "energy": 1e-15 * (state_index + 1)}
+                figures[(slew, load, edge)] = {"capacitance": 4e-15, "outputs": {"X": figure}}
+        return figures
+
+    figures = {}
     for pin in function.inputs:
         for state in logic.side_states(function, pin):
-            delays = {1: rise.get(state, 1e-10), 2: fall.get(state, 1e-10)} if pin == "A" else {1: 1e-10, 2: 1e-10}
-            screen[("case", pin, state)] = {edge: {"outputs": {"X": {"delay": delays[edge]}}} for edge in (1, 2)}
-    chosen = characterise.choose([cell], screen)
-    assert chosen[("case", "X", "A", "positive_unate", True)] == states[slower]
-    assert chosen[("case", "X", "A", "positive_unate", False)] == states[1 - slower]
+            if logic.switching(function, pin, state):
+                place = states.index(state) if pin == "A" else 0
+                figures[(pin, state, None)] = {**run(place, 1), **run(place, 2)}
+            else:
+                figures[(pin, state, "input")] = {point + (edge,): {"capacitance": 4e-15, "outputs": {}}
+                                                  for edge in (1, 2)}
+    if order:
+        figures = dict(reversed(list(figures.items())))
+    values = {f"lk{index}": 1e-10 for index in range(8)}
+    return characterise._model(cell, TYP, figures, values)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_group_takes_the_largest_of_its_states_at_each_point(order):
+    group = _merge_case(order).timing[0]
+    assert len(group.states) == 3
+    for table in (group.cell_rise, group.cell_fall):
+        # the third state adds 2 ps to the larger delay of the first
+        assert table.rows[0][0] == pytest.approx(0.302)
+        assert table.rows[0][1] == pytest.approx(0.301)
+    for table in (group.rise_transition, group.fall_transition):
+        assert all(value == pytest.approx(0.3) for row in table.rows for value in row)
+    assert all(value == pytest.approx(0.003) for row in group.rise_power.rows for value in row)
+
+
+def test_group_from_the_other_edge_fails():
+    function = logic.Function("case", ["A", "X"], ["A"], {"X": logic.parse_expression("A")})
+    cell = characterise.Cell("case", function, "", [], 0)
+    figure = {"capacitance": 4e-15, "outputs": {"X": {"rises": False, "delay": 1e-10, "slew": 1e-10,
+                                                       "energy": 1e-15}}}
+    figures = {("A", (), None): {(slew, load, edge): figure for slew in range(len(grid.SLEWS_NS))
+                                 for load in range(len(grid.LOADS_PF)) for edge in (1, 2)}}
+    with pytest.raises(CharError, match="other edge"):
+        characterise._model(cell, TYP, figures, {"lk0": 1e-10, "lk1": 1e-10})

@@ -1,9 +1,9 @@
 # ------------------------------------------------------------------------
-# characterise.py  screening, full tables and the cell model
+# characterise.py  full tables of every side state and the cell model
 # ------------------------------------------------------------------------
-"""Every side state of every input is run once at the screening point.
-For each arc the slowest state of each output edge is then run over the
-whole 7 x 7 grid, and its delay, slew and energy fill the tables."""
+"""Every side state under which an input switches an output is run over
+the whole grid, and a timing group that covers several states takes the
+largest delay, slew and energy of them at each point, each separately."""
 
 import os
 from dataclasses import dataclass, field
@@ -18,6 +18,11 @@ SETTLED = 0.02
 SETTLED_ENERGY_J = 0.1e-15
 # two 50 % crossings closer than this are one crossing
 ONE_CROSSING_S = 0.1e-12
+
+# Where one edge switches two outputs, each output's tables are run with
+# the other output at the smallest load of the grid, which is where the
+# other output's load slows it most.
+OTHER_LOAD_PF = grid.LOADS_PF[0]
 
 
 @dataclass
@@ -37,8 +42,7 @@ class TimingGroup:
     fall_transition: Table
     rise_power: Table
     fall_power: Table
-    rise_state: tuple
-    fall_state: tuple
+    states: list         # side states merged into the tables
 
 
 @dataclass
@@ -89,10 +93,6 @@ def layout_area(gds, name):
     return round(box.width() * layout.dbu * box.height() * layout.dbu, 6)
 
 
-def state_code(state):
-    return "".join(f"{name}{value}" for name, value in state) or "none"
-
-
 def edge_of(sense, output_rises):
     """Edge 1 raises the input, edge 2 lowers it."""
     return 1 if (sense == "positive_unate") == output_rises else 2
@@ -101,19 +101,63 @@ def edge_of(sense, output_rises):
 # ========================================================================
 # Jobs
 # ========================================================================
-def transient_job(cell, corner, pin, state, slew_index, load_indices, stage):
-    outputs = logic.switching(cell.function, pin, state)
-    loads = [(index, grid.LOADS_PF[index]) for index in load_indices]
-    text, names = deck.transient(cell.name, cell.netlist, cell.ports, corner, cell.function,
-                                 pin, state, grid.SLEWS_NS[slew_index], loads, outputs)
-    key = f"{corner.name}.{cell.name}.{stage}.{pin}.{state_code(state)}.s{slew_index}"
-    return Job(key, text, names, len(loads))
+def state_code(state):
+    return "".join(f"{name}{value}" for name, value in state) or "none"
+
+
+def sweep_code(state, swept):
+    return f"{state_code(state)}.{swept or 'all'}"
+
+
+def sweeps(cell, pin):
+    """Sweeps of one input: the whole grid under every side state in which
+    it switches an output, and the capacitance point under the others.
+
+    An edge that switches one output sweeps every output's load together;
+    an edge that switches two is swept once for each.
+    """
+    every_slew = tuple(enumerate(grid.SLEWS_NS))
+    every_load = tuple(enumerate(grid.LOADS_PF))
+    slew, load = capacitance_point()
+    found = []
+    for state in logic.side_states(cell.function, pin):
+        outputs = logic.switching(cell.function, pin, state)
+        if not outputs:
+            found.append(deck.Sweep(sweep_code(state, None), state, outputs,
+                                    ((slew, grid.SLEWS_NS[slew]),), ((load, grid.LOADS_PF[load]),)))
+        elif len(outputs) == 1:
+            found.append(deck.Sweep(sweep_code(state, None), state, outputs, every_slew, every_load))
+        else:
+            found += [deck.Sweep(sweep_code(state, output), state, outputs, every_slew, every_load,
+                                 output, OTHER_LOAD_PF) for output in outputs]
+    return found
+
+
+def transient_job(cell, corner, pin, pin_sweeps, stage="table"):
+    key = f"{corner.name}.{cell.name}.{stage}.{pin}"
+    text, measures = deck.transient(cell.name, cell.netlist, cell.ports, corner, cell.function,
+                                    pin, pin_sweeps, key)
+    return Job(key, text, [], sum(len(sweep.loads) for sweep in pin_sweeps), measures)
 
 
 def leakage_job(cell, corner):
     states = logic.states(cell.function)
     text, names = deck.leakage(cell.name, cell.netlist, cell.ports, corner, cell.function, states)
     return Job(f"{corner.name}.{cell.name}.leakage", text, names, len(states))
+
+
+def capacitance_point():
+    slew, load = grid.CAPACITANCE_POINT
+    return grid.SLEWS_NS.index(slew), grid.LOADS_PF.index(load)
+
+
+def figures_of(values, code):
+    """The figures of one sweep in a job's values, without its prefix."""
+    prefix = f"{code}/"
+    found = {name[len(prefix):]: value for name, value in values.items() if name.startswith(prefix)}
+    if not found:
+        raise CharError(f"no figures of sweep {code}")
+    return found
 
 
 # ========================================================================
@@ -136,34 +180,37 @@ def leakage_groups(cell, corner, values):
     return groups
 
 
-def edge_figures(values, corner, cell, pin, state, slew_index, load_index, edge, leakage):
+def edge_figures(values, corner, cell, pin, state, slew_index, load_index, edge, leakage, swept=None):
     """Delay, slew and energy of each switching output, and the input charge.
 
     leakage maps every input state to the power that VDD gives it at DC.
-    Every switching output carries the load, and where an edge switches
-    several outputs each holds an equal share of the internal energy, so
-    that a tool adding the groups of all of them counts it once.
+    The swept output carries the grid load and any other switching output
+    OTHER_LOAD_PF; without swept every switching output carries the load.
+    Where an edge switches several outputs each holds an equal share of
+    the internal energy, so that a tool adding the groups of all of them
+    counts it once.
     """
     vdd = corner.vdd
     load = grid.LOADS_PF[load_index]
-    _, window, _, _ = deck.timeline(grid.SLEWS_NS[slew_index], load)
-    tag = f"{edge}_{load_index}"
+    switching = logic.switching(cell.function, pin, state)
+    loads = {output: (load if swept in (None, output) else OTHER_LOAD_PF) for output in switching}
+    window = deck.window_s(grid.SLEWS_NS[slew_index], max(loads.values(), default=load))
+    label = deck.tag(edge, slew_index, load_index)
     before = logic.full_state(cell.function, pin, 0 if edge == 1 else 1, state)
     after = logic.full_state(cell.function, pin, 1 if edge == 1 else 0, state)
-    supply = -vdd * values[f"qdd{tag}"]
+    supply = -vdd * values[f"qdd{label}"]
     leak = (leakage[before] + leakage[after]) / 2 * window
-    charge = values[f"qin{tag}"]
+    charge = values[f"qin{label}"]
     capacitance = (-charge if edge == 1 else charge) / vdd
-    outputs = {}
     where = f"{cell.name} {pin} edge {edge} under {deck.state_text(state)}, " \
             f"slew {grid.SLEWS_NS[slew_index]} ns, load {load} pF at {corner.name}"
-    settled = min(SETTLED * vdd, SETTLED_ENERGY_J / (load * 1e-12 * vdd))
-    switching = logic.switching(cell.function, pin, state)
     rising = [output for output, sense in switching.items() if edge_of(sense, True) == edge]
-    internal = supply - leak - len(rising) * load * 1e-12 * vdd * vdd
-    for position, (output, sense) in enumerate(switching.items()):
-        name = f"o{position}_{tag}"
+    internal = supply - leak - sum(loads[output] * 1e-12 * vdd * vdd for output in rising)
+    outputs = {}
+    for place, (output, sense) in enumerate(switching.items()):
+        name = f"o{place}_{label}"
         rises = edge_of(sense, True) == edge
+        settled = min(SETTLED * vdd, SETTLED_ENERGY_J / (loads[output] * 1e-12 * vdd))
         start, end = values[f"vs{name}"], values[f"ve{name}"]
         if abs(start - (0 if rises else vdd)) > SETTLED * vdd:
             raise CharError(f"{output} starts at {start:.4f} V, not at its rail: {where}")
@@ -180,31 +227,15 @@ def edge_figures(values, corner, cell, pin, state, slew_index, load_index, edge,
     return {"capacitance": capacitance, "outputs": outputs}
 
 
-def slowest(candidates):
-    """The state with the largest delay; the first of equals wins."""
-    if not candidates:
-        raise CharError("no state to choose from")
-    best = candidates[0]
-    for state, delay in candidates[1:]:
-        if delay > best[1]:
-            best = (state, delay)
-    return best[0]
-
-
-def choose(cells, screen):
-    """Slowest side state of each arc and output edge at the screening point.
-
-    screen maps (cell, pin, side state) to the figures of both edges.
-    """
-    chosen = {}
-    for cell in cells:
-        for arc in logic.arcs(cell.function):
-            for rises in (True, False):
-                edge = edge_of(arc.sense, rises)
-                candidates = [(state, screen[(cell.name, arc.pin, state)][edge]["outputs"][arc.output]["delay"])
-                              for state in arc.states]
-                chosen[(cell.name, arc.output, arc.pin, arc.sense, rises)] = slowest(candidates)
-    return chosen
+def largest(tables):
+    """Point by point largest of tables of one shape."""
+    if not tables:
+        raise CharError("no table to merge")
+    shape = [len(row) for row in tables[0]]
+    if any([len(row) for row in table] != shape for table in tables):
+        raise CharError("tables to merge differ in shape")
+    return [[max(table[row][column] for table in tables) for column in range(width)]
+            for row, width in enumerate(shape)]
 
 
 # ========================================================================
@@ -212,77 +243,72 @@ def choose(cells, screen):
 # ========================================================================
 def characterise(cells, corner, work, workers=None):
     """CellModel of every cell at one corner, and the run count and CPU time."""
-    slew_screen, load_screen = grid.SCREEN
-    screen_jobs, leak_jobs = {}, {}
+    pin_jobs, leak_jobs = {}, {}
     for cell in cells:
         leak_jobs[cell.name] = leakage_job(cell, corner)
         for pin in cell.function.inputs:
-            for state in logic.side_states(cell.function, pin):
-                screen_jobs[(cell.name, pin, state)] = transient_job(
-                    cell, corner, pin, state, slew_screen, [load_screen], "screen")
-    results = run_all(list(screen_jobs.values()) + list(leak_jobs.values()), work, workers)
-
-    by_name = {cell.name: cell for cell in cells}
-    leakage = {cell.name: supply_leakage(cell, results[leak_jobs[cell.name].key].values)
-               for cell in cells}
-    screen = {}
-    for (name, pin, state), job in screen_jobs.items():
-        values = results[job.key].values
-        screen[(name, pin, state)] = {
-            edge: edge_figures(values, corner, by_name[name], pin, state, slew_screen, load_screen,
-                               edge, leakage[name])
-            for edge in deck.EDGES}
-
-    chosen = choose(cells, screen)
-
-    full_jobs = {}
-    for (name, _, pin, _, _), state in chosen.items():
-        for slew_index in range(len(grid.SLEWS_NS)):
-            key = (name, pin, state, slew_index)
-            if key not in full_jobs:
-                full_jobs[key] = transient_job(by_name[name], corner, pin, state, slew_index,
-                                               range(len(grid.LOADS_PF)), "table")
-    results.update(run_all(list(full_jobs.values()), work, workers))
+            pin_sweeps = sweeps(cell, pin)
+            pin_jobs[(cell.name, pin)] = (pin_sweeps, transient_job(cell, corner, pin, pin_sweeps))
+    jobs = [job for _, job in pin_jobs.values()] + list(leak_jobs.values())
+    results = run_all(jobs, work, workers)
 
     models = []
     for cell in cells:
-        models.append(_model(cell, corner, screen, chosen, full_jobs, results,
-                             results[leak_jobs[cell.name].key].values, leakage[cell.name]))
-    transients = sum(job.runs for job in list(screen_jobs.values()) + list(full_jobs.values()))
+        leakage = supply_leakage(cell, results[leak_jobs[cell.name].key].values)
+        figures = {}
+        for pin in cell.function.inputs:
+            pin_sweeps, job = pin_jobs[(cell.name, pin)]
+            for sweep in pin_sweeps:
+                values = figures_of(results[job.key].values, sweep.code)
+                figures[(pin, sweep.state, sweep.swept if sweep.outputs else "input")] = {
+                    (slew, load, edge): edge_figures(values, corner, cell, pin, sweep.state, slew,
+                                                     load, edge, leakage, sweep.swept)
+                    for slew, _ in sweep.slews for load, _ in sweep.loads for edge in deck.EDGES}
+        models.append(_model(cell, corner, figures, results[leak_jobs[cell.name].key].values))
+    transients = sum(job.runs for _, job in pin_jobs.values())
     cpu = sum(result.cpu_s for result in results.values())
     return models, {"transients": transients, "decks": len(results), "cpu_s": cpu}
 
 
-def _model(cell, corner, screen, chosen, full_jobs, results, leak_values, leakage):
+def _run_of(figures, cell, pin, state, output=None):
+    """Figures of a run of pin under state; with output, the run that loads it."""
+    for (run_pin, run_state, swept), run in figures.items():
+        if run_pin == pin and run_state == state and (output is None or swept in (None, output)):
+            return run
+    raise CharError(f"{cell.name}: no run of {pin} under {deck.state_text(state)}"
+                    + (f" loads {output}" if output else ""))
+
+
+def _model(cell, corner, figures, leak_values):
+    point = capacitance_point()
     inputs = []
     for pin in cell.function.inputs:
-        states = logic.side_states(cell.function, pin)
-        inputs.append(InputPin(pin, [screen[(cell.name, pin, s)][1]["capacitance"] * 1e12 for s in states],
-                               [screen[(cell.name, pin, s)][2]["capacitance"] * 1e12 for s in states]))
+        runs = [_run_of(figures, cell, pin, state) for state in logic.side_states(cell.function, pin)]
+        inputs.append(InputPin(pin, [run[point + (1,)]["capacitance"] * 1e12 for run in runs],
+                               [run[point + (2,)]["capacitance"] * 1e12 for run in runs]))
 
     model = CellModel(cell.name, cell.area, cell.function, inputs,
                       leakage_groups(cell, corner, leak_values))
+    every_slew = range(len(grid.SLEWS_NS))
+    every_load = range(len(grid.LOADS_PF))
     for arc in logic.arcs(cell.function):
         tables = {}
         for rises in (True, False):
-            state = chosen[(cell.name, arc.output, arc.pin, arc.sense, rises)]
             edge = edge_of(arc.sense, rises)
-            delay, slew, energy = [], [], []
-            for slew_index in range(len(grid.SLEWS_NS)):
-                job = full_jobs[(cell.name, arc.pin, state, slew_index)]
-                values = results[job.key].values
-                row = [edge_figures(values, corner, cell, arc.pin, state, slew_index, load, edge,
-                                    leakage)["outputs"][arc.output]
-                       for load in range(len(grid.LOADS_PF))]
-                if any(figure["rises"] != rises for figure in row):
+            per_state = {"delay": [], "slew": [], "energy": []}
+            for state in arc.states:
+                run = _run_of(figures, cell, arc.pin, state, arc.output)
+                rows = [[run[(slew, load, edge)]["outputs"][arc.output] for load in every_load]
+                        for slew in every_slew]
+                if any(figure["rises"] != rises for row in rows for figure in row):
                     raise CharError(f"{cell.name}: the {'rise' if rises else 'fall'} tables of "
                                     f"{arc.pin} to {arc.output} came from the other edge")
-                delay.append([figure["delay"] * 1e9 for figure in row])
-                slew.append([figure["slew"] * 1e9 for figure in row])
-                energy.append([figure["energy"] * 1e12 for figure in row])
-            tables[rises] = (state, Table(delay), Table(slew), Table(energy))
+                for quantity, scale in (("delay", 1e9), ("slew", 1e9), ("energy", 1e12)):
+                    per_state[quantity].append([[figure[quantity] * scale for figure in row]
+                                                for row in rows])
+            tables[rises] = {quantity: Table(largest(values)) for quantity, values in per_state.items()}
         model.timing.append(TimingGroup(
             arc.output, arc.pin, arc.sense, arc.when,
-            tables[True][1], tables[True][2], tables[False][1], tables[False][2],
-            tables[True][3], tables[False][3], tables[True][0], tables[False][0]))
+            tables[True]["delay"], tables[True]["slew"], tables[False]["delay"], tables[False]["slew"],
+            tables[True]["energy"], tables[False]["energy"], list(arc.states)))
     return model

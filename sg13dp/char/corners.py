@@ -11,9 +11,11 @@ LIMITS = "signoff/sg13dp.limits.toml"
 KIT = "ihp-sg13g2"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
-# the options of the decks that signoff's arcs check writes, so that both
-# agree; those decks set abstol to VDD x 1e-9 as well
-TRAN_OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+# The options of the decks that signoff's arcs check writes, with abstol
+# at VDD x 1e-9 as there, but trapezoidal integration in place of gear.
+# The supply charge that .meas integ sums by trapezoids then matches the
+# solver's own, and gear's sum read the internal energy up to 17 % low.
+TRAN_OPTIONS = "noinit klu method=trap reltol=1e-3 chgtol=1e-16 trtol=0.15"
 
 
 @dataclass(frozen=True)

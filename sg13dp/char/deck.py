@@ -4,15 +4,18 @@
 """Transient decks that toggle one input under a fixed side state, and
 the DC deck of the leakage states.
 
-A transient starts with the input high, drops it once to give the cell
-its history, and then measures edge 1 (input rising) and edge 2 (input
-falling), each followed by a window in which every node settles.
+One transient runs every input slew at one load.  The input starts high
+and drops once at the first slew to give the cell its history, and then
+rises (edge 1) and falls (edge 2) once at each slew in turn, every edge
+followed by a window in which every node settles.
 """
 
 import re
+from dataclasses import dataclass, replace
 
 from sg13dp.char import CharError, grid
 from sg13dp.char.corners import TRAN_OPTIONS, header
+from sg13dp.char.measure import Measure
 
 # settling time after a ramp, per pF of load and fixed; the slow corner
 # at 0.3 pF needs about 13 ns to come within 2 % of a rail
@@ -39,22 +42,39 @@ def node(port):
     return port.lower()
 
 
-def timeline(slew_ns, load_pf):
-    """(ramp, window, edge starts, stop time) in s for one load."""
-    ramp = slew_ns * grid.RAMP_PER_SLEW * 1e-9
-    window = ramp + (SETTLE_NS + SETTLE_NS_PER_PF * load_pf) * 1e-9
+def ramp_s(slew_ns):
+    return slew_ns * grid.RAMP_PER_SLEW * 1e-9
+
+
+def window_s(slew_ns, load_pf):
+    """Time from the start of an edge's ramp to the end of its window."""
+    return ramp_s(slew_ns) + (SETTLE_NS + SETTLE_NS_PER_PF * load_pf) * 1e-9
+
+
+def timeline(slews_ns, load_pf):
+    """({(slew position, edge): start}, input wave in shares of VDD, stop) in s."""
     start = START_NS * 1e-9
-    first = start + window
-    second = first + window
-    return ramp, window, {1: first, 2: second}, second + window
+    wave = [(0, 1), (start, 1), (start + ramp_s(slews_ns[0]), 0)]
+    time = start + window_s(slews_ns[0], load_pf)
+    starts = {}
+    for position, slew in enumerate(slews_ns):
+        for edge, level in ((1, 1), (2, 0)):
+            starts[(position, edge)] = time
+            wave += [(time, 1 - level), (time + ramp_s(slew), level)]
+            time += window_s(slew, load_pf)
+    return starts, wave, time
 
 
-def _pwl(points):
-    return "[ " + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + " ]"
+def _pwl(points, vdd):
+    return "[ " + " ".join(f"{t:.6g} {v * vdd:.6g}" for t, v in points) + " ]"
 
 
-def measures(name, edge, load, output, pin, vdd, sense, t0, window):
-    """Measure lines of one output at one edge, and the names they set.
+def tag(edge, slew_index, load_index):
+    return f"{edge}_{slew_index}_{load_index}"
+
+
+def measures(name, edge, label, raw, output, pin, vdd, sense, t0, window):
+    """Measures of one output at one edge.
 
     The first and last 50 % crossings of the output in the window are
     both taken, so that an output that crosses more than once is found.
@@ -67,29 +87,45 @@ def measures(name, edge, load, output, pin, vdd, sense, t0, window):
     half = vdd * grid.DELAY_PCT / 100
     first, second = (low, high) if rising_out else (high, low)
     end = t0 + window * 0.999
-    tag = f"{name}{edge}_{load}"
-    lines = [
-        f"meas tran dly{tag} trig v({node(pin)}) val={half:g} {into}=1 td={t0:.6g} "
-        f"targ v({node(output)}) val={half:g} {out}=1 td={t0:.6g}",
-        f"meas tran sl{tag} trig v({node(output)}) val={first:g} {out}=1 td={t0:.6g} "
-        f"targ v({node(output)}) val={second:g} {out}=1 td={t0:.6g}",
-        f"meas tran xf{tag} when v({node(output)})={half:g} cross=1 td={t0:.6g}",
-        f"meas tran xl{tag} when v({node(output)})={half:g} cross=last from={t0:.6g} to={end:.6g}",
-        f"meas tran vs{tag} find v({node(output)}) at={t0:.6g}",
-        f"meas tran ve{tag} find v({node(output)}) at={end:.6g}",
+    pin_wave, out_wave = f"v({node(pin)})", f"v({node(output)})"
+    key = f"{name}{label}"
+    return [
+        Measure(f"dly{key}", raw, "delay", (pin_wave, half, into, out_wave, half, out, t0)),
+        Measure(f"sl{key}", raw, "delay", (out_wave, first, out, out_wave, second, out, t0)),
+        Measure(f"xf{key}", raw, "first", (out_wave, half, t0)),
+        Measure(f"xl{key}", raw, "last", (out_wave, half, t0, end)),
+        Measure(f"vs{key}", raw, "find", (out_wave, t0)),
+        Measure(f"ve{key}", raw, "find", (out_wave, end)),
     ]
-    return lines, [f"{kind}{tag}" for kind in ("dly", "sl", "xf", "xl", "vs", "ve")]
 
 
-def transient(cell, netlist, ports, corner, function, pin, state, slew_ns, loads_pf, outputs):
-    """Deck for one input, side state and slew over several loads.
+@dataclass(frozen=True)
+class Sweep:
+    """Runs of one side state over slews and loads, (grid index, value) each.
 
-    outputs is {output: sense} of the outputs that switch in this state.
-    Returns (deck text, names of every printed figure).
+    outputs is {output: sense} of the outputs that switch, and every one
+    of them is measured.  swept carries the load of each run and the
+    other switching outputs carry fixed_pf; without swept every switching
+    output carries the run's load.  Outputs that do not switch carry the
+    smallest load of the grid.
+    """
+    code: str            # prefix of its figures and raw files
+    state: tuple
+    outputs: dict
+    slews: tuple
+    loads: tuple
+    swept: str = None
+    fixed_pf: float = None
+
+
+def transient(cell, netlist, ports, corner, function, pin, sweeps, stem):
+    """Deck that toggles pin through every sweep, and the measures of it.
+
+    Each run writes its waves to the raw file stem.CODE.LOAD.raw, and
+    each figure is named CODE/NAME.
     """
     vdd = corner.vdd
-    side = dict(state)
-    lines = [header(corner, f"{cell} {pin} under {state_text(state)}, slew {slew_ns} ns"),
+    lines = [header(corner, f"{cell} {pin}"),
              f'.include "{netlist}"',
              f"xdut {' '.join(node(p) for p in ports)} {cell}",
              f"vvdd vdd 0 {vdd:g}",
@@ -98,40 +134,52 @@ def transient(cell, netlist, ports, corner, function, pin, state, slew_ns, loads
         if name == pin:
             lines.append(f"v{node(name)} {node(name)} 0 pwl(0 {vdd:g} 1 {vdd:g})")
         else:
-            lines.append(f"v{node(name)} {node(name)} 0 {vdd * side[name]:g}")
+            lines.append(f"v{node(name)} {node(name)} 0 0")
     for name in function.outputs:
         lines.append(f"cl{node(name)} {node(name)} 0 {grid.LOADS_PF[0]}p")
     lines.append(f".option {TRAN_OPTIONS} abstol={corner.abstol:.3g}")
-    lines.append(".control")
+    lines += [".control", "set filetype=binary"]
 
-    names = []
-    for index, load in loads_pf:
-        ramp, window, starts, stop = timeline(slew_ns, load)
-        first, second = starts[1], starts[2]
-        wave = [(0, vdd), (START_NS * 1e-9, vdd), (START_NS * 1e-9 + ramp, 0),
-                (first, 0), (first + ramp, vdd), (second, vdd), (second + ramp, 0),
-                (1000, 0)]
-        tmax = max(min(ramp / 4, stop / 50), 1e-12)
-        for name in outputs:
-            lines.append(f"alter cl{node(name)} = {load * 1e-12:.6g}")
-        lines.append(f"alter @v{node(pin)}[pwl] = {_pwl(wave)}")
-        lines.append(f"tran {stop / 1000:.6g} {stop:.6g} 0 {tmax:.6g}")
-        for edge in EDGES:
-            t0 = starts[edge]
-            tag = f"{edge}_{index}"
-            lines += [f"meas tran qdd{tag} integ i(vvdd) from={t0:.6g} to={t0 + window:.6g}",
-                      f"meas tran qin{tag} integ i(v{node(pin)}) from={t0:.6g} to={t0 + window:.6g}"]
-            names += [f"qdd{tag}", f"qin{tag}"]
-            for position, (output, sense) in enumerate(outputs.items()):
-                more, printed = measures(f"o{position}_", edge, index, output, pin, vdd,
-                                         sense, t0, window)
-                lines += more
-                names += printed
-        for name in function.outputs:
-            lines.append(f"alter cl{node(name)} = {grid.LOADS_PF[0] * 1e-12:.6g}")
-        lines.append("destroy all")
+    found = []
+    for sweep in sweeps:
+        if sweep.swept is not None and (sweep.swept not in sweep.outputs or sweep.fixed_pf is None):
+            raise CharError(f"{cell}: a swept output must switch and the others need a fixed load")
+        lines += [f"alter v{node(name)} dc = {vdd * value:g}" for name, value in sweep.state]
+        saved = [f"v({node(pin)})"] + [f"v({node(name)})" for name in sweep.outputs] \
+            + ["i(vvdd)", f"i(v{node(pin)})"]
+        slew_values = [value for _, value in sweep.slews]
+        taken = []
+        for load_index, load in sweep.loads:
+            heaviest = load if sweep.swept is None else max(load, sweep.fixed_pf)
+            starts, wave, stop = timeline(slew_values, heaviest)
+            raw = f"{stem}.{sweep.code}.{load_index}.raw"
+            for name in sweep.outputs:
+                value = load if sweep.swept in (None, name) else sweep.fixed_pf
+                lines.append(f"alter cl{node(name)} = {value * 1e-12:.6g}")
+            lines.append(f"alter @v{node(pin)}[pwl] = {_pwl(wave, vdd)}")
+            # The step is left to the truncation error control: a bound
+            # over the whole run forces fine steps through every settled
+            # window.
+            end = stop + START_NS * 1e-9
+            lines.append(f"tran {end / 1000:.6g} {end:.9g} 0 {end:.9g}")
+            lines.append(f"write {raw} {' '.join(saved)}")
+            for position, (slew_index, slew) in enumerate(sweep.slews):
+                window = window_s(slew, heaviest)
+                for edge in EDGES:
+                    t0 = starts[(position, edge)]
+                    label = tag(edge, slew_index, load_index)
+                    taken += [Measure(f"qdd{label}", raw, "integ", ("i(vvdd)", t0, t0 + window)),
+                              Measure(f"qin{label}", raw, "integ",
+                                      (f"i(v{node(pin)})", t0, t0 + window))]
+                    for place, (output, sense) in enumerate(sweep.outputs.items()):
+                        taken += measures(f"o{place}_", edge, label, raw, output, pin, vdd,
+                                          sense, t0, window)
+            for name in sweep.outputs:
+                lines.append(f"alter cl{node(name)} = {grid.LOADS_PF[0] * 1e-12:.6g}")
+            lines.append("destroy all")
+        found += [replace(item, name=f"{sweep.code}/{item.name}") for item in taken]
     lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", names
+    return "\n".join(lines) + "\n", found
 
 
 def leakage(cell, netlist, ports, corner, function, states):

@@ -5,8 +5,9 @@ from statistics import mean
 
 from sg13dp.char import grid, logic
 
-DELAY_TEMPLATE = "delay_7x7"
-POWER_TEMPLATE = "energy_7x7"
+SIZE = f"{len(grid.SLEWS_NS)}x{len(grid.LOADS_PF)}"
+DELAY_TEMPLATE = f"delay_{SIZE}"
+POWER_TEMPLATE = f"energy_{SIZE}"
 
 
 def _index(values):
@@ -114,9 +115,9 @@ def cell(model):
                       f"        timing_sense : {group.sense};",
                       "        timing_type : combinational;",
                       f'        when : "{group.when}";',
-                      f'        sdf_cond : "{sdf_condition(group.when)}";',
-                      f"        /* slowest state: rise {logic.condition(group.rise_state) or 'none'}, "
-                      f"fall {logic.condition(group.fall_state) or 'none'} */"]
+                      f'        sdf_cond : "{sdf_condition(group.when)}";']
+            if len(group.states) > 1:
+                lines.append("        /* each table holds the largest of its side states at each point */")
             lines += _table("cell_rise", DELAY_TEMPLATE, group.cell_rise, 8)
             lines += _table("rise_transition", DELAY_TEMPLATE, group.rise_transition, 8)
             lines += _table("cell_fall", DELAY_TEMPLATE, group.cell_fall, 8)

@@ -1,7 +1,12 @@
 # ------------------------------------------------------------------------
 # measure.py  read figures out of an ngspice log
 # ------------------------------------------------------------------------
+import bisect
+import os
 import re
+import sys
+from array import array
+from dataclasses import dataclass
 
 from sg13dp.char import CharError
 
@@ -34,4 +39,148 @@ def parse(text, names):
     if missing:
         shown = ", ".join(missing[:4]) + (" and more" if len(missing) > 4 else "")
         raise CharError(f"{len(missing)} figures missing from the log: {shown}")
+    return values
+
+
+# ========================================================================
+# Raw files of the transients
+# ========================================================================
+@dataclass(frozen=True)
+class Measure:
+    """One figure taken from a raw file.
+
+    kind and args:
+      delay  (trigger vector, level, direction, target vector, level, direction, after)
+      first  (vector, level, after)            first crossing after a time
+      last   (vector, level, after, before)    last crossing between two times
+      find   (vector, time)                    value at a time
+      integ  (vector, after, before)           trapezoidal integral
+    Directions are rise, fall or cross.
+    """
+    name: str
+    raw: str
+    kind: str
+    args: tuple
+
+
+def read_raw(path):
+    """{vector: array of values} of a binary ngspice raw file of real data."""
+    try:
+        with open(path, "rb") as handle:
+            data = handle.read()
+    except OSError as error:
+        raise CharError(f"cannot read {path}: {error.strerror}") from None
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise CharError(f"{path} is not a binary ngspice raw file")
+    header = data[:marker].decode("ascii", "replace")
+    fields = dict(re.findall(r"^([A-Za-z. ]+):[ \t]*(.*)$", header, re.M))
+    if fields.get("Flags", "").strip() != "real":
+        raise CharError(f"{path} does not hold real data")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise CharError(f"{path} has no variable or point count") from None
+    names = re.findall(r"^\s+(\d+)\s+(\S+)\s+\S+\s*$", header.split("Variables:", 1)[-1], re.M)
+    if [int(index) for index, _ in names] != list(range(count)) or count < 2:
+        raise CharError(f"{path} lists its variables out of order")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise CharError(f"{path} holds {len(body)} bytes of data, not {8 * count * points}")
+    values = array("d")
+    values.frombytes(body)
+    if sys.byteorder != "little":
+        values.byteswap()
+    waves = {name.lower(): values[position::count] for position, (_, name) in enumerate(names)}
+    time = waves.get("time")
+    if time is None or any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise CharError(f"{path} has no rising time vector")
+    return waves
+
+
+def _crossings(time, wave, level, direction, after, before):
+    """Times at which wave crosses level in the direction, from after to before."""
+    start = max(1, bisect.bisect_left(time, after))
+    for index in range(start, len(time)):
+        if time[index - 1] > before:
+            return
+        low, high = wave[index - 1], wave[index]
+        rising = low < level <= high
+        falling = low > level >= high
+        if (rising and direction != "fall") or (falling and direction != "rise"):
+            at = time[index - 1] + (level - low) / (high - low) * (time[index] - time[index - 1])
+            if after <= at <= before:
+                yield at
+
+
+def _first(time, wave, level, direction, after, what):
+    for at in _crossings(time, wave, level, direction, after, time[-1]):
+        return at
+    raise CharError(f"{what} never crosses {level:g} V ({direction}) after {after:.6g} s")
+
+
+def _at(time, wave, moment, what):
+    if not time[0] <= moment <= time[-1]:
+        raise CharError(f"{what} is not simulated at {moment:.6g} s")
+    index = max(1, bisect.bisect_left(time, moment))
+    if time[index] == time[index - 1]:
+        return wave[index]
+    share = (moment - time[index - 1]) / (time[index] - time[index - 1])
+    return wave[index - 1] + share * (wave[index] - wave[index - 1])
+
+
+def _integral(time, wave, after, before, what):
+    if not time[0] <= after < before <= time[-1]:
+        raise CharError(f"{what} is not simulated from {after:.6g} to {before:.6g} s")
+    points = [(after, _at(time, wave, after, what))]
+    first = bisect.bisect_right(time, after)
+    last = bisect.bisect_left(time, before)
+    points += [(time[index], wave[index]) for index in range(first, last)]
+    points.append((before, _at(time, wave, before, what)))
+    return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+
+
+def evaluate(measure, waves):
+    """The figure of one Measure from the waves of its raw file."""
+    time = waves["time"]
+
+    def wave(name):
+        if name not in waves:
+            raise CharError(f"{measure.raw} has no vector {name}")
+        return waves[name]
+
+    what = f"{measure.name} in {measure.raw}"
+    args = measure.args
+    if measure.kind == "delay":
+        trigger, trigger_level, trigger_direction, target, target_level, target_direction, after = args
+        start = _first(time, wave(trigger), trigger_level, trigger_direction, after, f"{trigger} of {what}")
+        end = _first(time, wave(target), target_level, target_direction, after, f"{target} of {what}")
+        return end - start
+    if measure.kind == "first":
+        vector, level, after = args
+        return _first(time, wave(vector), level, "cross", after, f"{vector} of {what}")
+    if measure.kind == "last":
+        vector, level, after, before = args
+        found = list(_crossings(time, wave(vector), level, "cross", after, before))
+        if not found:
+            raise CharError(f"{vector} of {what} never crosses {level:g} V between "
+                            f"{after:.6g} and {before:.6g} s")
+        return found[-1]
+    if measure.kind == "find":
+        vector, moment = args
+        return _at(time, wave(vector), moment, what)
+    if measure.kind == "integ":
+        vector, after, before = args
+        return _integral(time, wave(vector), after, before, what)
+    raise CharError(f"{what}: unknown kind {measure.kind}")
+
+
+def take(measures, folder):
+    """{name: value} of every Measure, each raw file read once."""
+    values, cache = {}, {}
+    for measure in measures:
+        if measure.raw not in cache:
+            cache[measure.raw] = read_raw(os.path.join(folder, measure.raw))
+        values[measure.name] = evaluate(measure, cache[measure.raw])
     return values

@@ -16,10 +16,11 @@ _folder = None
 
 @dataclass
 class Job:
-    key: str             # file stem of the deck and its log
+    key: str             # file stem of the deck, its log and its raw files
     deck: str
-    names: list
+    names: list          # figures that the deck prints
     runs: int            # transients or operating points in the deck
+    measures: list = field(default_factory=list)   # figures taken from raw files
 
 
 @dataclass
@@ -66,8 +67,12 @@ def simulate(job, folder):
         raise CharError(f"{log}: ngspice exited with {process.returncode}")
     try:
         values = measure.parse(text, job.names)
+        values.update(measure.take(job.measures, folder))
     except CharError as error:
         raise CharError(f"{log}: {error}") from None
+    # the waves of a whole corner would take hundreds of MB
+    for raw in {item.raw for item in job.measures}:
+        os.remove(os.path.join(folder, raw))
     return Result(job.key, values, cpu)
 
 

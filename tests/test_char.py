@@ -303,12 +303,14 @@ def test_two_outputs_on_one_edge_are_swept_one_at_a_time():
     cell = _two_outputs()
     found = [sweep for sweep in characterise.sweeps(cell, "A") if sweep.state == (("B", 1),)]
     assert [sweep.swept for sweep in found] == ["X", "Y"]
+    assert found[0].loads == tuple(enumerate(grid.LOADS_PF)) and found[1].loads == found[0].loads[1:]
     assert all(sweep.fixed_pf == characterise.OTHER_LOAD_PF for sweep in found)
     job = characterise.transient_job(cell, TYP, "A", found, "case")
     assert "alter clx = 1e-15" in job.deck and "alter cly = 3e-13" in job.deck
     assert "alter clx = 3e-13" in job.deck and "alter cly = 1e-15" in job.deck
     names = {item.name for item in job.measures}
-    assert {"B1.X/dlyo0_1_0_8", "B1.X/dlyo1_1_0_8", "B1.Y/dlyo0_2_6_8", "B1.Y/dlyo1_2_6_8"} <= names
+    assert {"B1.X/dlyo0_1_0_8", "B1.X/dlyo1_1_0_0", "B1.Y/dlyo0_2_6_8", "B1.Y/dlyo1_2_6_8"} <= names
+    assert "B1.Y/dlyo1_1_0_0" not in names
 
 
 def test_heavier_fixed_load_lengthens_the_window():
@@ -688,3 +690,45 @@ def test_group_from_the_other_edge_fails():
                                  for load in range(len(grid.LOADS_PF)) for edge in (1, 2)}}
     with pytest.raises(CharError, match="other edge"):
         characterise._model(cell, TYP, figures, {"lk0": 1e-10, "lk1": 1e-10})
+
+
+def _two_output_runs(larger_in_other):
+    """Runs of A under B = 1 for the two-output case: X swept over every load,
+    Y swept over all but the smallest, the other output at 1 fF in each."""
+    def figure(delay, slew=2e-10, energy=1e-15):
+        return {"rises": True, "delay": delay, "slew": slew, "energy": energy}
+
+    x_run, y_run = {}, {}
+    for slew in range(len(grid.SLEWS_NS)):
+        for load in range(len(grid.LOADS_PF)):
+            x_run[(slew, load, 1)] = {"outputs": {"X": figure(1e-10), "Y": figure(5e-10)}}
+            if load:
+                x_in_y = 3e-10 if larger_in_other and load == 4 else 0.5e-10
+                y_run[(slew, load, 1)] = {"outputs": {"X": figure(x_in_y, slew=1e-10, energy=9e-15),
+                                                      "Y": figure(2e-10)}}
+    return {("A", (("B", 1),), "X"): x_run, ("A", (("B", 1),), "Y"): y_run}
+
+
+@pytest.mark.parametrize("larger_in_other", [True, False])
+def test_smallest_load_column_holds_for_any_load_of_the_other_output(larger_in_other):
+    runs = _two_output_runs(larger_in_other)
+    if larger_in_other:
+        runs = dict(reversed(list(runs.items())))
+    x = characterise.output_figures(runs, _two_outputs(), "A", (("B", 1),), "X")
+    column = x[(2, 0, 1)]
+    assert column["delay"] == pytest.approx(3e-10 if larger_in_other else 1e-10)
+    assert column["slew"] == pytest.approx(2e-10)
+    assert column["energy"] == pytest.approx(1e-15)
+    assert x[(2, 4, 1)]["delay"] == pytest.approx(1e-10)
+
+    # Y's own sweep has no smallest load: the first sweep gives it
+    y = characterise.output_figures(runs, _two_outputs(), "A", (("B", 1),), "Y")
+    assert y[(2, 0, 1)]["delay"] == pytest.approx(5e-10)
+    assert y[(2, 3, 1)]["delay"] == pytest.approx(2e-10)
+
+
+def test_output_without_a_run_fails():
+    runs = _two_output_runs(False)
+    del runs[("A", (("B", 1),), "Y")]
+    with pytest.raises(CharError, match="loads Y"):
+        characterise.output_figures(runs, _two_outputs(), "A", (("B", 1),), "Y")

@@ -21,7 +21,8 @@ ONE_CROSSING_S = 0.1e-12
 
 # Where one edge switches two outputs, each output's tables are run with
 # the other output at the smallest load of the grid, which is where the
-# other output's load slows it most.
+# other output's load slows it most.  The sweeps then share the run with
+# both outputs at that load, so the second sweep leaves it out.
 OTHER_LOAD_PF = grid.LOADS_PF[0]
 
 
@@ -114,7 +115,8 @@ def sweeps(cell, pin):
     it switches an output, and the capacitance point under the others.
 
     An edge that switches one output sweeps every output's load together;
-    an edge that switches two is swept once for each.
+    an edge that switches two is swept once for each, and only the first
+    of those sweeps runs the smallest load.
     """
     every_slew = tuple(enumerate(grid.SLEWS_NS))
     every_load = tuple(enumerate(grid.LOADS_PF))
@@ -128,8 +130,9 @@ def sweeps(cell, pin):
         elif len(outputs) == 1:
             found.append(deck.Sweep(sweep_code(state, None), state, outputs, every_slew, every_load))
         else:
-            found += [deck.Sweep(sweep_code(state, output), state, outputs, every_slew, every_load,
-                                 output, OTHER_LOAD_PF) for output in outputs]
+            found += [deck.Sweep(sweep_code(state, output), state, outputs, every_slew,
+                                 every_load if place == 0 else every_load[1:], output, OTHER_LOAD_PF)
+                      for place, output in enumerate(outputs)]
     return found
 
 
@@ -270,13 +273,42 @@ def characterise(cells, corner, work, workers=None):
     return models, {"transients": transients, "decks": len(results), "cpu_s": cpu}
 
 
-def _run_of(figures, cell, pin, state, output=None):
-    """Figures of a run of pin under state; with output, the run that loads it."""
-    for (run_pin, run_state, swept), run in figures.items():
-        if run_pin == pin and run_state == state and (output is None or swept in (None, output)):
+def _run_of(figures, cell, pin, state):
+    """Figures of any run of pin under state."""
+    for (run_pin, run_state, _), run in figures.items():
+        if run_pin == pin and run_state == state:
             return run
-    raise CharError(f"{cell.name}: no run of {pin} under {deck.state_text(state)}"
-                    + (f" loads {output}" if output else ""))
+    raise CharError(f"{cell.name}: no run of {pin} under {deck.state_text(state)}")
+
+
+def output_figures(figures, cell, pin, state, output):
+    """{(slew, load, edge): figures} of output under one side state.
+
+    Where the edge switches two outputs, every sweep of the state holds
+    output at the smallest load: its own sweep (or the first sweep) with
+    the other output there too, and the other sweep with the other output
+    at each load of the grid.  That column takes the largest delay and
+    slew of them all, so that it holds for any load of the other output.
+    """
+    runs = {swept: run for (run_pin, run_state, swept), run in figures.items()
+            if run_pin == pin and run_state == state}
+    own = runs.get(None) or runs.get(output)
+    if own is None:
+        raise CharError(f"{cell.name}: no run of {pin} under {deck.state_text(state)} loads {output}")
+    found = {key: value["outputs"][output] for key, value in own.items()}
+    if None in runs:
+        return found
+    others = [run for swept, run in runs.items() if swept != output]
+    for run in others:
+        for (slew, load, edge), value in run.items():
+            if load == 0 and (slew, 0, edge) not in found:
+                found[(slew, 0, edge)] = value["outputs"][output]
+    for run in others:
+        for (slew, _, edge), value in run.items():
+            figure, column = value["outputs"][output], found[(slew, 0, edge)]
+            found[(slew, 0, edge)] = dict(column, delay=max(column["delay"], figure["delay"]),
+                                          slew=max(column["slew"], figure["slew"]))
+    return found
 
 
 def _model(cell, corner, figures, leak_values):
@@ -297,9 +329,12 @@ def _model(cell, corner, figures, leak_values):
             edge = edge_of(arc.sense, rises)
             per_state = {"delay": [], "slew": [], "energy": []}
             for state in arc.states:
-                run = _run_of(figures, cell, arc.pin, state, arc.output)
-                rows = [[run[(slew, load, edge)]["outputs"][arc.output] for load in every_load]
-                        for slew in every_slew]
+                run = output_figures(figures, cell, arc.pin, state, arc.output)
+                try:
+                    rows = [[run[(slew, load, edge)] for load in every_load] for slew in every_slew]
+                except KeyError as error:
+                    raise CharError(f"{cell.name}: no figure of {arc.pin} to {arc.output} under "
+                                    f"{deck.state_text(state)} at {error.args[0]}") from None
                 if any(figure["rises"] != rises for row in rows for figure in row):
                     raise CharError(f"{cell.name}: the {'rise' if rises else 'fall'} tables of "
                                     f"{arc.pin} to {arc.output} came from the other edge")

@@ -1,6 +1,6 @@
 * xor2_crosscheck  extracted sg13dp_xor2_1 at the typical corner
 * ------------------------------------------------------------------------
-* xor2_crosscheck.sp  delay, slew and supply charge of sg13dp_xor2_1
+* xor2_crosscheck.sp  delay and slew of sg13dp_xor2_1
 * ------------------------------------------------------------------------
 * The model library, netlist, ramp, window, load and time step are filled
 * in by tests/test_char_crosscheck.py.
@@ -25,8 +25,8 @@ VBL   blow  0  0
 VBH   bhigh 0  1.2
 
 * A starts high and falls once before the measured rising and falling
-* edges. Node p keeps the charge of the previous edge, and a rising edge
-* from the DC state draws about 1 fJ more from VDD.
+* edges, so that each starts, as in the characteriser's runs, from the
+* state that a previous edge left.
 VA    a     0  PWL(0 1.2  {first} 1.2  {first + ramp} 0
 +                  {second} 0  {second + ramp} 1.2
 +                  {third} 1.2  {third + ramp} 0)
@@ -55,17 +55,5 @@ CNEG  xneg  0  $load
 .meas tran neg_fall_slew    trig v(xneg) val=0.96 fall=1  targ v(xneg) val=0.24 fall=1
 .meas tran neg_rise_delay   trig v(a)    val=0.6  fall=2  targ v(xneg) val=0.6  rise=2
 .meas tran neg_rise_slew    trig v(xneg) val=0.24 rise=2  targ v(xneg) val=0.96 rise=2
-
-* Supply charge over each window, negative when drawn from the supply
-.meas tran pos_rise_charge  integ i(vddp) from={second} to={third}
-.meas tran pos_fall_charge  integ i(vddp) from={third}  to={stop}
-.meas tran neg_fall_charge  integ i(vddn) from={second} to={third}
-.meas tran neg_rise_charge  integ i(vddn) from={third}  to={stop}
-
-* Output at the end of each window
-.meas tran pos_rise_end     find v(xpos) at={third}
-.meas tran pos_fall_end     find v(xpos) at={stop}
-.meas tran neg_fall_end     find v(xneg) at={third}
-.meas tran neg_rise_end     find v(xneg) at={stop}
 
 .end

@@ -352,8 +352,8 @@ def test_two_rising_outputs_each_take_off_their_load():
         assert both["outputs"][output]["energy"] == pytest.approx(internal / 2)
 
     # X swept, Y at the fixed load
-    one = characterise.edge_figures(values, TYP, cell, "A", (("B", 1),), 3, load, 1, LEAKAGE, "X")
-    loads = grid.LOADS_PF[load] + characterise.OTHER_LOAD_PF
+    one = characterise.edge_figures(values, TYP, cell, "A", (("B", 1),), 3, load, 1, LEAKAGE, "X", 0.002)
+    loads = grid.LOADS_PF[load] + 0.002
     assert one["outputs"]["Y"]["energy"] == pytest.approx((supply - loads * 1e-12 * TYP.vdd ** 2) / 2)
 
 
@@ -692,7 +692,7 @@ def test_group_from_the_other_edge_fails():
         characterise._model(cell, TYP, figures, {"lk0": 1e-10, "lk1": 1e-10})
 
 
-def _two_output_runs(larger_in_other):
+def _two_output_runs():
     """Runs of A under B = 1 for the two-output case: X swept over every load,
     Y swept over all but the smallest, the other output at 1 fF in each."""
     def figure(delay, slew=2e-10, energy=1e-15):
@@ -701,34 +701,34 @@ def _two_output_runs(larger_in_other):
     x_run, y_run = {}, {}
     for slew in range(len(grid.SLEWS_NS)):
         for load in range(len(grid.LOADS_PF)):
-            x_run[(slew, load, 1)] = {"outputs": {"X": figure(1e-10), "Y": figure(5e-10)}}
+            x_run[(slew, load, 1)] = {"outputs": {"X": figure(1e-10 + load * 1e-12), "Y": figure(5e-10)}}
             if load:
-                x_in_y = 3e-10 if larger_in_other and load == 4 else 0.5e-10
-                y_run[(slew, load, 1)] = {"outputs": {"X": figure(x_in_y, slew=1e-10, energy=9e-15),
-                                                      "Y": figure(2e-10)}}
+                y_run[(slew, load, 1)] = {"outputs": {"X": figure(3e-10, slew=4e-10, energy=9e-15),
+                                                      "Y": figure(2e-10 + load * 1e-12)}}
     return {("A", (("B", 1),), "X"): x_run, ("A", (("B", 1),), "Y"): y_run}
 
 
-@pytest.mark.parametrize("larger_in_other", [True, False])
-def test_smallest_load_column_holds_for_any_load_of_the_other_output(larger_in_other):
-    runs = _two_output_runs(larger_in_other)
-    if larger_in_other:
+@pytest.mark.parametrize("order", [0, 1])
+def test_each_output_takes_its_own_sweep_and_the_shared_smallest_load(order):
+    runs = _two_output_runs()
+    if order:
         runs = dict(reversed(list(runs.items())))
     x = characterise.output_figures(runs, _two_outputs(), "A", (("B", 1),), "X")
-    column = x[(2, 0, 1)]
-    assert column["delay"] == pytest.approx(3e-10 if larger_in_other else 1e-10)
-    assert column["slew"] == pytest.approx(2e-10)
-    assert column["energy"] == pytest.approx(1e-15)
-    assert x[(2, 4, 1)]["delay"] == pytest.approx(1e-10)
-
-    # Y's own sweep has no smallest load: the first sweep gives it
+    assert x[(2, 0, 1)]["delay"] == pytest.approx(1e-10) and x[(2, 4, 1)]["delay"] == pytest.approx(1.04e-10)
+    assert x[(2, 0, 1)]["slew"] == pytest.approx(2e-10)
+    # Y's own sweep has no smallest load: X's sweep, with both at 1 fF, gives it
     y = characterise.output_figures(runs, _two_outputs(), "A", (("B", 1),), "Y")
     assert y[(2, 0, 1)]["delay"] == pytest.approx(5e-10)
-    assert y[(2, 3, 1)]["delay"] == pytest.approx(2e-10)
+    assert y[(2, 3, 1)]["delay"] == pytest.approx(2.03e-10)
 
 
 def test_output_without_a_run_fails():
-    runs = _two_output_runs(False)
+    runs = _two_output_runs()
     del runs[("A", (("B", 1),), "Y")]
     with pytest.raises(CharError, match="loads Y"):
         characterise.output_figures(runs, _two_outputs(), "A", (("B", 1),), "Y")
+
+
+def test_swept_output_without_a_fixed_load_fails():
+    with pytest.raises(CharError, match="no load"):
+        characterise.edge_figures({}, TYP, _two_outputs(), "A", (("B", 1),), 3, 3, 1, LEAKAGE, "X")

@@ -20,9 +20,9 @@ SETTLED_ENERGY_J = 0.1e-15
 ONE_CROSSING_S = 0.1e-12
 
 # Where one edge switches two outputs, each output's tables are run with
-# the other output at the smallest load of the grid, which is where the
-# other output's load slows it most.  The sweeps then share the run with
-# both outputs at that load, so the second sweep leaves it out.
+# the other output at the smallest load of the grid, where the full
+# adder's S is slowest.  The sweeps then share the run with both outputs
+# at that load, so the second sweep leaves it out.
 OTHER_LOAD_PF = grid.LOADS_PF[0]
 
 
@@ -183,12 +183,13 @@ def leakage_groups(cell, corner, values):
     return groups
 
 
-def edge_figures(values, corner, cell, pin, state, slew_index, load_index, edge, leakage, swept=None):
+def edge_figures(values, corner, cell, pin, state, slew_index, load_index, edge, leakage, swept=None,
+                 fixed_pf=None):
     """Delay, slew and energy of each switching output, and the input charge.
 
     leakage maps every input state to the power that VDD gives it at DC.
     The swept output carries the grid load and any other switching output
-    OTHER_LOAD_PF; without swept every switching output carries the load.
+    fixed_pf; without swept every switching output carries the load.
     Where an edge switches several outputs each holds an equal share of
     the internal energy, so that a tool adding the groups of all of them
     counts it once.
@@ -196,7 +197,9 @@ def edge_figures(values, corner, cell, pin, state, slew_index, load_index, edge,
     vdd = corner.vdd
     load = grid.LOADS_PF[load_index]
     switching = logic.switching(cell.function, pin, state)
-    loads = {output: (load if swept in (None, output) else OTHER_LOAD_PF) for output in switching}
+    if swept is not None and fixed_pf is None:
+        raise CharError(f"{cell.name}: {pin} sweeps {swept} with no load on the other output")
+    loads = {output: (load if swept in (None, output) else fixed_pf) for output in switching}
     window = deck.window_s(grid.SLEWS_NS[slew_index], max(loads.values(), default=load))
     label = deck.tag(edge, slew_index, load_index)
     before = logic.full_state(cell.function, pin, 0 if edge == 1 else 1, state)
@@ -265,7 +268,7 @@ def characterise(cells, corner, work, workers=None):
                 values = figures_of(results[job.key].values, sweep.code)
                 figures[(pin, sweep.state, sweep.swept if sweep.outputs else "input")] = {
                     (slew, load, edge): edge_figures(values, corner, cell, pin, sweep.state, slew,
-                                                     load, edge, leakage, sweep.swept)
+                                                     load, edge, leakage, sweep.swept, sweep.fixed_pf)
                     for slew, _ in sweep.slews for load, _ in sweep.loads for edge in deck.EDGES}
         models.append(_model(cell, corner, figures, results[leak_jobs[cell.name].key].values))
     transients = sum(job.runs for _, job in pin_jobs.values())
@@ -284,11 +287,9 @@ def _run_of(figures, cell, pin, state):
 def output_figures(figures, cell, pin, state, output):
     """{(slew, load, edge): figures} of output under one side state.
 
-    Where the edge switches two outputs, every sweep of the state holds
-    output at the smallest load: its own sweep (or the first sweep) with
-    the other output there too, and the other sweep with the other output
-    at each load of the grid.  That column takes the largest delay and
-    slew of them all, so that it holds for any load of the other output.
+    Where the edge switches two outputs, the sweep of the other output
+    gives the column of the smallest load, with both outputs there, when
+    output's own sweep leaves it out.
     """
     runs = {swept: run for (run_pin, run_state, swept), run in figures.items()
             if run_pin == pin and run_state == state}
@@ -296,18 +297,10 @@ def output_figures(figures, cell, pin, state, output):
     if own is None:
         raise CharError(f"{cell.name}: no run of {pin} under {deck.state_text(state)} loads {output}")
     found = {key: value["outputs"][output] for key, value in own.items()}
-    if None in runs:
-        return found
-    others = [run for swept, run in runs.items() if swept != output]
-    for run in others:
-        for (slew, load, edge), value in run.items():
-            if load == 0 and (slew, 0, edge) not in found:
-                found[(slew, 0, edge)] = value["outputs"][output]
-    for run in others:
-        for (slew, _, edge), value in run.items():
-            figure, column = value["outputs"][output], found[(slew, 0, edge)]
-            found[(slew, 0, edge)] = dict(column, delay=max(column["delay"], figure["delay"]),
-                                          slew=max(column["slew"], figure["slew"]))
+    for swept, run in runs.items():
+        if swept not in (None, output):
+            found.update({key: value["outputs"][output] for key, value in run.items()
+                          if key[1] == 0 and key not in found})
     return found
 
 

@@ -10,6 +10,7 @@ rises (edge 1) and falls (edge 2) once at each slew in turn, every edge
 followed by a window in which every node settles.
 """
 
+import math
 import re
 from dataclasses import dataclass, replace
 
@@ -23,6 +24,13 @@ SETTLE_NS_PER_PF = 60.0
 SETTLE_NS = 0.5
 START_NS = 0.05
 EDGES = (1, 2)
+
+# Each input ramp is drawn in straight pieces of at most this length.
+# ngspice steps onto every corner of a source, so a slow ramp is followed
+# closely while the window after it is left to the truncation error
+# control; with the ramp in one piece the energy of the largest slew came
+# out up to 0.65 fJ off a tight reference.
+RAMP_SEGMENT_NS = 0.5
 
 
 def subckt_ports(netlist, cell):
@@ -51,16 +59,23 @@ def window_s(slew_ns, load_pf):
     return ramp_s(slew_ns) + (SETTLE_NS + SETTLE_NS_PER_PF * load_pf) * 1e-9
 
 
+def ramp_points(start, ramp, level):
+    """Corners of one input ramp to level, at most RAMP_SEGMENT_NS apart."""
+    count = max(1, math.ceil(ramp / (RAMP_SEGMENT_NS * 1e-9) - 1e-9))
+    return [(start + ramp * step / count, level if step == count else
+             (1 - level) + (2 * level - 1) * step / count) for step in range(count + 1)]
+
+
 def timeline(slews_ns, load_pf):
     """({(slew position, edge): start}, input wave in shares of VDD, stop) in s."""
     start = START_NS * 1e-9
-    wave = [(0, 1), (start, 1), (start + ramp_s(slews_ns[0]), 0)]
+    wave = [(0, 1)] + ramp_points(start, ramp_s(slews_ns[0]), 0)
     time = start + window_s(slews_ns[0], load_pf)
     starts = {}
     for position, slew in enumerate(slews_ns):
         for edge, level in ((1, 1), (2, 0)):
             starts[(position, edge)] = time
-            wave += [(time, 1 - level), (time + ramp_s(slew), level)]
+            wave += ramp_points(time, ramp_s(slew), level)
             time += window_s(slew, load_pf)
     return starts, wave, time
 
@@ -89,11 +104,12 @@ def measures(name, edge, label, raw, output, pin, vdd, sense, t0, window):
     end = t0 + window * 0.999
     pin_wave, out_wave = f"v({node(pin)})", f"v({node(output)})"
     key = f"{name}{label}"
+    curved = (out_wave,)
     return [
-        Measure(f"dly{key}", raw, "delay", (pin_wave, half, into, out_wave, half, out, t0)),
-        Measure(f"sl{key}", raw, "delay", (out_wave, first, out, out_wave, second, out, t0)),
-        Measure(f"xf{key}", raw, "first", (out_wave, half, t0)),
-        Measure(f"xl{key}", raw, "last", (out_wave, half, t0, end)),
+        Measure(f"dly{key}", raw, "delay", (pin_wave, half, into, out_wave, half, out, t0), curved),
+        Measure(f"sl{key}", raw, "delay", (out_wave, first, out, out_wave, second, out, t0), curved),
+        Measure(f"xf{key}", raw, "first", (out_wave, half, t0), curved),
+        Measure(f"xl{key}", raw, "last", (out_wave, half, t0, end), curved),
         Measure(f"vs{key}", raw, "find", (out_wave, t0)),
         Measure(f"ve{key}", raw, "find", (out_wave, end)),
     ]

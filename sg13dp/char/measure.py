@@ -55,12 +55,15 @@ class Measure:
       last   (vector, level, after, before)    last crossing between two times
       find   (vector, time)                    value at a time
       integ  (vector, after, before)           trapezoidal integral
-    Directions are rise, fall or cross.
+    Directions are rise, fall or cross.  A crossing of a vector in curved
+    is read off the parabola through the solver's points about it, and of
+    any other vector off the straight line between them.
     """
     name: str
     raw: str
     kind: str
     args: tuple
+    curved: tuple = ()
 
 
 def read_raw(path):
@@ -99,7 +102,40 @@ def read_raw(path):
     return waves
 
 
-def _crossings(time, wave, level, direction, after, before):
+def _parabola(time, wave, index, level):
+    """Time at which the parabola through three points about the segment
+    ending at index meets level, within that segment."""
+    if index + 1 < len(time) and (index < 2 or time[index + 1] - time[index]
+                                  < time[index - 1] - time[index - 2]):
+        points = (index - 1, index, index + 1)
+    elif index >= 2:
+        points = (index - 2, index - 1, index)
+    else:
+        return None
+
+    def value(moment):
+        total = 0.0
+        for this in points:
+            term = wave[this]
+            for other in points:
+                if other != this:
+                    term *= (moment - time[other]) / (time[this] - time[other])
+            total += term
+        return total - level
+
+    low, high = time[index - 1], time[index]
+    if len(set(time[point] for point in points)) < 3 or value(low) * value(high) > 0:
+        return None
+    for _ in range(50):
+        middle = (low + high) / 2
+        if value(low) * value(middle) <= 0:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def _crossings(time, wave, level, direction, after, before, curved=False):
     """Times at which wave crosses level in the direction, from after to before."""
     start = max(1, bisect.bisect_left(time, after))
     for index in range(start, len(time)):
@@ -110,12 +146,15 @@ def _crossings(time, wave, level, direction, after, before):
         falling = low > level >= high
         if (rising and direction != "fall") or (falling and direction != "rise"):
             at = time[index - 1] + (level - low) / (high - low) * (time[index] - time[index - 1])
+            if curved:
+                closer = _parabola(time, wave, index, level)
+                at = at if closer is None else closer
             if after <= at <= before:
                 yield at
 
 
-def _first(time, wave, level, direction, after, what):
-    for at in _crossings(time, wave, level, direction, after, time[-1]):
+def _first(time, wave, level, direction, after, what, curved=False):
+    for at in _crossings(time, wave, level, direction, after, time[-1], curved):
         return at
     raise CharError(f"{what} never crosses {level:g} V ({direction}) after {after:.6g} s")
 
@@ -154,15 +193,19 @@ def evaluate(measure, waves):
     args = measure.args
     if measure.kind == "delay":
         trigger, trigger_level, trigger_direction, target, target_level, target_direction, after = args
-        start = _first(time, wave(trigger), trigger_level, trigger_direction, after, f"{trigger} of {what}")
-        end = _first(time, wave(target), target_level, target_direction, after, f"{target} of {what}")
+        start = _first(time, wave(trigger), trigger_level, trigger_direction, after,
+                       f"{trigger} of {what}", trigger in measure.curved)
+        end = _first(time, wave(target), target_level, target_direction, after,
+                     f"{target} of {what}", target in measure.curved)
         return end - start
     if measure.kind == "first":
         vector, level, after = args
-        return _first(time, wave(vector), level, "cross", after, f"{vector} of {what}")
+        return _first(time, wave(vector), level, "cross", after, f"{vector} of {what}",
+                      vector in measure.curved)
     if measure.kind == "last":
         vector, level, after, before = args
-        found = list(_crossings(time, wave(vector), level, "cross", after, before))
+        found = list(_crossings(time, wave(vector), level, "cross", after, before,
+                                vector in measure.curved))
         if not found:
             raise CharError(f"{vector} of {what} never crosses {level:g} V between "
                             f"{after:.6g} and {before:.6g} s")

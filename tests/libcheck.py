@@ -2,14 +2,12 @@
 # libcheck.py  Liberty groups read back by the cross-check tests
 # ------------------------------------------------------------------------
 import os
-import re
 
 import pytest
 
 from sg13dp import libread
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-STATE = re.compile(r"/\* slowest state: rise (\S+), fall (\S+) \*/")
 
 
 def terms(when):
@@ -36,17 +34,6 @@ class CellLiberty:
                         f"{' or '.join(sorted(states))}, not one")
         return found[0]
 
-    def chosen_state(self, group, edge):
-        """The side state that the characteriser names for one output edge."""
-        lines = open(self.path).read().splitlines()
-        for line in lines[group.line:]:
-            match = STATE.search(line)
-            if match:
-                return match.group(1 if edge == "rise" else 2)
-            if "cell_rise" in line or "}" in line:
-                break
-        pytest.fail(f"timing group at line {group.line} names no slowest state before its tables")
-
     @staticmethod
     def value(group, table, slew, load):
         return libread.lookup(group.one(table), slew, load)
@@ -59,3 +46,17 @@ TIME_FLOOR_NS  = 0.002
 
 def time_close(deck_ns, liberty_ns):
     return abs(deck_ns - liberty_ns) <= max(TIME_TOLERANCE * deck_ns, TIME_FLOOR_NS)
+
+
+def not_below(deck_ns, liberty_ns):
+    """The Liberty is not optimistic against the deck beyond time_close's tolerance."""
+    return liberty_ns >= deck_ns - max(TIME_TOLERANCE * deck_ns, TIME_FLOOR_NS)
+
+
+def worst(figures):
+    """(instance, figure) of the largest of {instance: figure}: a group whose
+    when covers several side states holds the largest of them at each point."""
+    if not figures:
+        pytest.fail("no deck figure to take the largest of")
+    name = max(figures, key=figures.get)
+    return name, figures[name]

@@ -35,32 +35,44 @@ def deck(tmp_path_factory):
     return spicerun.kept(tmp_path_factory.mktemp("gp_crosscheck"), DECK, NETLIST, RUNS, ROOT)
 
 
-def _arc(edge):
-    """The CI to CO timing group and the deck instance of its named state."""
-    group = LIB.group("timing", "CO", "CI", set(INSTANCES.values()))
-    state = LIB.chosen_state(group, edge)
-    names = [name for name, held in INSTANCES.items() if held == state]
-    if len(names) != 1:
-        pytest.fail(f"the Liberty names state {state}, which no deck instance holds")
-    return group, names[0]
+def _group():
+    """The CI to CO timing group, which holds the largest of its three states."""
+    return LIB.group("timing", "CO", "CI", set(INSTANCES.values()))
+
+
+def _by_state(figures, edge, quantity):
+    return {name: figures[f"{name}_{edge}_{quantity}"] * 1e9 for name in INSTANCES}
 
 
 @pytest.mark.parametrize("run", list(RUNS))
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_ci_to_co_matches_the_deck(deck, run, edge):
-    group, name = _arc(edge)
+def test_ci_to_co_matches_the_largest_state(deck, run, edge):
+    group = _group()
     figures = spicerun.figures(deck, run)
     for quantity, table in (("delay", f"cell_{edge}"), ("slew", f"{edge}_transition")):
-        measured = figures[f"{name}_{edge}_{quantity}"] * 1e9
+        by_state = _by_state(figures, edge, quantity)
+        name, measured = libcheck.worst(by_state)
         liberty = LIB.value(group, table, *RUNS[run][:2])
         assert libcheck.time_close(measured, liberty), \
-            f"{table}: Liberty {liberty:.4f} ns, deck {measured:.4f} ns"
+            f"{table}: Liberty {liberty:.4f} ns, deck's largest {measured:.4f} ns ({name}) of {by_state}"
+
+
+@pytest.mark.parametrize("run", list(RUNS))
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_liberty_is_not_below_any_state(deck, run, edge):
+    group = _group()
+    figures = spicerun.figures(deck, run)
+    for quantity, table in (("delay", f"cell_{edge}"), ("slew", f"{edge}_transition")):
+        liberty = LIB.value(group, table, *RUNS[run][:2])
+        for name, measured in _by_state(figures, edge, quantity).items():
+            assert libcheck.not_below(measured, liberty), \
+                f"{table}: Liberty {liberty:.4f} ns below {name}'s {measured:.4f} ns"
 
 
 @pytest.mark.parametrize("run, edge", EDGE_RUNS)
 def test_other_edge_or_scale_falls_outside(deck, run, edge):
-    group, name = _arc(edge)
-    measured = spicerun.figures(deck, run)[f"{name}_{edge}_delay"] * 1e9
+    group = _group()
+    _, measured = libcheck.worst(_by_state(spicerun.figures(deck, run), edge, "delay"))
     grid = RUNS[run][:2]
     delay = LIB.value(group, f"cell_{edge}", *grid)
     other = LIB.value(group, f"cell_{OTHER[edge]}", *grid)
@@ -68,11 +80,9 @@ def test_other_edge_or_scale_falls_outside(deck, run, edge):
     assert not libcheck.time_close(measured, 2 * delay) and not libcheck.time_close(measured, delay / 2)
 
 
-@pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_named_state_is_the_slowest_in_the_deck(deck, edge):
-    # the state was chosen at the middle of the grid and is checked here at another point
-    _, name = _arc(edge)
-    figures = spicerun.figures(deck, "timing")
-    delays = {instance: figures[f"{instance}_{edge}_delay"] for instance in INSTANCES}
-    slowest = max(delays.values())
-    assert delays[name] >= slowest - max(libcheck.TIME_TOLERANCE * slowest, libcheck.TIME_FLOOR_NS * 1e-9), delays
+@pytest.mark.parametrize("figures, expected", [
+    ({"g00": 0.12, "g01": 0.10, "g10": 0.11}, ("g00", 0.12)),
+    ({"g00": 0.10, "g01": 0.11, "g10": 0.12}, ("g10", 0.12)),
+    ({"g00": 0.11, "g01": 0.12, "g10": 0.10}, ("g01", 0.12))])
+def test_worst_pick_takes_the_largest_in_any_order(figures, expected):
+    assert libcheck.worst(figures) == expected

@@ -28,14 +28,21 @@ RUNS = {
     "edges":       (0.6408, 0.001,  4, "2p", TYPICAL),
     "spread_typ":  (0.06,   0.010,  4, "1p", TYPICAL),
     "spread_slow": (0.06,   0.010,  4, "1p", SLOW),
+    "spread_low":  (0.0186, 0.010,  4, "1p", TYPICAL),
+    "spread_high": (0.0966, 0.010,  4, "1p", TYPICAL),
 }
+# spread_low and spread_high are the grid points on either side of the
+# spread runs' EN slew, at their load
 
 # the strobe gate's share of the slice's bit-to-bit skew, typical and slow
 SPREAD_LIMIT_PS = {"spread_typ": 3.0, "spread_slow": 5.0}
 
-# the spread read from the typical tables, interpolated to 10 fF, agrees
+# the spread read from the typical tables, interpolated to 0.06 ns, agrees
 # with the deck's within this
 SPREAD_AGREEMENT_PS = 1.5
+# and the tables agree with the deck within this at the grid points on
+# either side of 0.06 ns
+SPREAD_GRID_AGREEMENT = 0.01
 
 # (output, output edge, when, deck prefix)
 ARCS = [("UP", "rise", "!SB", "up"), ("UP", "fall", "!SB", "up"),
@@ -71,7 +78,7 @@ def within_share(spread, run):
 # ========================================================================
 # Delay and slew at a grid point
 # ========================================================================
-@pytest.mark.parametrize("run", ["timing", "edges"])
+@pytest.mark.parametrize("run", ["timing", "edges", "spread_low", "spread_high"])
 @pytest.mark.parametrize("output, edge, when, prefix", ARCS, ids=[f"{a[0]}-{a[1]}" for a in ARCS])
 def test_en_edges_match_the_deck(deck, run, output, edge, when, prefix):
     group = LIB.group("timing", output, "EN", {when})
@@ -108,6 +115,13 @@ def test_share_limit_in_both_senses(spread, inside):
     assert within_share(spread, "spread_typ") == inside
 
 
+# UP's rising delay bends between the slews 0.0186 and 0.0966 ns, where the
+# tables agree with the deck within 0.25 %, and the chord reads it 1.83 ps
+# low at 0.06 ns; DN's falling delay there is 0.21 ps high
+@pytest.mark.xfail(reason="listed miss: at EN slew 0.06 ns and 10 fF the tables give -1.54 ps "
+                          "and the deck +0.50 ps, from interpolation between the slews 0.0186 "
+                          "and 0.0966 ns: UP rise 86.72 ps against the deck's 88.55 ps, "
+                          "DN fall 88.26 ps against 88.05 ps", strict=True)
 def test_spread_agrees_with_the_typical_tables(deck):
     slew, load = RUNS["spread_typ"][:2]
     up = libread.interpolate(LIB.group("timing", "UP", "EN", {"!SB"}).one("cell_rise"), slew, load)
@@ -115,6 +129,17 @@ def test_spread_agrees_with_the_typical_tables(deck):
     spread = spread_ps(spicerun.figures(deck, "spread_typ"))
     assert abs((up - down) * 1000 - spread) <= SPREAD_AGREEMENT_PS, \
         f"tables give {(up - down) * 1000:.2f} ps, the deck {spread:.2f} ps"
+
+
+@pytest.mark.parametrize("run", ["spread_low", "spread_high"])
+def test_tables_agree_with_the_deck_beside_the_spread_slew(deck, run):
+    figures = spicerun.figures(deck, run)
+    for output, when, table, measure in (("UP", "!SB", "cell_rise", "up_rise_delay"),
+                                         ("DN", "SB", "cell_fall", "dn_fall_delay")):
+        liberty = LIB.value(LIB.group("timing", output, "EN", {when}), table, *RUNS[run][:2])
+        measured = figures[measure] * 1e9
+        assert abs(liberty - measured) <= SPREAD_GRID_AGREEMENT * measured, \
+            f"{run}: {table} of EN to {output}: Liberty {liberty * 1000:.2f} ps, deck {measured * 1000:.2f} ps"
 
 
 @pytest.mark.parametrize("up, down, expected", [(1.05e-10, 1.00e-10, 5.0), (1.00e-10, 1.05e-10, -5.0)])

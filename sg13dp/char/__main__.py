@@ -30,8 +30,8 @@ def main(argv=None):
         chosen = [corners.find(known, name) for name in args.corner] if args.corner else known
         cells = [prepare(name, args.netlists, args.functions, args.layouts) for name in args.cells]
         os.makedirs(args.out, exist_ok=True)
-        summary = ["corner                transients  decks  cpu_s   wall_s"]
-        totals = [0, 0, 0.0, 0.0]
+        summary = ["corner                transients  edges  decks  cpu_s   wall_s"]
+        totals = [0, 0, 0, 0.0, 0.0]
         for corner in chosen:
             work = os.path.join(args.work, corner.name)
             shutil.rmtree(work, ignore_errors=True)
@@ -41,12 +41,14 @@ def main(argv=None):
             path = os.path.join(args.out, f"sg13dp_{corner.name}.lib")
             with open(path, "w") as handle:
                 handle.write(liberty.library(corner, models))
-            summary.append(f"{corner.name:<21} {counts['transients']:>10}  {counts['decks']:>5}  "
-                           f"{counts['cpu_s']:>6.1f}  {wall:>6.1f}")
-            for position, value in enumerate((counts["transients"], counts["decks"], counts["cpu_s"], wall)):
+            figures = (counts["transients"], counts["edges"], counts["decks"], counts["cpu_s"], wall)
+            summary.append(f"{corner.name:<21} {figures[0]:>10}  {figures[1]:>5}  {figures[2]:>5}  "
+                           f"{figures[3]:>6.1f}  {figures[4]:>6.1f}")
+            for position, value in enumerate(figures):
                 totals[position] += value
             print(f"char: wrote {path}", flush=True)
-        summary.append(f"{'total':<21} {totals[0]:>10}  {totals[1]:>5}  {totals[2]:>6.1f}  {totals[3]:>6.1f}")
+        summary.append(f"{'total':<21} {totals[0]:>10}  {totals[1]:>5}  {totals[2]:>5}  "
+                       f"{totals[3]:>6.1f}  {totals[4]:>6.1f}")
         summary.append(f"cells: {' '.join(args.cells)}; workers: {args.jobs}")
         with open(os.path.join(args.work, "summary.txt"), "w") as handle:
             handle.write("\n".join(summary) + "\n")

@@ -272,8 +272,10 @@ def characterise(cells, corner, work, workers=None):
                     for slew, _ in sweep.slews for load, _ in sweep.loads for edge in deck.EDGES}
         models.append(_model(cell, corner, figures, results[leak_jobs[cell.name].key].values))
     transients = sum(job.runs for _, job in pin_jobs.values())
+    edges = sum(2 * len(sweep.slews) * len(sweep.loads)
+                for pin_sweeps, _ in pin_jobs.values() for sweep in pin_sweeps)
     cpu = sum(result.cpu_s for result in results.values())
-    return models, {"transients": transients, "decks": len(results), "cpu_s": cpu}
+    return models, {"transients": transients, "edges": edges, "decks": len(results), "cpu_s": cpu}
 
 
 def _run_of(figures, cell, pin, state):

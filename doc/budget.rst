@@ -147,6 +147,38 @@ The carry cell and the strobe gate add 379 transients to each corner. Their
 CPU time, taken as the difference from run H's 2,046 CPU-s, is about
 390 CPU-s, or 0.34 CPU-s for each transient.
 
+The characteriser was rebuilt after run K (datasheet section 2.1). The old
+characteriser (commit 384dff4) and the new one were run one after the other
+on the same 8-core machine, each pinned to cores 0 and 1 with nothing else
+running, on the same extracted netlists, in runs L to M3 below. CPU time is
+the user and system time of the whole process with its workers and ngspice
+runs (``/usr/bin/time``), and ngspice CPU is the part that the
+characteriser counts itself. An edge is one measured input edge: the old
+characteriser measures two in each transient, the new one two for each
+input slew. Run M used the first deck options (trtol 0.15, chgtol 1e-16),
+and runs M2 and M3 those of commit 54289f7, which wrote the committed
+Liberty.
+
+==== ======= ========== ====== ====== ============ ============ =========
+Run  Commit  Transients Edges  Decks  ngspice CPU  Process CPU  Wall
+==== ======= ========== ====== ====== ============ ============ =========
+L    384dff4 4,137      8,274  750    1,473.5 s    1,477.0 s    741.3 s
+M    8ed3272 1,176      15,708 54     912.6 s      939.1 s      475.5 s
+M2   54289f7 1,176      15,708 54     607.5 s      631.0 s      320.7 s
+L2   384dff4 4,137      8,274  750    1,532.7 s    1,536.6 s    771.9 s
+M3   54289f7 1,176      15,708 54     561.4 s      583.4 s      296.0 s
+==== ======= ========== ====== ====== ============ ============ =========
+
+Run M2 took 0.41 of the CPU time of run L2, which followed it, and run M3
+0.38. The new characteriser runs 1.9 times the edges of the old one, because
+every side state is run over the whole grid, the grid holds two loads more
+and each two-output edge is swept once for each output. The characteriser
+of run M took 293 CPU-s of ngspice time for the typical corner there and
+230 CPU-s in a run of that corner alone, pinned the same way, a few minutes
+later, so single runs on this machine differ by up to a quarter. The runs
+are therefore given in the order in which they were made. Runs M2 and M3
+wrote identical Liberty files.
+
 1.4 Projection for the first release
 ------------------------------------
 

@@ -179,3 +179,75 @@ estimates given with the cases. The cases are listed below.
        decks and the driver's characterisation decks too, and the deck test
        covers both.
      - not built yet, listed as release1:case:tub_junctions
+
+1.3 Review of the characterisation change
+-----------------------------------------
+
+The characteriser's change to trapezoidal decks with no step bound, chained
+input slews, the 7 x 9 grid, tables merged over every side state and
+two-output edges swept one output at a time was reviewed by one reviewer
+who had no part in it. The review took place after the change was first
+built and before it landed. The reviewer read the diff of
+``sg13dp/char`` and the datasheet's section 2.1 and ran sweeps of the full
+adder's two-output states at the typical corner (and one state at the slow
+and fast corners) with the project's own deck code. Its findings and their
+state are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 30 21
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - State
+   * - 1
+     - The column of the smallest load took the largest delay and slew over
+       every load of the other output. S's slew peaks with CO at 4 to
+       10 fF, so the table gave 44.06 ps where signoff's arcs check, which
+       runs CO at 1 fF or 0 fF there, measures 41.81 ps (A to S rise at
+       1.263 ns, 1.07 times the 5 % or 2 ps tolerance).
+     - serious
+     - The column is taken from the run with both outputs at 1 fF alone.
+     - done in de96d12
+   * - 2
+     - S's slew tables are lower than S's slew with CO at 4 to 10 fF, by
+       up to 1.07 times the tolerance (S rise at 4 fF and 2.507 ns: 58.96
+       against 62.30 ps with CO also at 4 fF).
+     - minor
+     - A third run per two-output state with both outputs at the table's
+       load, each column taking the larger figure. It is not taken, because
+       it adds a third of the full adder's runs, which the CI budget does
+       not hold. The delay tables are not affected.
+     - the full adder's other-load test runs CO at 4 and 10 fF as well,
+       and a miss there is listed with its figures
+   * - 3
+     - A timer that adds the energy groups of both outputs of a two-output
+       edge reads the edge up to about 5 % off, because each half comes from
+       a run with the other output at 1 fF.
+     - minor
+     - The datasheet says which run each half comes from and gives the
+       deviation.
+     - done, datasheet section 2.2
+   * - 4
+     - The figures of a sweep took the other output's load from a constant,
+       and the deck's windows from the sweep, so a change of one would go
+       unseen.
+     - minor
+     - The figures take the sweep's own load and refuse a sweep without one.
+     - done in de96d12
+   * - 5
+     - The datasheet cited a missing section and still placed the
+       capacitance point at the middle of the grid.
+     - minor
+     - Corrected.
+     - done, datasheet sections 2.1, 2.2 and 2.4
+
+The reviewer found the chaining of slews, the lead edge, the windows with a
+heavier load on the other output, the raw-file reading, the merge and the
+leakage correction sound. Chained transients moved delays by at most
+2.5 ps, slews by at most 0.13 of the tolerance and energies by at most
+0.24 fJ against one slew per transient, on every switching state of the
+XOR2 and the full adder at the typical corner.
+

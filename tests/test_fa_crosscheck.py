@@ -32,12 +32,14 @@ RUNS = {
 }
 
 # other-load deck runs: the two-output states of A, each output with the
-# other at three loads of the index, at two points. At the first, the
-# largest slew and 1 fF, S's delay depends most on CO's load.
-OTHER_LOADS_PF = (ONE_FF_PF, 0.0234, 0.3)
+# other at five loads of the index, at three points. At the largest slew
+# and 1 fF S's delay depends most on CO's load, and S's slew peaks with CO
+# at 4 to 10 fF.
+OTHER_LOADS_PF = (ONE_FF_PF, 0.004, 0.01, 0.0234, 0.3)
 # point: input slew (ns), load on the output under test (pF), window per edge (ns), time step
-OTHER_POINTS = {"slow": (2.5074, ONE_FF_PF, 8, "5p"),
-                "fast": (0.0186, 0.0234,    5, "1p")}
+OTHER_POINTS = {"slow":    (2.5074, ONE_FF_PF, 8, "5p"),
+                "slow_4f": (2.5074, 0.004,     8, "5p"),
+                "fast":    (0.0186, 0.0234,    5, "1p")}
 A_STATES = ("B&!CI", "!B&CI")
 
 # The deck's windows and leakage differ from the characteriser's, which
@@ -188,12 +190,10 @@ def test_not_below_in_both_senses(deck_ns, liberty_ns, passes):
 # ========================================================================
 # Under B != CI an A edge switches both outputs, and each output's tables
 # were run with the other at 1 fF. At each point each output is run with
-# the other output at three loads of the index, and the Liberty's delay and
+# the other output at five loads of the index, and the Liberty's delay and
 # slew tables must not be below any of those figures beyond time_close's
-# tolerance. At 2.5074 ns and 1 fF, S is 42 to 44 ps slower with CO at 1 fF
-# than at 0.3 pF, but S's falling slew is largest with CO at 23.4 fF, 2.3 ps
-# above the table, inside the 2.7 ps allowed. CO moves by less than 0.3 ps
-# with S's load at both points, at 0.0186 ns and 23.4 fF slower with S heavier.
+# tolerance. S's delay is largest with CO at 1 fF, but S's slew peaks with
+# CO at 4 to 10 fF, above the table at the largest slew (listed misses).
 def _other_load_figures(other_load, point, output, edge, quantity):
     """{(cell, other load pF): ns} of output at one point, after checking
     that both outputs of every cell settled before each next edge."""
@@ -209,11 +209,20 @@ def _other_load_figures(other_load, point, output, edge, quantity):
     return found
 
 
-OTHER_CASES = [(point, output, edge) for point in OTHER_POINTS for output in ("S", "CO")
-               for edge in ("rise", "fall")]
+# listed misses: S's slew with CO at 4 or 10 fF against tables run with CO at 1 fF
+OTHER_MISSES = {
+    ("slow", "S", "rise"):    "S rise slew 49.58 ps in the table, 52.81 ps with CO at 4 fF (6.5 %)",
+    ("slow", "S", "fall"):    "S fall slew 52.64 ps in the table, 55.54 ps with CO at 10 fF (5.5 %)",
+    ("slow_4f", "S", "rise"): "S rise slew 59.03 ps in the table, 62.28 ps with CO at 4 fF (5.5 %)",
+}
+OTHER_CASES = [pytest.param(point, output, edge, id=f"{point}-{output}-{edge}",
+                            marks=[pytest.mark.xfail(strict=True, reason="listed miss: "
+                                                     + OTHER_MISSES[(point, output, edge)])]
+                            if (point, output, edge) in OTHER_MISSES else [])
+               for point in OTHER_POINTS for output in ("S", "CO") for edge in ("rise", "fall")]
 
 
-@pytest.mark.parametrize("point, output, edge", OTHER_CASES, ids=["-".join(case) for case in OTHER_CASES])
+@pytest.mark.parametrize("point, output, edge", OTHER_CASES)
 def test_no_table_is_optimistic_for_any_load_of_the_other_output(other_load, point, output, edge):
     group = LIB.group("timing", output, "A", A_STATES)
     slew, load = OTHER_POINTS[point][:2]

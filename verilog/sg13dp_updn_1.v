@@ -16,9 +16,9 @@ module sg13dp_updn_1 (SB, EN, UP, DN);
   assign DN = !(SB & EN);
 
   specify
-    if ((EN == 1'b1)) (SB => UP) = (0.1310, 0.0967);
-    if ((SB == 1'b0)) (EN => UP) = (0.1418, 0.1255);
-    if ((EN == 1'b1)) (SB => DN) = (0.1737, 0.1714);
+    if ((EN == 1'b1)) (SB => UP) = (0.1309, 0.0967);
+    if ((SB == 1'b0)) (EN => UP) = (0.1417, 0.1254);
+    if ((EN == 1'b1)) (SB => DN) = (0.1737, 0.1713);
     if ((SB == 1'b1)) (EN => DN) = (0.1696, 0.1703);
   endspecify
 endmodule

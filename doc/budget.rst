@@ -34,11 +34,12 @@ total                                            100            55 min
 The runs below are whole ``.ci/run`` calls on a fresh clone of main with an
 empty HOME, on the 8-core development machine on 2026-12-19 and 20. Runs
 A to F built sg13dp_xor2_1 alone, run H built sg13dp_xnor2_1 and
-sg13dp_fa_1 as well, run I all five row cells, and runs J and K the five row
-cells and the J-driver, drawn but without Liberty or benches. Runs A to C came before
-the characteriser, so the liberty and arcs checks ended at once. Runs A and B had no
+sg13dp_fa_1 as well, run I all five row cells, and runs J, K and N the five
+row cells and the J-driver, drawn but without Liberty or benches. Run N has
+the characteriser of section 1.3. Runs A to C came before the characteriser,
+so the liberty and arcs checks ended at once. Runs A and B had no
 ``../shared/lock`` beside the clone, so their lock check had nothing to
-compare. Runs C to I had a copy of it, as CI has, and ran with CI=true and no
+compare. Runs C to N had a copy of it, as CI has, and ran with CI=true and no
 standard input.
 
 ==== ==================== ========= ============ ================ ==============
@@ -54,6 +55,7 @@ H    32bbf28              2 (0, 1)  1,274 s      93.6 s           245 tests, 30.
 I    ac36c0a              2 (0, 1)  1,522 s      119.5 s          295 tests, 58.0 s
 J    aeb375c              2 (0, 1)  1,183 s      178.9 s          333 tests, 51.2 s
 K    18c8b7e              2 (0, 1)  994 s        152.1 s          346 tests, 58.2 s
+N    6657732              2 (0, 1)  880 s        157.6 s          1,527 tests, 256.9 s
 ==== ==================== ========= ============ ================ ==============
 
 In run B the signoff run spent 20 s in DRC, 21 s in the logic check and 23 s
@@ -88,6 +90,15 @@ characteriser ran the same 4,137 transients in runs I, J and K, for 1,224 s,
 comes from other work that shared the machine during runs I and J, so run K
 is the figure for the budget. The same five listed misses fail as expected
 in J and K.
+
+Run N has the new characteriser of section 1.3. Its characterisation took
+380 s of wall time and 723 CPU-s of ngspice time, the block flow 62 s and
+the signoff run 158 s, with every check passing but the specification rows
+of the driver and the slice, which are on the open list. pytest took 257 s,
+of which the new cross-checks take most: the off-grid cross-check runs 60
+ngspice decks and the full adder's cross-check 15 runs with the other
+output at five loads. Seventeen of its cases are listed misses that fail as
+expected.
 
 1.3 Characterisation
 --------------------
@@ -182,42 +193,41 @@ wrote identical Liberty files.
 1.4 Projection for the first release
 ------------------------------------
 
-The counts below are those of runs D, H and I for the row cells, and the
-J-driver's is projected with the CPU time of one transient scaled by its
-device count. The XNOR2's CPU time is taken equal to the XOR2's, and the
-carry cell and the strobe gate share the 390 CPU-s of run I. The J-driver's
-count is an estimate for two arcs over a 7 x 7 grid and a search for each
-least pulse width, with a heavier netlist.
+The first release adds the J-driver's Liberty, the driver's and the slice's
+benches and the second fault copy to what run N holds. The projection below
+takes run N as measured and projects the rest. The driver's Liberty is
+projected from a trial transient of the extracted driver at the typical
+corner with 1 pF on Y and the characteriser's deck options, in which four
+input edges (set, release, clear, release) took 2.1 to 2.3 CPU-s with the
+ngspice start, about 0.45 CPU-s an edge. Its tables are taken as two arcs on
+7 slews and 9 loads up to 4 pF, chained as the row cells' are with four
+input edges for each slew, at three corners (756 edges), and each least
+pulse width as a bisection of ten runs of three edges for each of two pins
+at three corners. The stress bench is 45 runs (three corners, three
+supplies, five loads) of about eight edges each, and the slice's benches are
+26 slice transients at the 20 to 60 s of the plan, which are not measured
+yet.
 
-============== ================ ================= =============
-Cell           Transients,      CPU-s per          CPU-minutes,
-               three corners    transient          three corners
-============== ================ ================= =============
-xor2_1         600              0.34              3.4
-xnor2_1        600              0.34              3.4
-fa_1           1,800            0.9               27
-gp_1, updn_1   1,137            0.34              6.5
-jdriver        about 360        1.5               9
-total          about 4,500                        about 49
-============== ================ ================= =============
+=========================================== ============== ==================
+Step                                        CPU-minutes    Wall, 2 cores
+=========================================== ============== ==================
+run N as measured, with one fault copy      26.7           14.7 min
+driver Liberty, tables and pulse widths     8              4 min
+driver benches (driver.sp, stress.sp)       3.5            2 min
+slice benches, 26 transients                9 to 26        5 to 13 min
+second fault copy (driver_cap_cut)          1.5            1 min
+total                                       49 to 66       27 to 35 min
+=========================================== ============== ==================
 
-The plan holds 24 CPU-minutes for about 2,400 runs, so the projection is
-over its share by about 25 CPU-minutes, or 13 minutes on two cores. Run K
-spent 11.7 minutes of its 16.6 on characterisation. With the plan's 30
-minutes for the whole signoff run with the driver's and the slice's benches
-and the two fault copies, CI would come to about 55 to 60 minutes on two
-cores, at the limit. The driver is drawn (runs J and K) but not yet
-characterised, so characterisation must be cut before the driver's Liberty
-and benches land. The
-full adder's 588 table transients at 0.9 CPU-s are the largest single share.
-Most of a transient's time is spent below a step limit of a quarter of the
-input ramp, which the deck applies over the whole run. In a trial on one deck
-of the smallest input slew at the typical corner (pin A under B = 0), a limit
-of a fiftieth of the run was three times faster and moved delays and slews by
-under 0.2 %, but it moved the energy of a rising edge at 0.3 pF by 2.3 fJ,
-too much for the internal energy. A
-step limit tied to the output's edge rather than the input's is the first
-saving to try, and it must hold the energy cross-check before it is taken.
+Run N's 26.7 CPU-minutes are its whole process time. Of its 14.7 minutes of
+wall time, characterisation took 6.3, the unit tests 4.3, the signoff run
+(with the fault copy of driver_updn_swapped) 2.6 and the block flow 1.0.
+The first release therefore fits the 60 minutes on two cores with room for
+drives _2 and _4 and the next release, unless a slice transient takes far
+longer than the plan's 60 s. The row cells' characterisation, which decided
+the budget in run K (11.7 of its 16.6 minutes), now takes 6.3 of run N's
+14.7 minutes, and the unit tests have grown from 1 to 4.3 minutes with the
+cross-checks of the new characteriser.
 
 1.5 Routed block
 ----------------
@@ -240,7 +250,7 @@ On two cores one row cell costs about 24 s of signoff wall time (run B) and,
 with its Liberty, about 40 s (run D). Three cells took 94 s in run H and
 five 120 s in run I, so the drawn checks and the model checks are far
 inside their share. The drawn J-driver, its logic check and one fault copy
-brought the signoff run to 152 s in run K. The
-characterisation is the step that decides the budget (section 1.4), and
-the specification benches with two fault copies are still to be measured in
-their own landings against the table in 1.1.
+brought the signoff run to 152 s in run K, and 158 s in run N. Since run N
+the slice's benches are the step that decides the budget (section 1.4), and
+they, the driver's benches and the second fault copy are still to be
+measured in their own landings against the table in 1.1.

@@ -316,12 +316,18 @@ def test_liberty_energy_is_not_below_either_state(deck, related, in_edge, output
             f"Liberty {liberty * 1000:.2f} fJ below half of {name}'s edge, {half * 1000:.2f} fJ"
 
 
+def _sum_and_edge(deck, run, related, in_edge):
+    """Both groups' energy of one input edge, and the largest state's edge in the deck."""
+    liberty = sum(_group_pj(output, related, in_edge, run) for output in ("CO", "S"))
+    edges = {name: _internal_pj(deck, run, name, in_edge) for name in _cells("CO", STATES_OF[related])}
+    name, internal = libcheck.worst(edges)
+    return liberty, name, internal
+
+
 @pytest.mark.parametrize("related, in_edge", EDGES, ids=EDGE_IDS)
 def test_both_outputs_hold_the_edge_energy_once(deck, related, in_edge):
     # at 1 fF on both outputs the two groups' runs are one and the same
-    liberty = sum(_group_pj(output, related, in_edge, "energy_1f") for output in ("CO", "S"))
-    edges = {name: _internal_pj(deck, "energy_1f", name, in_edge) for name in _cells("CO", STATES_OF[related])}
-    name, internal = libcheck.worst(edges)
+    liberty, name, internal = _sum_and_edge(deck, "energy_1f", related, in_edge)
     assert _close(internal, liberty), \
         f"Liberty {liberty * 1000:.2f} fJ against {name}'s edge, {internal * 1000:.2f} fJ"
     assert not _close(internal, 2 * liberty), "each group holding the whole edge passes"
@@ -332,10 +338,8 @@ def test_both_outputs_hold_the_edge_energy_once(deck, related, in_edge):
 def test_sum_at_equal_loads_is_within_the_tolerance_of_the_edge(deck, related, in_edge):
     # what a tool adds with both outputs at 64.8 fF, against the deck's edge
     # with both there: each half was run with the other output at 1 fF, and
-    # the sum reads 2 to 4 % low
-    liberty = sum(_group_pj(output, related, in_edge, "energy_equal") for output in ("CO", "S"))
-    edges = {name: _internal_pj(deck, "energy_equal", name, in_edge) for name in _cells("CO", STATES_OF[related])}
-    name, internal = libcheck.worst(edges)
+    # the sum read 2.0 to 3.9 % low on the Liberty of run M2
+    liberty, name, internal = _sum_and_edge(deck, "energy_equal", related, in_edge)
     assert _close(internal, liberty), \
         f"Liberty's sum {liberty * 1000:.2f} fJ against {name}'s edge, {internal * 1000:.2f} fJ"
 

@@ -139,16 +139,18 @@ the same condition as its timing group.
 ------------
 
 The decks were compared with the same chained runs at reltol 1e-5, in
-study runs S1 (typical) and S2 (slow) with the characteriser of commit
-54289f7, whose scripts are not kept. Every table value of the five row
-cells was compared, 3,150 delays, 3,150 slews and 3,150 energies at each
-corner, and the largest deviations are given below.
+study runs S1 (typical), S2 (slow) and S5 (fast) with the characteriser of
+commit 54289f7, whose scripts are not kept. S5 was compared with the
+Liberty of run M2. Every table value of the five row cells was compared,
+3,150 delays, 3,150 slews and 3,150 energies at each corner, and the
+largest deviations are given below.
 
 ================= ============ ============ ============
 Corner            Delay        Slew         Energy
 ================= ============ ============ ============
 typ_1p20V_25C     0.33 %       0.81 %       0.24 fJ
 slow_1p08V_125C   0.36 %       0.88 %       0.12 fJ
+fast_1p32V_m40C   0.41 %       0.94 %       0.35 fJ
 ================= ============ ============ ============
 
 Chaining the slews changes what precedes an edge, not the integration.

@@ -15,7 +15,8 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 # as the solver integrates it, with abstol at VDD x 1e-9 as in signoff's
 # own decks.  The truncation error bounds, looser than those decks' gear
 # settings (trtol 0.15, chgtol 1e-16), cut a quarter of the iterations and
-# kept every table value within 1 % and 0.5 fJ of a run at reltol 1e-5.
+# kept every table value within 1 % and 0.5 fJ of a run at reltol 1e-5
+# at all three corners.
 TRAN_OPTIONS = "noinit klu method=trap reltol=1e-3 chgtol=3e-16 trtol=0.25"
 
 

@@ -147,6 +147,27 @@ def test_raw_figures_against_hand_values(tmp_path):
     assert take("integ", "i(vvdd)", 0.5e-9, 1.5e-9) == pytest.approx(0.875e-15)
 
 
+def test_curved_crossing_follows_the_parabola_through_the_points(tmp_path):
+    # v = t^2 (t in ns) crosses 2 V at sqrt(2) ns; the straight line
+    # between the points at 1 and 2 ns reads 1.333 ns
+    times = [0.0, 1e-9, 2e-9, 3e-9]
+    path = _raw(tmp_path / "case.raw", {"time": times, "v(x)": [(t * 1e9) ** 2 for t in times]})
+    waves = measure.read_raw(path)
+    straight = measure.evaluate(measure.Measure("case", "case.raw", "first", ("v(x)", 2.0, 0.0)), waves)
+    curved = measure.evaluate(measure.Measure("case", "case.raw", "first", ("v(x)", 2.0, 0.0),
+                                              ("v(x)",)), waves)
+    assert straight == pytest.approx(4e-9 / 3)
+    assert curved == pytest.approx(2 ** 0.5 * 1e-9, rel=1e-9)
+
+
+def test_curved_crossing_with_no_third_point_falls_back_to_the_line(tmp_path):
+    path = _raw(tmp_path / "case.raw", {"time": [0.0, 1e-9], "v(x)": [0.0, 1.2]})
+    waves = measure.read_raw(path)
+    curved = measure.evaluate(measure.Measure("case", "case.raw", "first", ("v(x)", 0.6, 0.0),
+                                              ("v(x)",)), waves)
+    assert curved == pytest.approx(0.5e-9)
+
+
 def test_rising_crossing_is_not_taken_for_a_falling_one(tmp_path):
     waves = measure.read_raw(_raw(tmp_path / "case.raw", WAVES))
     with pytest.raises(CharError, match="never crosses"):

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# measure.py  read figures out of an ngspice log
+# measure.py  figures of ngspice logs and raw files
 # ------------------------------------------------------------------------
 import bisect
 import os

@@ -1,0 +1,388 @@
+# ------------------------------------------------------------------------
+# benches.py  J-driver benches with the tub junctions
+# ------------------------------------------------------------------------
+"""Runs one of the driver's benches as signoff's command for it.
+
+    python -m sg13dp.benches driver|stress
+
+Bench driver runs the decks driver.sp and cboot.sp, bench stress stress.sp.
+
+The extracted driver has no device for its tub's junctions, and a deck
+cannot place one on the inner nets n5 and n9.  So the driver's subcircuit
+is copied with those two labelled nets added to its ports, and each deck
+joins them with the kit's isolbox at the tub's drawn size.
+"""
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+from sg13dp import stress
+from sg13dp.char import CharError
+from sg13dp.char.measure import read_raw
+
+CELL = "sg13dp_jdriver"
+PROBES = ("n5", "n9")
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "cells" / f"{CELL}.spice"
+TIMEOUT_S = 1800
+PROBLEM = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                     r"singular matrix|undefined parameter|unable to open|"
+                     r"too (few|many) parameters|could not find|unknown subckt", re.I | re.M)
+
+BENCHES = {"driver": ("driver", "cboot"), "stress": ("stress",)}
+
+# figures each deck prints, in the order of the report
+FIGURES = {
+    "driver": ["tplh_ps", "tphl_ps", "mismatch_ps", "tplh_far_ps", "tphl_far_ps",
+               "far_mismatch_ps", "boost_v", "cin_up_ff", "cin_dn_ff"],
+    "stress": ["y_set_ok", "y_clear_ok"],
+    "cboot":  ["cboot_ff"],
+}
+DEFAULT_LOAD = "1p"
+RESTORE_BAND = 0.01                   # of VDD, on the voltage across Cb
+
+# the driver's own well junctions, p side and n side
+WELLS = (stress.Junction("tub iso-PWell to ring", "n5", "n9"),
+         stress.Junction("n9 NWell to substrate", "VSS", "n9"),
+         stress.Junction("VDD NWell to substrate", "VSS", "VDD"))
+
+
+# ========================================================================
+# Netlist and deck
+# ========================================================================
+def tub_size():
+    """(w, l) in um of the tub's nBuLay as the generator draws it."""
+    import klayout.db as db
+    from sg13dp import pcells
+    from sg13dp.pcells import jdriver
+
+    pcells.library()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    x0, y0, x1, y1 = jdriver.build(layout, layout.create_cell("tub")).plan["nbulay"]
+    return round(x1 - x0, 3), round(y1 - y0, 3)
+
+
+def with_probes(text, cell=CELL):
+    """The netlist with n5 and n9 added to the ports of the driver."""
+    ports, body = stress.subcircuit(text, cell)
+    inner = set(re.findall(r"\S+", " ".join(body)))
+    for net in PROBES:
+        if net in ports:
+            raise CharError(f"{net} is already a port of {cell}")
+        if net not in inner:
+            raise CharError(f"{cell} has no net {net}: its text label is missing")
+    line = re.compile(rf"(?im)^(\.subckt\s+{re.escape(cell)}\s+[^\n]*?)\s*$")
+    return line.sub(lambda match: f"{match[1]} {' '.join(PROBES)}", text, count=1)
+
+
+def compose(template, header, netlist, params, raw=None):
+    """Deck text: the template's title, the includes, the parameters, its body."""
+    lines = template.rstrip().split("\n")
+    if not lines or lines[0].startswith("."):
+        raise CharError("a bench deck must start with a title line")
+    body = lines[1:]
+    if body and body[-1].strip().lower() == ".end":
+        body = body[:-1]
+    settings = " ".join(f"{name}={value}" for name, value in params.items())
+    # ngspice measures nothing in batch mode with -r, so a deck without a
+    # control section gets one that runs its analysis and writes the raw file
+    if raw and not any(line.strip().lower() == ".control" for line in body):
+        body += [".control", "set filetype=binary", "run", f"write {raw}", "quit", ".endc"]
+    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"',
+                      f".param {settings}", *body, ".end"]) + "\n"
+
+
+def instances(deck, cell=CELL):
+    """{instance: [nodes]} of every driver in a deck."""
+    found = {}
+    for line in deck.split("\n"):
+        words = line.split()
+        if words and words[0][0].lower() == "x" and words[-1].lower() == cell:
+            found[words[0].lower()] = [word.lower() for word in words[1:-1]]
+    return found
+
+
+def tub_lines(deck):
+    """[(instance, w, l)] of the isolbox lines that join n5 and n9 of a driver."""
+    found = []
+    for line in deck.split("\n"):
+        words = line.split()
+        if len(words) >= 5 and words[0][0].lower() == "x" and words[4].lower() == "isolbox":
+            values = dict(word.lower().split("=", 1) for word in words[5:] if "=" in word)
+            found.append((tuple(word.lower() for word in words[1:4]), values.get("w"), values.get("l")))
+    return found
+
+
+# ========================================================================
+# Running
+# ========================================================================
+def simulate(folder, deck, name):
+    """Runs ngspice on the deck in folder, returns its log and raw file."""
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    raw = folder / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                              capture_output=True, text=True, timeout=TIMEOUT_S)
+    except FileNotFoundError:
+        raise CharError("ngspice is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise CharError(f"ngspice ran past {TIMEOUT_S} s on {path}") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    problems = [line.strip() for line in log.split("\n") if PROBLEM.search(line)]
+    failed = re.findall(r"(?im)^\s*\.?meas\w*\s+\w+\s+(\S+).*failed!|^\s*error: measure\s+(\S+)", log)
+    if done.returncode or problems:
+        raise CharError(f"ngspice failed on {path}: {(problems or [f'exit {done.returncode}'])[0]}")
+    if failed:
+        raise CharError(f"measure {''.join(failed[0])} failed in {path}")
+    return log, raw
+
+
+def figures(log, names):
+    """{name: value} of the lines 'name = number' that the deck printed once each."""
+    found = {}
+    for name in names:
+        values = re.findall(rf"(?im)^{name}\s*=\s*(\S+)", log)
+        if len(values) != 1:
+            raise CharError(f"the deck printed {name} {len(values)} times, not once")
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            raise CharError(f"the deck printed {name} as {values[0]!r}") from None
+    return found
+
+
+def node_map(deck, waves, instance):
+    """Function from a driver net to its raw vector, None for ground."""
+    nodes = instances(deck).get(instance)
+    if nodes is None:
+        raise CharError(f"the deck has no driver {instance}")
+    ports, _ = stress.subcircuit(with_probes(SCHEMATIC.read_text()), CELL)
+    if len(nodes) != len(ports):
+        raise CharError(f"{instance} has {len(nodes)} nodes, not {len(ports)}")
+    outer = dict(zip(ports, nodes))
+
+    def node(net):
+        name = outer.get(net, f"{instance}.{net.lower()}")
+        if name in ("0", "gnd"):
+            return None
+        for vector in (name, f"v({name})"):
+            if vector in waves:
+                return vector
+        raise CharError(f"the raw file has no vector for {net} of {instance}")
+    return node
+
+
+def restore(waves, node, vdd, windows):
+    """Longest time, over the windows, until Cb is back within the band of VDD.
+
+    windows holds (start, end) of held states. A window whose end is still
+    outside the band raises, since Cb was not restored within it.
+    """
+    time = waves["time"]
+    across = stress._difference(waves, node("n9"), node("n5"), len(time))
+    longest = 0.0
+    for start, end in windows:
+        outside = [t for t, v in zip(time, across) if start <= t <= end and
+                   abs(v - vdd) > RESTORE_BAND * vdd]
+        if not outside:
+            continue
+        if end - outside[-1] < 1e-12:
+            raise CharError(f"Cb is not restored to within {RESTORE_BAND:.0%} of VDD "
+                            f"by {end * 1e9:.3f} ns")
+        longest = max(longest, outside[-1] - start)
+    return longest
+
+
+def stress_figures(deck, raw, netlist_text, instance="xdut"):
+    """Stress figures of one driver and where each binds."""
+    waves = read_raw(raw)
+    node = node_map(deck, waves, instance)
+    extracted = stress.devices(netlist_text, CELL)
+    named = stress.names(extracted, stress.devices(SCHEMATIC.read_text(), CELL))
+    pair = stress.pair_stress(extracted, waves, node)
+    bias = stress.forward(stress.junctions(extracted, WELLS), waves, node)
+    high = stress.peak(waves, node("n9"))
+    low = stress.peak(waves, node("n5"), lowest=True)
+    tub = stress.forward([WELLS[0]], waves, node)
+    values = {"vmax_v": pair.value, "n9_peak_v": high.value, "n5_trough_v": low.value,
+              "n5_n9_v": tub.value, "forward_v": bias.value}
+
+    def label(extreme):
+        device = extreme.where.split(".")[0]
+        return {"device": extreme.where, "schematic": named.get(device, ""),
+                "what": extreme.what, "time_ns": round(extreme.time * 1e9, 4),
+                "value": round(extreme.value, 5)}
+    where = {"vmax_v": label(pair), "n9_peak_v": label(high), "n5_trough_v": label(low),
+             "n5_n9_v": label(tub), "forward_v": label(bias)}
+    return values, where
+
+
+def run(bench, folder, netlist, header, load=None):
+    """Figures of one bench at one corner, as {name: value}, and notes."""
+    if bench not in BENCHES:
+        raise CharError(f"no bench {bench}; the benches are {', '.join(BENCHES)}")
+    values, notes = {}, {}
+    for name in BENCHES[bench]:
+        more, where = run_deck(name, folder, netlist, header, load)
+        values |= more
+        notes |= where
+    return values, notes
+
+
+def run_deck(name, folder, netlist, header, load=None, template=None):
+    """Figures of one deck at one corner, as {name: value}, and notes."""
+    folder = Path(folder)
+    if name not in FIGURES:
+        raise CharError(f"no deck {name}; the decks are {', '.join(FIGURES)}")
+    template = Path(template or ROOT / "benches" / f"{name}.sp")
+    try:
+        text = Path(netlist).read_text()
+        body = template.read_text()
+    except OSError as error:
+        raise CharError(f"cannot read {error.filename}: {error.strerror}") from None
+    probed = with_probes(text)
+    (folder / "driver.spice").write_text(probed)
+    w, l = tub_size()
+    deck = compose(body, header, "driver.spice",
+                   {"cload": load or DEFAULT_LOAD, "tub_w": f"{w}u", "tub_l": f"{l}u"},
+                   raw=f"{name}.raw")
+    for instance in instances(deck):
+        joined = [nodes for nodes, _, _ in tub_lines(deck)]
+        ends = tuple(instances(deck)[instance][-2:]) + ("0",)
+        if ends not in joined:
+            raise CharError(f"{template} joins no isolbox to n5 and n9 of {instance}")
+    log, raw = simulate(folder, deck, name)
+    values = figures(log, FIGURES[name])
+    notes = {}
+    if name == "driver":
+        vdd = float(re.search(r"(?im)^\.param\s+vdd\s*=\s*(\S+)", Path(header).read_text())[1])
+        waves = read_raw(raw)
+        windows = _held_windows(log)
+        values["restore_ps"] = restore(waves, node_map(deck, waves, "xdut"), vdd, windows) * 1e12
+    if name == "stress":
+        more, notes = stress_figures(deck, raw, probed)
+        values |= more
+    raw.unlink(missing_ok=True)
+    return values, notes
+
+
+def _held_windows(log):
+    """(start, end) of the held states after each pulse, from the deck's measures."""
+    found = figures(log, ["hold_after_set", "hold_after_clear", "hold_length"])
+    length = found["hold_length"]
+    return [(found["hold_after_set"], found["hold_after_set"] + length),
+            (found["hold_after_clear"], found["hold_after_clear"] + length)]
+
+
+# ========================================================================
+# Datasheet tables
+# ========================================================================
+CORNER_ORDER = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
+LOAD_ORDER = ("1f", "1p", "2p", "3p", "4p")
+
+
+def _records(folder, bench):
+    found = []
+    for path in sorted(Path(folder, bench).glob(f"*/{bench}.json")):
+        try:
+            found.append(json.loads(path.read_text()))
+        except (OSError, ValueError) as error:
+            raise CharError(f"cannot read {path}: {error}") from None
+    if not found:
+        raise CharError(f"{folder}/{bench} holds no {bench}.json")
+    return found
+
+
+def _grid(head, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(head, *rows)]
+    rule = " ".join("=" * width for width in widths)
+    line = lambda cells: " ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+    return "\n".join([rule, line(head), rule, *map(line, rows), rule])
+
+
+def tables(folder):
+    """RST tables of every driver and stress run under signoff's spec folder."""
+    driver = sorted(_records(folder, "driver"), key=lambda r: CORNER_ORDER.index(r["corner"]))
+    head = ["Corner", "tplh", "tphl", "Mismatch", "Far tplh", "Far tphl", "Far spread",
+            "Boost", "Cin UP", "Cin DN", "Restore", "Cboot"]
+    keys = ["tplh_ps", "tphl_ps", "mismatch_ps", "tplh_far_ps", "tphl_far_ps", "far_mismatch_ps",
+            "boost_v", "cin_up_ff", "cin_dn_ff", "restore_ps", "cboot_ff"]
+    formats = ["{:.1f}"] * 6 + ["{:.3f}"] + ["{:.2f}"] * 2 + ["{:.0f}", "{:.1f}"]
+    rows = [[r["corner"], *(f.format(r["values"][k]) for f, k in zip(formats, keys))] for r in driver]
+    stress_runs = sorted(_records(folder, "stress"), key=lambda r: (
+        CORNER_ORDER.index(r["corner"]), float(r["vdd"]), LOAD_ORDER.index(r["cload"])))
+    head2 = ["Corner", "VDD", "Load", "Largest pair", "Device and pair", "n9 peak", "n5 trough",
+             "n5 - n9", "Forward", "Junction"]
+    rows2 = []
+    for r in stress_runs:
+        values, where = r["values"], r["where"]
+        pair = where["vmax_v"]
+        bias = where["forward_v"]
+        rows2.append([r["corner"], r["vdd"], r["cload"] + "F", f"{values['vmax_v']:.3f}",
+                      f"{pair['schematic'] or pair['device']} {pair['what'].split('(')[1].rstrip(')')}",
+                      f"{values['n9_peak_v']:.3f}", f"{values['n5_trough_v']:.3f}",
+                      f"{values['n5_n9_v']:.3f}", f"{values['forward_v']:.3f}",
+                      f"{_junction(bias)}"])
+    cpu = {bench: sum(r["cpu_s"] for r in records) for bench, records in
+           (("driver", driver), ("stress", stress_runs))}
+    return _grid(head, rows) + "\n\n" + _grid(head2, rows2) + "\n\n" + \
+        f"CPU time: driver {cpu['driver']:.0f} s in {len(driver)} runs, " \
+        f"stress {cpu['stress']:.0f} s in {len(stress_runs)} runs\n"
+
+
+def _junction(where):
+    device, _, letters = where["device"].partition(".")
+    name = where["schematic"] or device
+    return f"{name} {letters} ({where['what']})" if letters else where["device"]
+
+
+# ========================================================================
+# signoff's command
+# ========================================================================
+def main(argv):
+    if len(argv) == 2 and argv[0] == "tables":
+        try:
+            print(tables(argv[1]), end="")
+        except CharError as error:
+            print(f"benches: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if len(argv) != 1:
+        print("usage: python -m sg13dp.benches driver|stress\n"
+              "       python -m sg13dp.benches tables SPEC_FOLDER", file=sys.stderr)
+        return 2
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        header = os.environ["SIGNOFF_HEADER"]
+    except KeyError as error:
+        print(f"benches: {error.args[0]} is not set; signoff runs this command", file=sys.stderr)
+        return 2
+    try:
+        values, notes = run(argv[0], folder, netlist, header, os.environ.get("SIGNOFF_CLOAD"))
+    except CharError as error:
+        print(f"benches: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    for name, where in notes.items():
+        print(f"# {name} binds on {where['device']} {where['schematic']} ({where['what']}) "
+              f"at {where['time_ns']} ns")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    record = {"bench": argv[0], "corner": os.environ.get("SIGNOFF_CORNER", ""),
+              "vdd": os.environ.get("SIGNOFF_VDD", ""), "cload": os.environ.get("SIGNOFF_CLOAD", ""),
+              "cpu_s": round(used.ru_utime + used.ru_stime, 2), "values": values, "where": notes}
+    (folder / f"{argv[0]}.json").write_text(json.dumps(record, indent=1))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,375 @@
+# ------------------------------------------------------------------------
+# test_benches.py  J-driver benches, stress finder and their cross-checks
+# ------------------------------------------------------------------------
+import json
+import os
+import re
+import subprocess
+from array import array
+from pathlib import Path
+
+import pytest
+
+import spicerun
+from sg13dp import benches, stress
+from sg13dp.char import CharError, corners
+
+ROOT      = Path(__file__).resolve().parent.parent
+EXTRACTED = ROOT / "build" / "extracted" / "sg13dp_jdriver.spice"
+CASES     = ROOT / "tests" / "cases"
+DECKS     = ("driver", "stress", "cboot")
+TUB_UM    = (15.84, 4.36)           # the datasheet's tub nBuLay
+LIMIT_V   = 1.65
+
+
+# ========================================================================
+# Helpers
+# ========================================================================
+def _raw(path, vectors):
+    """A binary raw file in ngspice's form, of {name: values} with time first."""
+    names = list(vectors)
+    count = len(vectors["time"])
+    header = ["Title: * case", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {count}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}"
+               for index, name in enumerate(names)]
+    data = array("d", [vectors[name][point] for point in range(count) for name in names])
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data.tobytes())
+    return path
+
+
+def _node(net):
+    return None if net == "0" else f"v({net})"
+
+
+def _corner_folder(tmp_path, monkeypatch, name="typ_1p20V_25C"):
+    if not EXTRACTED.is_file():
+        pytest.fail(f"{EXTRACTED.relative_to(ROOT)} is missing; run make first")
+    corner = corners.find(corners.load(ROOT / corners.LIMITS), name)
+    (tmp_path / ".spiceinit").write_text(corners.spiceinit())
+    (tmp_path / "header.spice").write_text(corners.header(corner, "test"))
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    return tmp_path / "header.spice"
+
+
+TWO = [stress.Device("XA", "nmos", ("nd", "0", "0", "0"), 1.0, 0.13),
+       stress.Device("XB", "pmos", ("0", "pg", "ps", "pb"), 1.0, 0.13)]
+
+
+def _two_waves(gate_peak=1.7):
+    return {"time": [0.0, 1e-9, 2e-9, 3e-9, 4e-9, 5e-9],
+            "v(nd)": [0.0, 0.0, 1.0, 0.0, 0.0, 0.0],
+            "v(pg)": [1.2, 1.2, 1.2, gate_peak, 1.2, 1.2],
+            "v(ps)": [1.2] * 6,
+            "v(pb)": [1.2, 1.2, 1.2, 1.2, 1.2, 0.9]}
+
+
+# ========================================================================
+# Stress finder on written waves
+# ========================================================================
+def test_pair_stress_finds_the_device_pair_and_time():
+    worst = stress.pair_stress(TWO, _two_waves(), _node)
+    assert (worst.where, worst.time) == ("XB", 3e-9)
+    assert worst.value == pytest.approx(1.7)
+    assert worst.what.startswith("dg ")
+
+
+@pytest.mark.parametrize("order", [TWO, TWO[::-1]])
+def test_pair_stress_picks_the_larger_device_in_either_order(order):
+    waves = _two_waves(gate_peak=1.2)
+    waves["v(nd)"] = [0.0, 0.0, 1.5, 0.0, 0.0, 0.0]
+    worst = stress.pair_stress(order, waves, _node)
+    assert (worst.where, worst.value, worst.time) == ("XA", 1.5, 2e-9)
+    waves["v(nd)"] = [0.0, 0.0, 1.1, 0.0, 0.0, 0.0]
+    assert stress.pair_stress(order, waves, _node).where == "XB"
+
+
+def test_a_value_just_past_the_limit_is_not_rounded_under_it():
+    worst = stress.pair_stress(TWO, _two_waves(gate_peak=LIMIT_V + 1e-4), _node)
+    assert worst.value > LIMIT_V
+
+
+@pytest.mark.parametrize("order", [TWO, TWO[::-1]])
+def test_forward_takes_the_sense_of_each_junction(order):
+    worst = stress.forward(stress.junctions(order, []), _two_waves(), _node)
+    # PMOS source 1.2 V over its body at 0.9 V; the NMOS drain is only reverse biased
+    assert (worst.where, worst.time) == ("XB.sb", 5e-9)
+    assert worst.value == pytest.approx(0.3)
+
+
+def test_forward_of_a_well_junction_in_either_order():
+    waves = _two_waves()
+    wells = [stress.Junction("tub", "nd", "ps"), stress.Junction("ring", "pb", "nd")]
+    for order in (wells, wells[::-1]):
+        worst = stress.forward(order, waves, _node)
+        # pb - nd is 1.2 V at 0 ns, nd - ps never above -0.2 V
+        assert (worst.where, worst.value, worst.time) == ("ring", 1.2, 0.0)
+
+
+def test_peaks_of_n9_and_n5():
+    waves = {"time": [0.0, 1e-9, 2e-9], "v(n9)": [1.2, 1.5, 1.1], "v(n5)": [0.0, -0.4, -0.2]}
+    assert stress.peak(waves, "v(n9)").value == 1.5
+    low = stress.peak(waves, "v(n5)", lowest=True)
+    assert (low.value, low.time) == (-0.4, 1e-9)
+
+
+def test_a_missing_vector_fails():
+    waves = _two_waves()
+    del waves["v(pb)"]
+    with pytest.raises(CharError, match="no vector v\\(pb\\)"):
+        stress.pair_stress(TWO, waves, _node)
+
+
+def test_a_missing_or_garbled_raw_file_fails(tmp_path):
+    deck = (CASES / "stress_two_devices.sp").read_text()
+    with pytest.raises(CharError, match="cannot read"):
+        benches.stress_figures(deck, tmp_path / "none.raw", "")
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 9\nVariables:\n\t0\ttime\ttime\n"
+                        b"\t1\tv(y)\tvoltage\nBinary:\n" + b"\x00" * 40)
+    with pytest.raises(CharError):
+        benches.stress_figures(deck, garbled, "")
+
+
+# ========================================================================
+# Netlist reading
+# ========================================================================
+CASE = """* case
+.subckt sg13dp_jdriver UP DN Y VDD VSS
+X1 n5 upi a n5 sg13_lv_nmos w=1u l=0.13u
+X2 Y n1 VDD n9 sg13_lv_pmos ad=1p w=2.145u l=0.13u
+C1 n5 VSS 1f
+.ends
+"""
+
+
+def test_devices_and_names_of_extracted_and_schematic():
+    found = stress.devices(CASE, "sg13dp_jdriver")
+    assert [(d.name, d.kind, d.nets, d.w) for d in found] == [
+        ("X1", "nmos", ("n5", "upi", "a", "n5"), 1.0), ("X2", "pmos", ("Y", "n1", "VDD", "n9"), 2.145)]
+    schematic = stress.devices(benches.SCHEMATIC.read_text(), "sg13dp_jdriver")
+    assert stress.names(found, schematic) == {"X2": "M0"}
+
+
+def test_a_device_line_without_its_width_fails():
+    with pytest.raises(CharError, match="no w"):
+        stress.devices(CASE.replace("w=1u ", ""), "sg13dp_jdriver")
+
+
+def test_with_probes_adds_n5_and_n9_to_the_ports():
+    probed = benches.with_probes(CASE)
+    assert ".subckt sg13dp_jdriver UP DN Y VDD VSS n5 n9\n" in probed
+    assert probed.count("\n") == CASE.count("\n")
+
+
+def test_with_probes_refuses_a_driver_without_its_labels():
+    with pytest.raises(CharError, match="no net n9"):
+        benches.with_probes(CASE.replace("n9", "n7"))
+    with pytest.raises(CharError, match="no subcircuit"):
+        benches.with_probes(CASE.replace("sg13dp_jdriver", "other"))
+
+
+def test_figures_are_read_once_each():
+    assert benches.figures("a_ps = 1.5e+02\nb_v = 3\n", ["a_ps", "b_v"]) == {"a_ps": 150.0, "b_v": 3.0}
+    for log, message in (("a_ps = 1\na_ps = 2\n", "2 times"), ("", "0 times"),
+                         ("a_ps = failed\n", "as 'failed'")):
+        with pytest.raises(CharError, match=message):
+            benches.figures(log, ["a_ps"])
+
+
+# ========================================================================
+# Restore of Cb
+# ========================================================================
+def _across(values):
+    return {"time": [0.0, 1e-9, 2e-9, 3e-9, 4e-9, 5e-9], "v(n9)": values, "v(n5)": [0.0] * 6}
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_restore_takes_the_longer_window_in_either_order(flip):
+    windows = [(0.0, 2.5e-9), (2.5e-9, 5e-9)]
+    windows = windows[::-1] if flip else windows
+    # outside 1 % of 1.2 V until 1 ns into the first window, never in the second
+    waves = _across([0.5, 0.6, 1.2, 1.2, 1.2, 1.2])
+    assert benches.restore(waves, _node, 1.2, windows) == pytest.approx(1e-9)
+    # never in the first, until 1.5 ns into the second
+    waves = _across([0.5, 1.2, 1.2, 0.6, 0.7, 1.2])
+    assert benches.restore(waves, _node, 1.2, windows) == pytest.approx(1.5e-9)
+
+
+def test_a_cb_not_restored_by_the_end_of_its_window_fails():
+    with pytest.raises(CharError, match="not restored"):
+        benches.restore(_across([0.5, 1.0, 1.2, 0.6, 1.1, 1.17]), _node, 1.2, [(3e-9, 5e-9)])
+
+
+# ========================================================================
+# Decks and the tub's isolbox
+# ========================================================================
+def test_the_tub_size_is_the_generators_and_the_datasheets():
+    assert benches.tub_size() == TUB_UM
+
+
+@pytest.mark.parametrize("name", DECKS)
+def test_every_driver_of_every_deck_has_its_isolbox(name):
+    template = (ROOT / "benches" / f"{name}.sp").read_text()
+    deck = benches.compose(template, "header.spice", "driver.spice",
+                           {"cload": "1p", "tub_w": "15.84u", "tub_l": "4.36u"}, raw="x.raw")
+    drivers = benches.instances(deck)
+    assert drivers
+    tubs = benches.tub_lines(deck)
+    assert len(tubs) == len(drivers)
+    for nodes in drivers.values():
+        assert (nodes[-2], nodes[-1], "0") in [joined for joined, _, _ in tubs]
+    assert {(w, l) for _, w, l in tubs} == {("{tub_w}", "{tub_l}")}
+    assert ".param cload=1p tub_w=15.84u tub_l=4.36u" in deck
+
+
+def test_a_deck_without_a_title_or_a_single_analysis_fails():
+    with pytest.raises(CharError, match="title"):
+        benches.compose(".param a=1\n", "h", "n", {})
+
+
+def test_the_runner_refuses_a_deck_without_the_isolbox(tmp_path, monkeypatch):
+    header = _corner_folder(tmp_path, monkeypatch)
+    template = (ROOT / "benches" / "cboot.sp").read_text()
+    bare = tmp_path / "bare.sp"
+    bare.write_text(re.sub(r"(?m)^xtub .*\n", "", template))
+    with pytest.raises(CharError, match="joins no isolbox"):
+        benches.run_deck("cboot", tmp_path, EXTRACTED, header, template=bare)
+
+
+def test_an_unknown_bench_fails(tmp_path):
+    with pytest.raises(CharError, match="no bench nokit"):
+        benches.run("nokit", tmp_path, EXTRACTED, tmp_path / "header.spice")
+
+
+# ========================================================================
+# Stress finder on an ngspice run, against hand values
+# ========================================================================
+def test_stress_finder_on_a_two_device_run(tmp_path):
+    models, plugins = spicerun.kit_models()
+    netlist = tmp_path / "pair.spice"
+    netlist.write_text(".subckt pair nd pg ps pb\n"
+                       "XA nd 0 0 0 sg13_lv_nmos w=1u l=0.13u\n"
+                       "XB 0 pg ps pb sg13_lv_pmos w=1u l=0.13u\n.ends\n")
+    deck = (CASES / "stress_two_devices.sp").read_text()
+    deck = deck.replace("$models", models).replace("$netlist", str(netlist)).replace("$raw", "pair.raw")
+    (tmp_path / "pair.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {p}\n" for p in plugins))
+    done = subprocess.run(["ngspice", "-b", "pair.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)), timeout=120)
+    assert done.returncode == 0, done.stdout[-2000:]
+    from sg13dp.char.measure import read_raw
+    waves = read_raw(tmp_path / "pair.raw")
+    devices = stress.devices(netlist.read_text(), "pair")
+    worst = stress.pair_stress(devices, waves, _node)
+    assert (worst.where, worst.what.split()[0]) == ("XB", "dg")
+    assert worst.value == pytest.approx(1.7, abs=1e-6)
+    assert worst.time == pytest.approx(3e-9, abs=1e-12)
+    bias = stress.forward(stress.junctions(devices, []), waves, _node)
+    assert (bias.where, bias.value) == ("XB.sb", pytest.approx(0.3, abs=1e-6))
+    assert bias.time == pytest.approx(5e-9, abs=1e-12)
+
+
+# ========================================================================
+# Driver bench against a hand-written deck, cboot against a hand figure
+# ========================================================================
+@pytest.fixture(scope="module")
+def typical_driver(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("driver")
+    with pytest.MonkeyPatch.context() as patch:
+        header = _corner_folder(folder, patch)
+        try:
+            return benches.run_deck("driver", folder, EXTRACTED, header)[0]
+        except CharError as error:
+            return error
+
+
+def _hand_netlist(folder, gate="n9", tub=True):
+    """The extracted driver, Cb's gate on gate, with the isolbox inside if tub."""
+    text = EXTRACTED.read_text()
+    if gate != "n9":
+        text = re.sub(r"(?m)^(X\d+ n5) n9 (n5 n5 sg13_lv_nmos .* w=1u l=0.5u)", rf"\1 {gate} \2", text)
+    if tub:
+        w, l = TUB_UM
+        text = re.sub(r"(?m)^\.ends", f"xtub n5 n9 VSS isolbox w={w}u l={l}u\n.ends", text, count=1)
+    path = folder / f"driver_{gate}.spice"
+    path.write_text(text)
+    return path
+
+
+def test_rising_delay_and_dip_against_the_hand_deck(typical_driver, tmp_path):
+    if isinstance(typical_driver, Exception):
+        pytest.fail(str(typical_driver))
+    models, _ = spicerun.kit_models()
+    figures = spicerun.simulate(str(tmp_path), str(CASES / "driver_hand.sp"),
+                                str(_hand_netlist(tmp_path)),
+                                {"hand": {"diodes": str(Path(models).with_name("cornerDIO.lib"))}},
+                                str(ROOT))
+    hand = figures["hand"]
+    # tplh and tphl of the bench lie about 7 ps apart, so 2 ps tells the edges apart
+    assert typical_driver["tplh_ps"] == pytest.approx(hand["tplh"] * 1e12, abs=2.0)
+    assert typical_driver["boost_v"] == pytest.approx(-hand["n5_low"], abs=0.005)
+
+
+def _isolbox_ff(w, l, volts):
+    """Kit's dpwdnw area and sidewall capacitance at a reverse bias, in fF."""
+    area = (w - 2.1) * (l - 2.1)
+    side = (w + l) * 2 - 8 * 1.05 - 3
+    return 0.9672 * area / (1 + volts / 0.7312) ** 0.3436 + 0.436 * side / (1 + volts / 0.7036) ** 0.3234
+
+
+def test_cboot_against_cb_oxide_and_isolbox_junction(tmp_path, monkeypatch):
+    header = _corner_folder(tmp_path, monkeypatch)
+    clean = benches.run_deck("cboot", tmp_path, EXTRACTED, header)[0]["cboot_ff"]
+    cut = benches.run_deck("cboot", tmp_path, _hand_netlist(tmp_path, "n5", tub=False), header)[0]["cboot_ff"]
+    # Cb: four fingers of 1 x 0.5 um, toxo 2.2404 nm of sg13_lv_nmos
+    oxide = 3.9 * 8.854e-12 / 2.2404e-9 * 1e15 / 1e12
+    cb = oxide * 4 * 1.0 * 0.5
+    junction = _isolbox_ff(*TUB_UM, 1.2)
+    assert cb == pytest.approx(30.8, abs=0.1) and junction == pytest.approx(30.7, abs=0.1)
+    # the pass devices' junctions and the wiring add a few fF; the channel
+    # charge sits below the oxide, so Cb reads under its oxide figure
+    assert 0.9 < clean / (cb + junction) < 1.2
+    assert 0.7 < (clean - cut) / cb < 1.05
+    assert 1.0 < cut / junction < 1.4
+
+
+# ========================================================================
+# Datasheet tables
+# ========================================================================
+def _record(folder, bench, corner, values, vdd="", cload="", where=None):
+    place = folder / bench / f"{corner}_{vdd}_{cload}"
+    place.mkdir(parents=True)
+    (place / f"{bench}.json").write_text(json.dumps(
+        {"bench": bench, "corner": corner, "vdd": vdd, "cload": cload, "cpu_s": 2.0,
+         "values": values, "where": where or {}}))
+
+
+def test_tables_list_corners_supplies_and_loads_in_order(tmp_path):
+    driver = dict.fromkeys(["tplh_ps", "tphl_ps", "mismatch_ps", "tplh_far_ps", "tphl_far_ps",
+                            "far_mismatch_ps", "boost_v", "cin_up_ff", "cin_dn_ff", "restore_ps",
+                            "cboot_ff"], 1.0)
+    for corner in ("fast_1p32V_m40C", "typ_1p20V_25C"):
+        _record(tmp_path, "driver", corner, driver)
+    spot = {"device": "X1", "schematic": "M3", "what": "sb (VDD against n5)", "time_ns": 1.0, "value": 1.0}
+    where = dict.fromkeys(["vmax_v", "n9_peak_v", "n5_trough_v", "n5_n9_v"], spot)
+    where["forward_v"] = {"device": "X0.sb", "schematic": "M0", "what": "VDD over n9", "time_ns": 1.0,
+                          "value": 1.0}
+    values = dict.fromkeys(["vmax_v", "n9_peak_v", "n5_trough_v", "n5_n9_v", "forward_v"], 1.0)
+    for vdd, cload in (("1.32", "1f"), ("1.08", "4p"), ("1.08", "1p")):
+        _record(tmp_path, "stress", "typ_1p20V_25C", values, vdd, cload, where)
+    text = benches.tables(tmp_path)
+    assert text.index("typ_1p20V_25C ") < text.index("fast_1p32V_m40C ")
+    rows = [line.split()[1:3] for line in text.split("\n") if line.startswith("typ_1p20V_25C 1.")]
+    assert rows == [["1.08", "1pF"], ["1.08", "4pF"], ["1.32", "1fF"]]
+    assert "M3 VDD against n5" in text and "M0 sb (VDD over n9)" in text
+    assert "driver 4 s in 2 runs, stress 6 s in 3 runs" in text
+
+
+def test_tables_refuse_a_missing_or_garbled_record(tmp_path):
+    with pytest.raises(CharError, match="holds no driver.json"):
+        benches.tables(tmp_path)
+    (tmp_path / "driver" / "x").mkdir(parents=True)
+    (tmp_path / "driver" / "x" / "driver.json").write_text("{")
+    with pytest.raises(CharError, match="cannot read"):
+        benches.tables(tmp_path)

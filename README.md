@@ -9,8 +9,10 @@ CoreSite rows.
 ## Cells
 
 The first release holds the cells below. The five row cells are drawn and
-characterised. The driver is drawn but has no benches or Liberty yet, and
-what it lacks stands on the open list, `signoff/pending`, with the slice.
+characterised. The driver is drawn and measured by its benches at its
+starting widths, where it misses its delay and stress rows. It has no Liberty
+yet, and what it lacks stands on the open list, `signoff/pending`, with the
+slice.
 
 | Cell | Function | Sites | State |
 |---|---|---|---|
@@ -19,7 +21,7 @@ what it lacks stands on the open list, `signoff/pending`, with the slice.
 | sg13dp_fa_1 | mirror full adder | 18 | drawn, DRC, LVS, LEF and abutment clean, Liberty and timing Verilog at three corners, routed in the block |
 | sg13dp_gp_1 | carry generate/propagate | 8 | drawn, DRC, LVS, LEF and abutment clean, Liberty and timing Verilog at three corners, routed in the block |
 | sg13dp_updn_1 | strobe gate | 13 | drawn, DRC, LVS, LEF and abutment clean, Liberty and timing Verilog at three corners, routed in the block |
-| sg13dp_jdriver | latched bus driver (block of two rows) | 123 | drawn, DRC, LVS and LEF clean, logic checked at three corners, no benches or Liberty yet |
+| sg13dp_jdriver | latched bus driver (block of two rows) | 123 | drawn, DRC, LVS and LEF clean, logic checked at three corners, benches at three corners (delay and stress rows missed), no Liberty yet |
 | sg13dp_slice8 | 8-bit slice (block) | | not drawn |
 
 ## Use
@@ -63,7 +65,8 @@ yet. No release is cut while that list holds a row.
 
 | Path | Contents |
 |---|---|
-| sg13dp/ | tech.py (layers and rules), pcells/ (mos_stack and one module per cell), layout.py (GDS), abstract.py (LEF), conventions.py (pin access check), char/ (characteriser), libread.py (Liberty reader), verilog.py (timing Verilog), compare.py (kit comparison) |
+| sg13dp/ | tech.py (layers and rules), pcells/ (mos_stack and one module per cell), layout.py (GDS), abstract.py (LEF), conventions.py (pin access check), char/ (characteriser), libread.py (Liberty reader), verilog.py (timing Verilog), compare.py (kit comparison), benches.py and stress.py (the driver's bench runner and stress finder) |
+| benches/ | the driver's SPICE benches (delay and input, bootstrap capacitance, stress), run by signoff through `sg13dp.benches` |
 | cells/ | hand-written schematics (CELL.spice) and Verilog functions (CELL.func.v) |
 | block/ | routed block: netlist, SDC, ORFS configuration and its Tcl hooks |
 | signoff/ | sg13dp.toml, the locked sg13dp.limits.toml, pending |

@@ -5,5 +5,4 @@ Patches that plant a deliberate test bug in a copy of the project, for the fault
 | Patch | Change | Must fail |
 |---|---|---|
 | driver_updn_swapped.patch | UP and DN exchanged at the inputs of sg13dp_jdriver | logic of sg13dp_jdriver |
-
-The second fault of the first release, driver_cap_cut, waits for the bench of the driver's bootstrap capacitance.
+| driver_cap_cut.patch | Gate of the bootstrap capacitor Cb taken from n9 to n5 in the schematic and the generator | spec row driver_cboot |

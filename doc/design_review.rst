@@ -58,8 +58,9 @@ section 4.3), not of runs in this project.
      - serious
      - n5 and n9 carry text labels in the driver's top cell, and driver_boost
        is the depth of n5 below VSS during a pull-up into 1 pF.
-     - Fault driver_cap_cut failing spec:driver_boost, with the driver
-       (pending as release1:fault:driver_cap_cut).
+     - Fault driver_cap_cut, which fails spec:driver_cboot and not
+       driver_boost, because the tub's junction keeps the dip (finding 14 of
+       1.4).
    * - 5
      - The paper's body ties forward-bias junctions at every edge, a PNPN
        path from VDD to VSS through the tub.
@@ -67,22 +68,26 @@ section 4.3), not of runs in this project.
      - The ties are kept and the forward bias, junction currents and
        n5 - n9 are measured and reported. The driver study adds a safe-ties
        copy and a plain buffer.
-     - Stretch rows driver_forward, driver_n9_peak, driver_n5_trough and the
-       driver study (pending).
+     - Stretch rows driver_forward, driver_n9_peak, driver_n5_trough of the
+       stress bench (run O, ``doc/jdriver.rst`` section 1.7). The junction
+       currents and the driver study are not built (pending).
    * - 6
      - A -0.45 V trough row let 1.72 V onto the oxide at 1.32 V.
      - serious
      - Trough row at -0.33 V and Cb sized for a 0.2 to 0.33 V dip. The
        stress row binds at every supply and load.
-     - Spec rows driver_stress, driver_n5_trough (pending).
+     - Spec row driver_stress and stretch row driver_n5_trough of the stress
+       bench. Both are missed at the starting widths (1.804 V, -0.484 V in
+       run O), and driver_stress is pending with its figure.
    * - 7
      - A sum bit changing while EN is high starts a pull-up with Cb half
        restored.
      - serious
      - Strobe protocol: SB changes only while EN is low, EN low for t_rest
        before each strobe, delay rows after exactly t_rest.
-     - The driver bench's held time and the slice bench's toggle case
-       (pending). See also case 1 of 1.2.
+     - The driver bench's held time, t_rest = 3.5 ns, with a check that Cb
+       is restored within it (``doc/jdriver.rst`` section 1.6). The slice
+       bench's toggle case is not built (pending). See also case 1 of 1.2.
    * - 8
      - The abstract step wrote lef/ in place, so the rebuilt check compared a
        file with itself.
@@ -124,8 +129,9 @@ section 4.3), not of runs in this project.
      - serious
      - The driver benches add the kit's isolbox diode between n5, n9 and VSS,
        sized from the drawn tub.
-     - A deck test for the isolbox line, with the driver (pending). See also
-       case 4 of 1.2.
+     - ``tests/test_benches.py``, which checks the isolbox line of every
+       driver in every bench deck and its size against the generator. See
+       also case 4 of 1.2.
 
 1.2 Cases from the second review
 --------------------------------
@@ -159,7 +165,10 @@ estimates given with the cases. The cases are listed below.
      - The stress bench also runs at 3 and 4 pF and must hold 1.65 V there.
        Otherwise Y's max_capacitance in the driver's Liberty is the largest
        load the stress bench met.
-     - not built yet, listed as release1:case:stress_load
+     - The stress bench runs 3 and 4 pF in the stretch row
+       driver_stress_heavy and misses 1.65 V there (1.821 V in run O). The
+       driver's Liberty is not written, so release1:case:stress_load stays
+       listed.
    * - 3
      - The four skew patterns differ by only 0.1 pF of coupled load between
        lines, while 0x15 to 0xEA puts 0.8 pF on one rising line and 1.2 pF on
@@ -178,7 +187,9 @@ estimates given with the cases. The cases are listed below.
      - The isolbox diode, once per driver tub, goes into the slice bench
        decks and the driver's characterisation decks too, and the deck test
        covers both.
-     - not built yet, listed as release1:case:tub_junctions
+     - The driver benches carry it. The slice benches and the driver's
+       characterisation decks are not written, so
+       release1:case:tub_junctions stays listed.
 
 1.3 Review of the characterisation change
 -----------------------------------------
@@ -250,4 +261,76 @@ leakage correction sound. Chained transients moved delays by at most
 2.5 ps, slews by at most 0.13 of the tolerance and energies by at most
 0.24 fJ against one slew per transient, on every switching state of the
 XOR2 and the full adder at the typical corner.
+
+1.4 Findings of the review of the bus, stress loads and strobe width
+--------------------------------------------------------------------
+
+A review of the change that shielded the slice's bus, took the stress bench
+to 4 pF, put the isolbox into every driver deck and stated a least EN high
+time raised the five findings below, the last from a simulation that
+followed it. Figures in the failing cases are those of that review. Each
+row gives the test or run of this project that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 9 27 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The tub's junction between n5 and n9 is a second bootstrap
+       capacitor beside Cb, about as large, so a copy with Cb cut still dips
+       n5 past the 0.2 V boost row.
+     - blocking
+     - The isolbox at the drawn tub's size is in every driver deck, and the
+       row driver_cboot holds the n5 to n9 capacitance of the held state
+       half way between the clean and the cut driver. driver_cap_cut fails
+       that row.
+     - Run O: 65.7 fF clean, 39.6 fF cut, minimum 52.7 fF, and the faults
+       check catches driver_cap_cut on it. Run O-cut: the cut copy still
+       dips 0.258 to 0.333 V, over the boost row. ``tests/test_benches.py``
+       for the isolbox lines and the hand figure of the capacitance.
+   * - 15
+     - With stress run at the Liberty's load points only, a 4 pF index has
+       no 1 or 2 pF point, so a design over 1.65 V at 2.4 pF would lower
+       max_capacitance instead of failing.
+     - serious
+     - driver_stress always runs at 1 fF, 1 pF and 2 pF, and 3 and 4 pF are
+       run as well. max_capacitance follows only the heavier loads and never
+       drops below 2 pF.
+     - The spec row driver_stress at the locked loads and the stretch row
+       driver_stress_heavy at 3 and 4 pF (run O, ``doc/jdriver.rst``
+       section 1.7). The driver's Liberty is not written
+       (release1:liberty).
+   * - 16
+     - A t_en taken at 4 pF and used on the 1 pF bus passes every Y even
+       when it is too short by a factor of 4, so the logic bench cannot
+       fail.
+     - serious
+     - t_en is the least holding strobe plus a stated margin at the slow
+       corner and the largest load, and the bench also strobes with half
+       of it and must lose the value.
+     - Not built, because the slice does not exist
+       (release1:case:en_min_high).
+   * - 17
+     - The new slice runs, stress loads and studies add 8 to 25
+       CPU-minutes that the budget did not hold.
+     - minor
+     - Slice benches are budgeted as a count times one measured slice
+       transient, and the unshielded study runs at the typical corner only.
+     - The driver's benches in ``doc/budget.rst`` (run O). The slice's
+       transient waits for the slice.
+   * - 18
+     - Taken at the driver's pin, rise and fall arrive within 5.8 ps, but at
+       the far end of a bus line they differ by 31.3 ps, because the
+       pull-up's output resistance is the higher.
+     - serious
+     - Skew is taken at the far end of each line, so the driver is sized
+       for equal output resistance as well as equal delay.
+     - The driver bench's far-end spread, 16.1 ps typical against 7.3 ps at
+       the pin (run O). The slice's skew rows wait for the slice
+       (sg13dp:spec:slice_*).
 

@@ -155,7 +155,8 @@ substrate this forms a PNPN path from VDD to VSS through the tub. The layout
 surrounds the tub with its N+ ring tap and holds the n5 PWell by its own P+
 tap, keeps the n9 NWell 4.81 um from the VDD NWell with M1 and its substrate
 between them, and runs substrate taps under both VSS rails along the whole
-width. The junction currents are measured by the driver's benches. The tub's
+width. The forward bias of every junction is measured by the stress bench
+(section 1.7), and the junction currents are not measured yet. The tub's
 junctions, n5 to n9 and n9 to the substrate, have no extracted device, and
 the benches add them as the kit's isolbox.
 
@@ -201,9 +202,215 @@ checks, the logic check at all three corners. The fault driver_updn_swapped
 schematic and the generator of a copy, which keeps LVS clean, and the logic
 check fails on it.
 
-The driver's delay, mismatch, input capacitance, boost, bootstrap
-capacitance and stress rows wait for its benches and stand on
-``signoff/pending``.
+The driver's delay and stress rows are measured by its benches (section
+1.6). Those that the driver misses at its starting widths stand on
+``signoff/pending`` with their figures.
+
+1.6 Benches
+-----------
+
+Three decks in ``benches/`` measure the driver on the netlist of ``signoff
+extract``. signoff runs them as commands (``python -m sg13dp.benches driver``
+and ``stress``), because the extracted driver has no device for its tub's
+junctions and a deck cannot place one on its inner nets. The runner copies
+the driver's subcircuit with its labelled nets n5 and n9 added to the ports,
+and every deck joins them to VSS through the kit's ``isolbox`` diode at the
+size of the tub's nBuLay, read from the generator (15.84 um x 4.36 um).
+The benches are listed below.
+
+======================= ===================================================
+Deck                    Figures
+======================= ===================================================
+``benches/driver.sp``   tplh and tphl into 1 pF, their mismatch, the far-end
+                        spread on one line of the shielded bus, the n5 dip
+                        during a pull-up, the input capacitance of UP and DN,
+                        and the time that Cb takes to be restored
+``benches/cboot.sp``    the small-signal capacitance between n5 and n9 in the
+                        held state, at 10 MHz
+``benches/stress.sp``   the largest voltage between two terminals of any
+                        sg13_lv device, the peak of n9, the trough of n5,
+                        n5 - n9 and the largest forward bias of any junction
+======================= ===================================================
+
+UP and DN are driven by 100 ps ramps from 0 to VDD. Every edge of the delay
+and stress benches starts after exactly t_rest = 3.5 ns in the held state
+(UP low, DN high). t_rest is the restore time of Cb at the slow corner,
+3.18 ns in run O, rounded up. The restore time is taken on the voltage
+across Cb (n9 - n5), from the end of the input edge that starts the held
+state to the last moment it lies more than 1 % of VDD from VDD, after a set
+and after a clear, and the bench fails if Cb is not restored within t_rest.
+The input capacitance is the charge drawn from the UP or DN source over
+its edge and the following held or active time, divided by VDD, the larger
+of the two edges. The far-end spread is taken on a second driver whose Y
+drives 200 ohm in ten sections of 0.1 pF to ground (0.08 pF, and 0.01 pF to
+each grounded shield), measured at the far end from the same input edges.
+
+The bootstrap capacitance is measured by an AC current into n5 and then into
+n9. The two runs give the two-node impedance matrix, whose inverse holds
+-j w C between the nodes, so the figure holds Cb, the tub's junction, the
+junctions of M7 and M8 and the wiring between n5 and n9, and nothing that
+couples either node to a rail. The stress bench sets Y and then sets it
+again, clears it and clears it again, each after t_rest, with 1.5 ns + 0.5
+ns/pF of pulse. ``sg13dp/stress.py`` reads its raw file and finds, for every
+device of the extracted netlist, the largest magnitude between each pair of
+its four terminals, and the forward bias of every source, drain and well
+junction (the tub's iso-PWell against its ring, the n9 and VDD NWells
+against the substrate), with the device, terminals and time of each worst
+value. Extracted devices are named after the schematic device with the same
+kind, size and nets.
+
+1.7 Measured figures
+--------------------
+
+The figures below are those of run O, signoff's spec and faults checks at
+commit 08fc7d1 on eight cores, written by ``python -m sg13dp.benches tables
+build/signoff/sg13dp/spec``. The driver has its starting widths (section
+1.2). Times are in ps, the boost in V and capacitances in fF. The driver
+bench at each corner and its supply gives the following figures.
+
+=============== ===== ===== ======== ======== ======== ========== ===== ====== ====== ======= =====
+Corner          tplh  tphl  Mismatch Far tplh Far tphl Far spread Boost Cin UP Cin DN Restore Cboot
+=============== ===== ===== ======== ======== ======== ========== ===== ====== ====== ======= =====
+typ_1p20V_25C   207.6 200.3 7.3      280.5    264.4    16.1       0.387 5.60   5.60   2033    65.7
+slow_1p08V_125C 318.1 307.2 10.8     388.1    366.5    21.6       0.330 5.38   5.38   3183    66.5
+fast_1p32V_m40C 143.0 138.1 4.9      217.7    207.3    10.5       0.441 5.84   5.85   1321    65.0
+=============== ===== ===== ======== ======== ======== ========== ===== ====== ====== ======= =====
+
+The typical and slow delays miss their rows (150 ps and 230 ps). Mismatch,
+input capacitance, boost and the bootstrap capacitance meet theirs. The
+far-end spread is 16.1 ps at the typical corner, against 7.3 ps at the pin,
+because the pull-up's output resistance is the higher. The stress bench at
+each corner, supply and load gives the figures below, in V. The largest pair
+names the schematic device and its two nets. The junction column names the
+device, its terminal and body, and the two nets of the junction.
+
+=============== ==== ==== ============ ================= ======= ========= ======= ======= =====================
+Corner          VDD  Load Largest pair Device and pair   n9 peak n5 trough n5 - n9 Forward Junction
+=============== ==== ==== ============ ================= ======= ========= ======= ======= =====================
+typ_1p20V_25C   1.08 1fF  1.272        M12 d against upi 1.153   -0.082    -0.698  0.519   M11 db (d over n9)
+typ_1p20V_25C   1.08 1pF  1.428        M3 VDD against n5 1.218   -0.348    -0.375  0.789   M0 sb (VDD over n9)
+typ_1p20V_25C   1.08 2pF  1.468        M3 VDD against n5 1.266   -0.388    -0.277  0.861   M0 sb (VDD over n9)
+typ_1p20V_25C   1.08 3pF  1.482        M3 VDD against n5 1.299   -0.402    -0.216  0.879   M0 sb (VDD over n9)
+typ_1p20V_25C   1.08 4pF  1.490        M3 VDD against n5 1.321   -0.410    -0.171  0.885   M0 sb (VDD over n9)
+typ_1p20V_25C   1.2  1fF  1.420        M12 d against upi 1.278   -0.087    -0.796  0.563   M11 db (d over n9)
+typ_1p20V_25C   1.2  1pF  1.587        M3 VDD against n5 1.350   -0.387    -0.430  0.859   M0 sb (VDD over n9)
+typ_1p20V_25C   1.2  2pF  1.626        M3 VDD against n5 1.407   -0.426    -0.327  0.896   M0 sb (VDD over n9)
+typ_1p20V_25C   1.2  3pF  1.637        M3 VDD against n5 1.445   -0.437    -0.258  0.903   M0 sb (VDD over n9)
+typ_1p20V_25C   1.2  4pF  1.642        M3 VDD against n5 1.471   -0.442    -0.204  0.906   M0 sb (VDD over n9)
+typ_1p20V_25C   1.32 1fF  1.567        M12 d against upi 1.403   -0.097    -0.892  0.608   M11 db (d over n9)
+typ_1p20V_25C   1.32 1pF  1.740        M3 VDD against n5 1.483   -0.420    -0.489  0.895   M0 sb (VDD over n9)
+typ_1p20V_25C   1.32 2pF  1.770        M3 VDD against n5 1.549   -0.450    -0.379  0.911   M0 sb (VDD over n9)
+typ_1p20V_25C   1.32 3pF  1.778        M3 VDD against n5 1.591   -0.458    -0.303  0.915   M0 sb (VDD over n9)
+typ_1p20V_25C   1.32 4pF  1.784        M3 VDD against n5 1.617   -0.464    -0.243  0.917   M0 sb (VDD over n9)
+slow_1p08V_125C 1.08 1fF  1.273        M12 d against upi 1.150   -0.088    -0.794  0.346   M11 db (d over n9)
+slow_1p08V_125C 1.08 1pF  1.408        M3 VDD against n5 1.208   -0.328    -0.409  0.719   M0 sb (VDD over n9)
+slow_1p08V_125C 1.08 2pF  1.430        M3 VDD against n5 1.255   -0.350    -0.323  0.741   M0 sb (VDD over n9)
+slow_1p08V_125C 1.08 3pF  1.437        M3 VDD against n5 1.287   -0.357    -0.266  0.747   M0 sb (VDD over n9)
+slow_1p08V_125C 1.08 4pF  1.441        M3 VDD against n5 1.308   -0.361    -0.223  0.749   M0 sb (VDD over n9)
+slow_1p08V_125C 1.2  1fF  1.421        M12 d against upi 1.275   -0.103    -0.879  0.377   M11 db (d over n9)
+slow_1p08V_125C 1.2  1pF  1.551        M3 VDD against n5 1.338   -0.351    -0.476  0.744   M0 sb (VDD over n9)
+slow_1p08V_125C 1.2  2pF  1.571        M3 VDD against n5 1.396   -0.371    -0.381  0.758   M0 sb (VDD over n9)
+slow_1p08V_125C 1.2  3pF  1.578        M3 VDD against n5 1.430   -0.378    -0.316  0.762   M0 sb (VDD over n9)
+slow_1p08V_125C 1.2  4pF  1.581        M3 VDD against n5 1.447   -0.381    -0.267  0.764   M0 sb (VDD over n9)
+slow_1p08V_125C 1.32 1fF  1.567        M12 d against upi 1.399   -0.117    -0.962  0.405   M11 db (d over n9)
+slow_1p08V_125C 1.32 1pF  1.689        M3 VDD against n5 1.469   -0.369    -0.543  0.761   M0 sb (VDD over n9)
+slow_1p08V_125C 1.32 2pF  1.707        M3 VDD against n5 1.535   -0.387    -0.439  0.770   M0 sb (VDD over n9)
+slow_1p08V_125C 1.32 3pF  1.712        M3 VDD against n5 1.566   -0.392    -0.367  0.774   M0 sb (VDD over n9)
+slow_1p08V_125C 1.32 4pF  1.715        M3 VDD against n5 1.579   -0.395    -0.312  0.787   MNX3 sb (n5 over VSS)
+fast_1p32V_m40C 1.08 1fF  1.266        M12 d against upi 1.156   -0.085    -0.646  0.562   M11 db (d over n9)
+fast_1p32V_m40C 1.08 1pF  1.441        M3 VDD against n5 1.227   -0.361    -0.391  0.791   M0 sb (VDD over n9)
+fast_1p32V_m40C 1.08 2pF  1.482        M3 VDD against n5 1.277   -0.402    -0.295  0.879   M0 sb (VDD over n9)
+fast_1p32V_m40C 1.08 3pF  1.498        M3 VDD against n5 1.311   -0.418    -0.233  0.914   M0 sb (VDD over n9)
+fast_1p32V_m40C 1.08 4pF  1.509        M3 VDD against n5 1.333   -0.429    -0.186  0.929   M0 sb (VDD over n9)
+fast_1p32V_m40C 1.2  1fF  1.412        M12 d against upi 1.282   -0.092    -0.722  0.626   M11 db (d over n9)
+fast_1p32V_m40C 1.2  1pF  1.601        M3 VDD against n5 1.360   -0.401    -0.444  0.872   M0 sb (VDD over n9)
+fast_1p32V_m40C 1.2  2pF  1.649        M3 VDD against n5 1.418   -0.449    -0.342  0.945   M0 sb (VDD over n9)
+fast_1p32V_m40C 1.2  3pF  1.664        M3 VDD against n5 1.457   -0.464    -0.274  0.955   M0 sb (VDD over n9)
+fast_1p32V_m40C 1.2  4pF  1.672        M3 VDD against n5 1.483   -0.472    -0.220  0.959   M0 sb (VDD over n9)
+fast_1p32V_m40C 1.32 1fF  1.556        M12 d against upi 1.406   -0.099    -0.799  0.687   M11 db (d over n9)
+fast_1p32V_m40C 1.32 1pF  1.763        M3 VDD against n5 1.493   -0.443    -0.500  0.939   M0 sb (VDD over n9)
+fast_1p32V_m40C 1.32 2pF  1.804        M3 VDD against n5 1.561   -0.484    -0.392  0.965   M0 sb (VDD over n9)
+fast_1p32V_m40C 1.32 3pF  1.815        M3 VDD against n5 1.604   -0.495    -0.318  0.969   M0 sb (VDD over n9)
+fast_1p32V_m40C 1.32 4pF  1.821        M3 VDD against n5 1.630   -0.501    -0.259  0.971   M0 sb (VDD over n9)
+=============== ==== ==== ============ ================= ======= ========= ======= ======= =====================
+
+The peak bootstrap voltage is bound by M3, whose drain sits on VDD while its
+body n5 dips, and the limit is 1.65 V between any two terminals of a
+thin-oxide device (SG13G2 Process Specification, sections 2.1 to 2.3, VGS at
+125 C). At 1.32 V every load from 1 pF up is over the limit at every corner,
+up to 1.804 V at the fast corner with 2 pF (n5 at -0.484 V) and 1.821 V with
+4 pF. n9 peaks at 1.630 V at the fast corner, 1.32 V and 4 pF, and stays under
+the 1.65 V stretch row everywhere. n5 - n9 never forward-biases the tub's
+junction (at most -0.171 V). The worst pair, the n5 trough and the largest
+forward bias all come 0.16 to 0.30 ns after UP starts to rise in the first
+set, and the n9 peak comes in the first clear. M0's VDD source is then
+forward-biased against n9 by up to 0.971 V, because n9 is pulled down with
+n5 through Cb. At 1 fF, where the dip is smallest, M11's inner node d
+against n9 binds instead. The junction currents behind these figures are
+not measured yet.
+
+1.8 Bootstrap capacitance and the cut fault
+-------------------------------------------
+
+The fault driver_cap_cut (``tests/faults/driver_cap_cut.patch``) ties Cb's
+gate to n5 in the schematic and the generator of a copy, which keeps LVS
+clean. In run O the clean driver gave 65.7 fF between n5 and n9 at the
+typical corner and the faulted copy 39.6 fF, so the row driver_cboot in
+``signoff/sg13dp.toml`` takes the half-way figure, 52.7 fF, as its minimum,
+and the faults check fails the copy on it. This minimum follows the
+starting widths and is to be set again once the driver is sized.
+
+The boost alone would not have caught the fault. The driver bench on the
+faulted copy (run O-cut, ``signoff sim`` of the driver bench at commit
+08fc7d1 with the patch applied) gave the figures below, beside those of the
+clean driver in run O. The tub's junction between n5 and n9 keeps most of
+the dip with Cb cut.
+
+=============== =============== ============= ============== ============
+Corner          Boost, clean    Boost, cut    Cboot, clean   Cboot, cut
+=============== =============== ============= ============== ============
+typ_1p20V_25C   0.387           0.295         65.7           39.6
+slow_1p08V_125C 0.330           0.258         66.5           41.8
+fast_1p32V_m40C 0.441           0.333         65.0           37.6
+=============== =============== ============= ============== ============
+
+Every cut figure of the boost is over the 0.2 V row, and the delays moved by
+under 1 ps.
+
+1.9 Cross-checks
+----------------
+
+The benches are held against figures made another way by
+``tests/test_benches.py`` on every test run. The results below are those of
+the runs made while writing it at commit 08fc7d1.
+
+============================ =========================== ================= ================
+Figure                       Second figure               Bench             Other
+============================ =========================== ================= ================
+tplh, typical, 1 pF          hand-written deck on the    207.6 ps          207.4 ps
+                             extracted driver with the
+                             isolbox inside it
+boost, typical, 1 pF         the same deck               0.387 V           0.390 V
+Cboot, typical               Cb's oxide, 4 x 1 x 0.5 um  65.7 fF           61.5 fF
+                             at 2.2404 nm (30.8 fF),
+                             and the isolbox's area and
+                             sidewall at 1.2 V (30.7 fF)
+Cboot, clean minus cut       Cb's oxide                  24.7 fF           30.8 fF
+stress finder                two kit devices whose       1.7 V, PMOS gate  the same
+                             terminals are all driven,   against drain at
+                             in ngspice                  3 ns, 0.3 V of
+                                                         forward bias at
+                                                         5 ns
+============================ =========================== ================= ================
+
+The test allows 2 ps on tplh, against the 7 ps that separate tplh from
+tphl, and 5 mV on the boost. It holds the clean bootstrap capacitance within
+0.9 to 1.2 of the hand figure and the share of Cb within 0.7 to 1.05 of its
+oxide figure, because the channel charge lies below the oxide and the pass
+devices' junctions and the wiring add a few fF. The test cuts Cb by moving
+the gates of its four fingers to n5 in a copy of the extracted netlist,
+which keeps the clean layout's wiring, so its cut figure (41.0 fF) is not
+that of the faulted layout (39.6 fF).
 
 ==================================
 2. Rules for the benches and slice
@@ -219,6 +426,9 @@ until its bench runs.
 
 A strobe is a pulse on EN. SB may change only while EN is low, and EN stays
 low for at least t_rest before each strobe, so that Cb is restored to VDD.
+At the starting widths the driver bench restores Cb in 3.18 ns at the slow
+corner with 1 pF on Y, and t_rest is set to 3.5 ns (section 1.6). The
+restore time at the largest load on the resistive bus is not measured yet.
 EN also stays high for at least t_en, the least strobe width after which Y
 has taken the sum bit and the keeper holds it. Both times are taken at the
 slow corner, at the largest load allowed on Y, with the specification's
@@ -232,7 +442,10 @@ The stress bench runs at every load of the driver's Liberty load index, up
 to 4 pF, and must hold 1.65 V between any two terminals there as it does at
 0 to 2 pF. If it cannot, Y's ``max_capacitance`` in the driver's Liberty is
 set to the largest load at which the stress row was met, so that timing tools
-refuse a heavier bus.
+refuse a heavier bus. The locked loads (1 fF, 1 pF and 2 pF) bind in the row
+driver_stress. The 3 and 4 pF loads are run by the stretch row
+driver_stress_heavy of ``signoff/sg13dp.toml``, and at the starting widths
+both miss 1.65 V at 1.32 V (section 1.7).
 
 2.3 Skew patterns
 -----------------
@@ -250,4 +463,8 @@ The extracted driver has no device for its tub junctions. Every deck that
 simulates a driver adds the kit's ``isolbox`` diode (iso-PWell n5, ring n9,
 substrate VSS, with the drawn tub's width and length from section 1.3) once
 per driver tub: the driver benches, the slice benches and the characteriser's
-decks for the driver. A deck test checks the line in each of them.
+decks for the driver. ``tests/test_benches.py`` checks that every driver
+of every bench deck has its isolbox line on its own n5 and n9, that the
+runner refuses a deck without one, and that the size it sets is the
+generator's and the datasheet's. The slice benches and the characterisation
+decks are not written yet.

@@ -42,7 +42,8 @@ FIGURES = {
     "stress": ["y_set_ok", "y_clear_ok"],
     "cboot":  ["cboot_ff"],
 }
-DEFAULT_LOAD = "1p"
+# load on Y where signoff gives none; the stress bench always takes its own
+FIXED_LOAD = {"driver": "1p", "cboot": "1p", "stress": None}
 RESTORE_BAND = 0.01                   # of VDD, on the voltage across Cb
 
 # the driver's own well junctions, p side and n side
@@ -248,11 +249,14 @@ def run_deck(name, folder, netlist, header, load=None, template=None):
         body = template.read_text()
     except OSError as error:
         raise CharError(f"cannot read {error.filename}: {error.strerror}") from None
+    load = load or FIXED_LOAD[name]
+    if load is None:
+        raise CharError(f"the {name} deck needs a load on Y (SIGNOFF_CLOAD)")
     probed = with_probes(text)
     (folder / "driver.spice").write_text(probed)
     w, l = tub_size()
     deck = compose(body, header, "driver.spice",
-                   {"cload": load or DEFAULT_LOAD, "tub_w": f"{w}u", "tub_l": f"{l}u"},
+                   {"cload": load, "tub_w": f"{w}u", "tub_l": f"{l}u"},
                    raw=f"{name}.raw")
     for instance in instances(deck):
         joined = [nodes for nodes, _, _ in tub_lines(deck)]

@@ -237,6 +237,12 @@ def test_the_runner_refuses_a_deck_without_the_isolbox(tmp_path, monkeypatch):
         benches.run_deck("cboot", tmp_path, EXTRACTED, header, template=bare)
 
 
+def test_the_stress_deck_without_a_load_fails(tmp_path, monkeypatch):
+    header = _corner_folder(tmp_path, monkeypatch)
+    with pytest.raises(CharError, match="needs a load"):
+        benches.run_deck("stress", tmp_path, EXTRACTED, header)
+
+
 def test_an_unknown_bench_fails(tmp_path):
     with pytest.raises(CharError, match="no bench nokit"):
         benches.run("nokit", tmp_path, EXTRACTED, tmp_path / "header.spice")

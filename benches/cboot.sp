@@ -15,6 +15,7 @@ vup  up  0 0
 vdn  dn  0 {vdd}
 xdut up dn y vdd 0 n5 n9 sg13dp_jdriver
 xtub n5 n9 0 isolbox w={tub_w} l={tub_l}
++ aw={tub_aw} pw={tub_pw} ab={well_ab} pb={well_pb}
 cload y 0 {cload}
 i5 0 n5 dc 0 ac 1
 i9 0 n9 dc 0 ac 0

@@ -7,7 +7,7 @@
 * and sets cload, tub_w and tub_l. Every edge starts after exactly trest in
 * the held state (UP low, DN high).
 
-.param trest=3.5n tpulse=2n tramp=100p
+.param trest=5n tpulse=2n tramp=100p
 .param tset='1n + tramp + trest'
 .param tclear='tset + 2*tramp + tpulse + trest'
 .param tstop='tclear + 2*tramp + tpulse + trest'
@@ -26,37 +26,40 @@ vdnf dnf 0 pwl(0 0 1n 0 {1n+tramp} {vdd} {tclear} {vdd} {tclear+tramp} 0 {tclear
 * ========================================================================
 xdut up dn y vdd 0 n5 n9 sg13dp_jdriver
 xtub n5 n9 0 isolbox w={tub_w} l={tub_l}
++ aw={tub_aw} pw={tub_pw} ab={well_ab} pb={well_pb}
 cload y 0 {cload}
 
 * ========================================================================
 * Driver into one line of the shielded bus
 * ========================================================================
-* 200 ohm in ten sections, 0.08 pF to ground and 0.01 pF to each grounded
-* shield per section
+* 200 ohm in ten pi sections of 0.1 pF (0.08 pF to ground and 0.01 pF to
+* each grounded shield), half of each section's capacitance at either end
 xfar upf dnf yf vdd 0 n5f n9f sg13dp_jdriver
 xtubf n5f n9f 0 isolbox w={tub_w} l={tub_l}
++ aw={tub_aw} pw={tub_pw} ab={well_ab} pb={well_pb}
 rb1  yf  b1  20
-cb1  b1  0   0.1p
 rb2  b1  b2  20
-cb2  b2  0   0.1p
 rb3  b2  b3  20
-cb3  b3  0   0.1p
 rb4  b3  b4  20
-cb4  b4  0   0.1p
 rb5  b4  b5  20
-cb5  b5  0   0.1p
 rb6  b5  b6  20
-cb6  b6  0   0.1p
 rb7  b6  b7  20
-cb7  b7  0   0.1p
 rb8  b7  b8  20
-cb8  b8  0   0.1p
 rb9  b8  b9  20
-cb9  b9  0   0.1p
 rb10 b9  far 20
-cb10 far 0   0.1p
+cb0  yf  0   0.05p
+cb1  b1  0   0.1p
+cb2  b2  0   0.1p
+cb3  b3  0   0.1p
+cb4  b4  0   0.1p
+cb5  b5  0   0.1p
+cb6  b6  0   0.1p
+cb7  b7  0   0.1p
+cb8  b8  0   0.1p
+cb9  b9  0   0.1p
+cb10 far 0   0.05p
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-5
 .tran 1p {tstop} 0 5p
 
 * ========================================================================
@@ -81,8 +84,9 @@ cb10 far 0   0.1p
 .meas tran boost_v         param='-n5_low'
 .meas tran cin_up_ff       param='max(-qup_rise, qup_fall)/vdd*1e15'
 .meas tran cin_dn_ff       param='max(qdn_fall, -qdn_rise)/vdd*1e15'
-.meas tran hold_after_set   param='tset + 2*tramp + tpulse'
-.meas tran hold_after_clear param='tclear + 2*tramp + tpulse'
+.meas tran hold_1           param='1n + tramp'
+.meas tran hold_2           param='tset + 2*tramp + tpulse'
+.meas tran hold_3           param='tclear + 2*tramp + tpulse'
 .meas tran hold_length      param='trest'
 
 .end

@@ -8,7 +8,7 @@
 * from both of its values: set, set again, clear and clear again, each
 * after trest in the held state (UP low, DN high).
 
-.param trest=3.5n tramp=100p
+.param trest=5n tramp=100p
 .param tpulse='1.5n + cload*5e2'
 .param tedge='2*tramp + tpulse'
 .param tset1='1n + tramp + trest'
@@ -33,9 +33,10 @@ vdn  dn  0 pwl(0 0 1n 0 {1n+tramp} {vdd}
 * ========================================================================
 xdut up dn y vdd 0 n5 n9 sg13dp_jdriver
 xtub n5 n9 0 isolbox w={tub_w} l={tub_l}
++ aw={tub_aw} pw={tub_pw} ab={well_ab} pb={well_pb}
 cload y 0 {cload}
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-5
 .tran 1p {tstop} 0 10p
 
 * ========================================================================
@@ -46,5 +47,15 @@ cload y 0 {cload}
 .meas tran y_end   find v(y) at={tstop - 10p}
 .meas tran y_set_ok   param='y_set > 0.9*vdd ? 1 : 0'
 .meas tran y_clear_ok param='(y_clear < 0.1*vdd) && (y_end < 0.1*vdd) ? 1 : 0'
+
+* ========================================================================
+* Held states, for the restore of Cb
+* ========================================================================
+.meas tran hold_1      param='1n + tramp'
+.meas tran hold_2      param='tset1 + tedge'
+.meas tran hold_3      param='tset2 + tedge'
+.meas tran hold_4      param='tclr1 + tedge'
+.meas tran hold_5      param='tclr2 + tedge'
+.meas tran hold_length param='trest'
 
 .end

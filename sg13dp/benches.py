@@ -47,16 +47,23 @@ FIXED_LOAD = {"driver": "1p", "cboot": "1p", "stress": None}
 RESTORE_BAND = 0.01                   # of VDD, on the voltage across Cb
 
 # the driver's own well junctions, p side and n side
-WELLS = (stress.Junction("tub iso-PWell to ring", "n5", "n9"),
-         stress.Junction("n9 NWell to substrate", "VSS", "n9"),
-         stress.Junction("VDD NWell to substrate", "VSS", "VDD"))
+WELLS = (stress.Junction("tub", "n5", "n9"),
+         stress.Junction("n9-well", "VSS", "n9"),
+         stress.Junction("VDD-well", "VSS", "VDD"))
 
 
 # ========================================================================
 # Netlist and deck
 # ========================================================================
-def tub_size():
-    """(w, l) in um of the tub's nBuLay as the generator draws it."""
+def tub_geometry():
+    """isolbox parameters of the drawn tub, from the generator, in SPICE units.
+
+    w and l are the ring's outer box, as the kit's isolbox reads them. Its
+    area and perimeter formulas assume a 1.05 um ring, so the iso-PWell
+    opening (aw, pw) is passed as drawn. The n9 NWell spans M0 and the right
+    region too, so its junction to the substrate (ab, pb) takes that whole
+    box, with the tub's nBuLay under the opening.
+    """
     import klayout.db as db
     from sg13dp import pcells
     from sg13dp.pcells import jdriver
@@ -64,14 +71,23 @@ def tub_size():
     pcells.library()
     layout = db.Layout()
     layout.dbu = 0.001
-    x0, y0, x1, y1 = jdriver.build(layout, layout.create_cell("tub")).plan["nbulay"]
-    return round(x1 - x0, 3), round(y1 - y0, 3)
+    plan = jdriver.build(layout, layout.create_cell("tub")).plan
+    size = lambda box: (box[2] - box[0], box[3] - box[1])
+    ring, hole, well = size(plan["ring"]), size(plan["hole"]), size(plan["n9_nwell"])
+    return {"tub_w": f"{ring[0]:.3f}u", "tub_l": f"{ring[1]:.3f}u",
+            "tub_aw": f"{hole[0] * hole[1]:.4f}p", "tub_pw": f"{2 * sum(hole):.3f}u",
+            "well_ab": f"{well[0] * well[1]:.4f}p", "well_pb": f"{2 * sum(well):.3f}u"}
 
 
 def with_probes(text, cell=CELL):
     """The netlist with n5 and n9 added to the ports of the driver."""
+    if re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\b[^\n]*\n\+", text):
+        raise CharError(f"the ports of {cell} continue onto a second line")
     ports, body = stress.subcircuit(text, cell)
     inner = set(re.findall(r"\S+", " ".join(body)))
+    if pieces := sorted(net for net in inner if re.match(r"(n5|n9)__", net)):
+        raise CharError(f"{cell} is extracted with resistance ({pieces[0]}), "
+                        "so n5 and n9 are not single nodes")
     for net in PROBES:
         if net in ports:
             raise CharError(f"{net} is already a port of {cell}")
@@ -98,25 +114,52 @@ def compose(template, header, netlist, params, raw=None):
                       f".param {settings}", *body, ".end"]) + "\n"
 
 
+def _cards(deck):
+    """Element lines of a deck, continuations joined, control section left out."""
+    text = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", deck)
+    return [line.split() for line in re.sub(r"\n\+", " ", text).split("\n") if line.strip()]
+
+
 def instances(deck, cell=CELL):
     """{instance: [nodes]} of every driver in a deck."""
     found = {}
-    for line in deck.split("\n"):
-        words = line.split()
-        if words and words[0][0].lower() == "x" and words[-1].lower() == cell:
-            found[words[0].lower()] = [word.lower() for word in words[1:-1]]
+    for words in _cards(deck):
+        if words[0][0].lower() != "x" or cell not in (word.lower() for word in words):
+            continue
+        if words[-1].lower() != cell:
+            raise CharError(f"{words[0]} must end with {cell}, with no parameters after it")
+        found[words[0].lower()] = [word.lower() for word in words[1:-1]]
     return found
 
 
 def tub_lines(deck):
-    """[(instance, w, l)] of the isolbox lines that join n5 and n9 of a driver."""
+    """[((n5, n9, substrate), {parameter: value})] of the deck's isolbox lines."""
     found = []
-    for line in deck.split("\n"):
-        words = line.split()
+    for words in _cards(deck):
         if len(words) >= 5 and words[0][0].lower() == "x" and words[4].lower() == "isolbox":
             values = dict(word.lower().split("=", 1) for word in words[5:] if "=" in word)
-            found.append((tuple(word.lower() for word in words[1:4]), values.get("w"), values.get("l")))
+            found.append((tuple(word.lower() for word in words[1:4]), values))
     return found
+
+
+TUB_PARAMETERS = {"w": "{tub_w}", "l": "{tub_l}", "aw": "{tub_aw}", "pw": "{tub_pw}",
+                  "ab": "{well_ab}", "pb": "{well_pb}"}
+
+
+def check_tubs(deck):
+    """Every driver of the deck has one isolbox on its n5 and n9, at the drawn size."""
+    drivers = instances(deck)
+    if not drivers:
+        raise CharError("the deck holds no driver")
+    tubs = tub_lines(deck)
+    for instance, nodes in drivers.items():
+        mine = [values for joined, values in tubs if joined == (nodes[-2], nodes[-1], "0")]
+        if len(mine) != 1:
+            raise CharError(f"the deck joins {len(mine)} isolbox lines, not one, to n5 and n9 of {instance}")
+        if mine[0] != TUB_PARAMETERS:
+            raise CharError(f"the isolbox of {instance} is not at the drawn size: {mine[0]}")
+    if len(tubs) != len(drivers):
+        raise CharError(f"the deck has {len(tubs)} isolbox lines for {len(drivers)} drivers")
 
 
 # ========================================================================
@@ -182,27 +225,48 @@ def node_map(deck, waves, instance):
 
 
 def restore(waves, node, vdd, windows):
-    """Longest time, over the windows, until Cb is back within the band of VDD.
+    """Longest time, over the held windows, until Cb is back within the band of VDD.
 
-    windows holds (start, end) of held states. A window whose end is still
-    outside the band raises, since Cb was not restored within it.
+    windows holds (start, end) of held states. The time is taken where the
+    voltage across Cb last enters the band, between solver points. A window
+    that ends outside the band raises, since Cb was not restored within it.
     """
     time = waves["time"]
     across = stress._difference(waves, node("n9"), node("n5"), len(time))
+    band = RESTORE_BAND * vdd
     longest = 0.0
     for start, end in windows:
-        outside = [t for t, v in zip(time, across) if start <= t <= end and
-                   abs(v - vdd) > RESTORE_BAND * vdd]
-        if not outside:
-            continue
-        if end - outside[-1] < 1e-12:
+        inside = [i for i, t in enumerate(time) if start <= t <= end]
+        if len(inside) < 2:
+            raise CharError(f"the held window from {start * 1e9:.3f} ns holds no solver points")
+        off = [abs(across[i] - vdd) - band for i in inside]
+        if off[-1] > 0:
             raise CharError(f"Cb is not restored to within {RESTORE_BAND:.0%} of VDD "
                             f"by {end * 1e9:.3f} ns")
-        longest = max(longest, outside[-1] - start)
+        last = max((k for k, value in enumerate(off) if value > 0), default=None)
+        if last is None:
+            continue
+        a, b = inside[last], inside[last + 1]
+        share = off[last] / (off[last] - off[last + 1])
+        longest = max(longest, time[a] + share * (time[b] - time[a]) - start)
     return longest
 
 
-def stress_figures(deck, raw, netlist_text, instance="xdut"):
+def edges(waves, node, vdd):
+    """[(time, name)] of every 50 % crossing of UP and DN, in time order."""
+    time, found = waves["time"], []
+    for pin in ("UP", "DN"):
+        wave, count = waves[node(pin)], {"rise": 0, "fall": 0}
+        for i in range(1, len(time)):
+            if (wave[i - 1] - vdd / 2) * (wave[i] - vdd / 2) < 0 or wave[i] == vdd / 2 != wave[i - 1]:
+                sense = "rise" if wave[i] > wave[i - 1] else "fall"
+                count[sense] += 1
+                share = (vdd / 2 - wave[i - 1]) / (wave[i] - wave[i - 1])
+                found.append((time[i - 1] + share * (time[i] - time[i - 1]), f"{pin} {sense} {count[sense]}"))
+    return sorted(found)
+
+
+def stress_figures(deck, raw, netlist_text, vdd, instance="xdut"):
     """Stress figures of one driver and where each binds."""
     waves = read_raw(raw)
     node = node_map(deck, waves, instance)
@@ -215,12 +279,14 @@ def stress_figures(deck, raw, netlist_text, instance="xdut"):
     tub = stress.forward([WELLS[0]], waves, node)
     values = {"vmax_v": pair.value, "n9_peak_v": high.value, "n5_trough_v": low.value,
               "n5_n9_v": tub.value, "forward_v": bias.value}
+    moments = edges(waves, node, vdd)
 
     def label(extreme):
-        device = extreme.where.split(".")[0]
-        return {"device": extreme.where, "schematic": named.get(device, ""),
+        before = [(t, name) for t, name in moments if t <= extreme.time]
+        edge, since = (before[-1][1], extreme.time - before[-1][0]) if before else ("start", extreme.time)
+        return {"device": extreme.where, "schematic": named.get(extreme.where, ""),
                 "what": extreme.what, "time_ns": round(extreme.time * 1e9, 4),
-                "value": round(extreme.value, 5)}
+                "edge": edge, "after_ns": round(since * 1e9, 4), "value": round(extreme.value, 5)}
     where = {"vmax_v": label(pair), "n9_peak_v": label(high), "n5_trough_v": label(low),
              "n5_n9_v": label(tub), "forward_v": label(bias)}
     return values, where
@@ -254,36 +320,40 @@ def run_deck(name, folder, netlist, header, load=None, template=None):
         raise CharError(f"the {name} deck needs a load on Y (SIGNOFF_CLOAD)")
     probed = with_probes(text)
     (folder / "driver.spice").write_text(probed)
-    w, l = tub_size()
-    deck = compose(body, header, "driver.spice",
-                   {"cload": load, "tub_w": f"{w}u", "tub_l": f"{l}u"},
+    deck = compose(body, header, "driver.spice", {"cload": load} | tub_geometry(),
                    raw=f"{name}.raw")
-    for instance in instances(deck):
-        joined = [nodes for nodes, _, _ in tub_lines(deck)]
-        ends = tuple(instances(deck)[instance][-2:]) + ("0",)
-        if ends not in joined:
-            raise CharError(f"{template} joins no isolbox to n5 and n9 of {instance}")
+    check_tubs(deck)
     log, raw = simulate(folder, deck, name)
     values = figures(log, FIGURES[name])
     notes = {}
-    if name == "driver":
+    if name in ("driver", "stress"):
         vdd = float(re.search(r"(?im)^\.param\s+vdd\s*=\s*(\S+)", Path(header).read_text())[1])
         waves = read_raw(raw)
-        windows = _held_windows(log)
-        values["restore_ps"] = restore(waves, node_map(deck, waves, "xdut"), vdd, windows) * 1e12
+        values["restore_ps"] = restore(waves, node_map(deck, waves, "xdut"), vdd, _held_windows(log)) * 1e12
     if name == "stress":
-        more, notes = stress_figures(deck, raw, probed)
+        moved(values)
+        more, notes = stress_figures(deck, raw, probed, vdd)
         values |= more
     raw.unlink(missing_ok=True)
     return values, notes
 
 
+def moved(values):
+    """Takes the stress deck's checks that every edge moved Y, and refuses a miss."""
+    for name in ("y_set_ok", "y_clear_ok"):
+        if values.pop(name) != 1:
+            raise CharError(f"{name} is not 1: an edge of the stress deck did not move Y, "
+                            "so its figures miss a transition")
+
+
 def _held_windows(log):
-    """(start, end) of the held states after each pulse, from the deck's measures."""
-    found = figures(log, ["hold_after_set", "hold_after_clear", "hold_length"])
-    length = found["hold_length"]
-    return [(found["hold_after_set"], found["hold_after_set"] + length),
-            (found["hold_after_clear"], found["hold_after_clear"] + length)]
+    """(start, end) of the held states, from the deck's hold_N and hold_length."""
+    starts = [float(value) for _, value in
+              sorted(re.findall(r"(?im)^hold_(\d+)\s*=\s*(\S+)", log), key=lambda pair: int(pair[0]))]
+    length = figures(log, ["hold_length"])["hold_length"]
+    if not starts:
+        raise CharError("the deck prints no held window")
+    return [(start, start + length) for start in starts]
 
 
 # ========================================================================
@@ -323,18 +393,17 @@ def tables(folder):
     rows = [[r["corner"], *(f.format(r["values"][k]) for f, k in zip(formats, keys))] for r in driver]
     stress_runs = sorted(_records(folder, "stress"), key=lambda r: (
         CORNER_ORDER.index(r["corner"]), float(r["vdd"]), LOAD_ORDER.index(r["cload"])))
-    head2 = ["Corner", "VDD", "Load", "Largest pair", "Device and pair", "n9 peak", "n5 trough",
-             "n5 - n9", "Forward", "Junction"]
+    head2 = ["Corner", "VDD", "Load", "Pair", "Device", "After", "n9 peak", "n5 trough",
+             "n5 - n9", "Forward", "Junction", "After", "Restore"]
     rows2 = []
     for r in stress_runs:
         values, where = r["values"], r["where"]
-        pair = where["vmax_v"]
-        bias = where["forward_v"]
+        pair, bias = where["vmax_v"], where["forward_v"]
         rows2.append([r["corner"], r["vdd"], r["cload"] + "F", f"{values['vmax_v']:.3f}",
-                      f"{pair['schematic'] or pair['device']} {pair['what'].split('(')[1].rstrip(')')}",
-                      f"{values['n9_peak_v']:.3f}", f"{values['n5_trough_v']:.3f}",
-                      f"{values['n5_n9_v']:.3f}", f"{values['forward_v']:.3f}",
-                      f"{_junction(bias)}"])
+                      _place(pair), _moment(pair), f"{values['n9_peak_v']:.3f}",
+                      f"{values['n5_trough_v']:.3f}", f"{values['n5_n9_v']:.3f}",
+                      f"{values['forward_v']:.3f}", _place(bias), _moment(bias),
+                      f"{values['restore_ps']:.0f}"])
     cpu = {bench: sum(r["cpu_s"] for r in records) for bench, records in
            (("driver", driver), ("stress", stress_runs))}
     return _grid(head, rows) + "\n\n" + _grid(head2, rows2) + "\n\n" + \
@@ -342,10 +411,14 @@ def tables(folder):
         f"stress {cpu['stress']:.0f} s in {len(stress_runs)} runs\n"
 
 
-def _junction(where):
-    device, _, letters = where["device"].partition(".")
-    name = where["schematic"] or device
-    return f"{name} {letters} ({where['what']})" if letters else where["device"]
+def _place(where):
+    """Schematic device (or extracted, or well) and the nets of a worst value."""
+    nets = where["what"].replace(" against ", "-").replace(" over ", ">")
+    return f"{where['schematic'] or where['device']} {nets}"
+
+
+def _moment(where):
+    return f"{where['edge'].replace(' ', '')}+{where['after_ns'] * 1e3:.0f}ps"
 
 
 # ========================================================================

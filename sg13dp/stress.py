@@ -137,8 +137,7 @@ def pair_stress(devices, waves, node):
             values = [abs(v) for v in _difference(waves, node(nets[0]), node(nets[1]), len(time))]
             value, index = _largest(values)
             if worst is None or value > worst.value:
-                worst = Extreme(value, device.name, f"{pair} ({nets[0]} against {nets[1]})",
-                                time[index])
+                worst = Extreme(value, device.name, f"{nets[0]} against {nets[1]}", time[index])
     if worst is None:
         raise CharError("no device has two terminals on different nets")
     return worst
@@ -149,11 +148,11 @@ def junctions(devices, wells):
     found = list(wells)
     for device in devices:
         d, _, s, b = device.nets
-        for letter, net in (("d", d), ("s", s)):
+        for net in dict.fromkeys((d, s)):
             if net == b:
                 continue
             p, n = (b, net) if device.kind == "nmos" else (net, b)
-            found.append(Junction(f"{device.name}.{letter}b", p, n))
+            found.append(Junction(device.name, p, n))
     return found
 
 

@@ -18,7 +18,10 @@ ROOT      = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted" / "sg13dp_jdriver.spice"
 CASES     = ROOT / "tests" / "cases"
 DECKS     = ("driver", "stress", "cboot")
-TUB_UM    = (15.84, 4.36)           # the datasheet's tub nBuLay
+# the datasheet's tub ring, NWell opening and n9 NWell, um
+RING      = (16.64, 5.16)
+HOLE      = (14.14, 2.66)
+WELL      = (34.17, 5.76)
 LIMIT_V   = 1.65
 
 
@@ -71,7 +74,7 @@ def test_pair_stress_finds_the_device_pair_and_time():
     worst = stress.pair_stress(TWO, _two_waves(), _node)
     assert (worst.where, worst.time) == ("XB", 3e-9)
     assert worst.value == pytest.approx(1.7)
-    assert worst.what.startswith("dg ")
+    assert worst.what == "0 against pg"
 
 
 @pytest.mark.parametrize("order", [TWO, TWO[::-1]])
@@ -84,16 +87,25 @@ def test_pair_stress_picks_the_larger_device_in_either_order(order):
     assert stress.pair_stress(order, waves, _node).where == "XB"
 
 
-def test_a_value_just_past_the_limit_is_not_rounded_under_it():
-    worst = stress.pair_stress(TWO, _two_waves(gate_peak=LIMIT_V + 1e-4), _node)
-    assert worst.value > LIMIT_V
+def test_a_value_just_past_the_limit_is_reported_past_it(tmp_path):
+    # M0's Y at 1.6501 V while its gate n1 sits at 0 V, every other pair at 1.2 V
+    times = [0.0, 1e-9, 2e-9, 3e-9]
+    waves = {"time": times, "v(up)": [0.0, 1.2, 1.2, 0.0], "v(dn)": [1.2] * 4,
+             "v(y)": [0.0, 1.2, LIMIT_V + 1e-4, 1.2], "v(vdd)": [1.2] * 4,
+             "v(n5)": [0.0] * 4, "v(n9)": [1.2] * 4, "v(xdut.upi)": [0.0, 1.2, 1.2, 0.0],
+             "v(xdut.a)": [0.0] * 4, "v(xdut.n1)": [0.0] * 4}
+    deck = "* case\nxdut up dn y vdd 0 n5 n9 sg13dp_jdriver\n"
+    values, where = benches.stress_figures(deck, _raw(tmp_path / "case.raw", waves), CASE, 1.2)
+    assert float(f"{values['vmax_v']:.6g}") > LIMIT_V
+    assert (where["vmax_v"]["schematic"], where["vmax_v"]["what"]) == ("M0", "Y against n1")
+    assert (where["vmax_v"]["edge"], where["vmax_v"]["after_ns"]) == ("UP rise 1", 1.5)
 
 
 @pytest.mark.parametrize("order", [TWO, TWO[::-1]])
 def test_forward_takes_the_sense_of_each_junction(order):
     worst = stress.forward(stress.junctions(order, []), _two_waves(), _node)
     # PMOS source 1.2 V over its body at 0.9 V; the NMOS drain is only reverse biased
-    assert (worst.where, worst.time) == ("XB.sb", 5e-9)
+    assert (worst.where, worst.what, worst.time) == ("XB", "ps over pb", 5e-9)
     assert worst.value == pytest.approx(0.3)
 
 
@@ -121,14 +133,14 @@ def test_a_missing_vector_fails():
 
 
 def test_a_missing_or_garbled_raw_file_fails(tmp_path):
-    deck = (CASES / "stress_two_devices.sp").read_text()
+    deck = "* case\nxdut up dn y vdd 0 n5 n9 sg13dp_jdriver\n"
     with pytest.raises(CharError, match="cannot read"):
-        benches.stress_figures(deck, tmp_path / "none.raw", "")
+        benches.stress_figures(deck, tmp_path / "none.raw", CASE, 1.2)
     garbled = tmp_path / "garbled.raw"
-    garbled.write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 9\nVariables:\n\t0\ttime\ttime\n"
-                        b"\t1\tv(y)\tvoltage\nBinary:\n" + b"\x00" * 40)
-    with pytest.raises(CharError):
-        benches.stress_figures(deck, garbled, "")
+    garbled.write_bytes(b"Title: x\nFlags: real\nNo. Variables: 2\nNo. Points: 9\nVariables:\n"
+                        b"\t0\ttime\ttime\n\t1\tv(y)\tvoltage\nBinary:\n" + b"\x00" * 40)
+    with pytest.raises(CharError, match="holds 40 bytes"):
+        benches.stress_figures(deck, garbled, CASE, 1.2)
 
 
 # ========================================================================
@@ -188,12 +200,14 @@ def _across(values):
 def test_restore_takes_the_longer_window_in_either_order(flip):
     windows = [(0.0, 2.5e-9), (2.5e-9, 5e-9)]
     windows = windows[::-1] if flip else windows
-    # outside 1 % of 1.2 V until 1 ns into the first window, never in the second
+    # the band is 12 mV: 0.6 V at 1 ns enters it at 1 + 0.588 / 0.6 ns, and
+    # the second window never leaves it
     waves = _across([0.5, 0.6, 1.2, 1.2, 1.2, 1.2])
-    assert benches.restore(waves, _node, 1.2, windows) == pytest.approx(1e-9)
-    # never in the first, until 1.5 ns into the second
+    assert benches.restore(waves, _node, 1.2, windows) == pytest.approx(1.98e-9)
+    # 0.5 V at 0 ns enters at 0.983 ns; 0.7 V at 4 ns enters at 4 + 0.488 / 0.5
+    # ns, 2.476 ns into the second window
     waves = _across([0.5, 1.2, 1.2, 0.6, 0.7, 1.2])
-    assert benches.restore(waves, _node, 1.2, windows) == pytest.approx(1.5e-9)
+    assert benches.restore(waves, _node, 1.2, windows) == pytest.approx(2.476e-9)
 
 
 def test_a_cb_not_restored_by_the_end_of_its_window_fails():
@@ -204,36 +218,67 @@ def test_a_cb_not_restored_by_the_end_of_its_window_fails():
 # ========================================================================
 # Decks and the tub's isolbox
 # ========================================================================
-def test_the_tub_size_is_the_generators_and_the_datasheets():
-    assert benches.tub_size() == TUB_UM
+def test_the_tub_geometry_is_the_generators_and_the_datasheets():
+    assert benches.tub_geometry() == {
+        "tub_w": f"{RING[0]:.3f}u", "tub_l": f"{RING[1]:.3f}u",
+        "tub_aw": f"{HOLE[0] * HOLE[1]:.4f}p", "tub_pw": f"{2 * sum(HOLE):.3f}u",
+        "well_ab": f"{WELL[0] * WELL[1]:.4f}p", "well_pb": f"{2 * sum(WELL):.3f}u"}
 
 
 @pytest.mark.parametrize("name", DECKS)
 def test_every_driver_of_every_deck_has_its_isolbox(name):
     template = (ROOT / "benches" / f"{name}.sp").read_text()
     deck = benches.compose(template, "header.spice", "driver.spice",
-                           {"cload": "1p", "tub_w": "15.84u", "tub_l": "4.36u"}, raw="x.raw")
+                           {"cload": "1p"} | benches.tub_geometry(), raw="x.raw")
+    benches.check_tubs(deck)
     drivers = benches.instances(deck)
-    assert drivers
     tubs = benches.tub_lines(deck)
-    assert len(tubs) == len(drivers)
+    assert len(tubs) == len(drivers) >= 1
     for nodes in drivers.values():
-        assert (nodes[-2], nodes[-1], "0") in [joined for joined, _, _ in tubs]
-    assert {(w, l) for _, w, l in tubs} == {("{tub_w}", "{tub_l}")}
-    assert ".param cload=1p tub_w=15.84u tub_l=4.36u" in deck
+        assert (nodes[-2], nodes[-1], "0") in [joined for joined, _ in tubs]
+    assert ".param cload=1p tub_w=16.640u tub_l=5.160u tub_aw=37.6124p" in deck
 
 
-def test_a_deck_without_a_title_or_a_single_analysis_fails():
+@pytest.mark.parametrize("change, message", [
+    (lambda deck: re.sub(r"(?m)^xtub .*\n\+.*\n", "", deck), "joins 0 isolbox"),
+    (lambda deck: deck.replace("l={tub_l}", "l=4.36u"), "not at the drawn size"),
+    (lambda deck: deck.replace("aw={tub_aw} ", ""), "not at the drawn size"),
+    (lambda deck: deck.replace(" n9 sg13dp_jdriver", " n9 sg13dp_jdriver m=2"), "no parameters after"),
+])
+def test_check_tubs_refuses_a_missing_or_wrong_isolbox(change, message):
+    deck = change((ROOT / "benches" / "cboot.sp").read_text())
+    with pytest.raises(CharError, match=message):
+        benches.check_tubs(deck)
+
+
+def test_a_deck_without_a_title_fails():
     with pytest.raises(CharError, match="title"):
         benches.compose(".param a=1\n", "h", "n", {})
+
+
+@pytest.mark.parametrize("flags", [(1, 0), (0, 1)])
+def test_a_stress_edge_that_does_not_move_y_fails(flags):
+    with pytest.raises(CharError, match="did not move Y"):
+        benches.moved(dict(zip(("y_set_ok", "y_clear_ok"), flags)))
+    values = {"y_set_ok": 1, "y_clear_ok": 1, "vmax_v": 1.0}
+    benches.moved(values)
+    assert values == {"vmax_v": 1.0}
+
+
+def test_edges_are_named_in_time_order():
+    waves = {"time": [0.0, 1e-9, 2e-9, 3e-9, 4e-9], "v(up)": [0.0, 1.2, 0.0, 0.0, 1.2],
+             "v(dn)": [1.2, 1.2, 1.2, 0.0, 0.0]}
+    found = benches.edges(waves, lambda net: f"v({net.lower()})", 1.2)
+    assert [name for _, name in found] == ["UP rise 1", "UP fall 1", "DN fall 1", "UP rise 2"]
+    assert [t for t, _ in found] == pytest.approx([0.5e-9, 1.5e-9, 2.5e-9, 3.5e-9])
 
 
 def test_the_runner_refuses_a_deck_without_the_isolbox(tmp_path, monkeypatch):
     header = _corner_folder(tmp_path, monkeypatch)
     template = (ROOT / "benches" / "cboot.sp").read_text()
     bare = tmp_path / "bare.sp"
-    bare.write_text(re.sub(r"(?m)^xtub .*\n", "", template))
-    with pytest.raises(CharError, match="joins no isolbox"):
+    bare.write_text(re.sub(r"(?m)^xtub .*\n\+.*\n", "", template))
+    with pytest.raises(CharError, match="joins 0 isolbox"):
         benches.run_deck("cboot", tmp_path, EXTRACTED, header, template=bare)
 
 
@@ -268,11 +313,11 @@ def test_stress_finder_on_a_two_device_run(tmp_path):
     waves = read_raw(tmp_path / "pair.raw")
     devices = stress.devices(netlist.read_text(), "pair")
     worst = stress.pair_stress(devices, waves, _node)
-    assert (worst.where, worst.what.split()[0]) == ("XB", "dg")
+    assert (worst.where, worst.what) == ("XB", "0 against pg")
     assert worst.value == pytest.approx(1.7, abs=1e-6)
     assert worst.time == pytest.approx(3e-9, abs=1e-12)
     bias = stress.forward(stress.junctions(devices, []), waves, _node)
-    assert (bias.where, bias.value) == ("XB.sb", pytest.approx(0.3, abs=1e-6))
+    assert (bias.where, bias.what, bias.value) == ("XB", "ps over pb", pytest.approx(0.3, abs=1e-6))
     assert bias.time == pytest.approx(5e-9, abs=1e-12)
 
 
@@ -296,8 +341,9 @@ def _hand_netlist(folder, gate="n9", tub=True):
     if gate != "n9":
         text = re.sub(r"(?m)^(X\d+ n5) n9 (n5 n5 sg13_lv_nmos .* w=1u l=0.5u)", rf"\1 {gate} \2", text)
     if tub:
-        w, l = TUB_UM
-        text = re.sub(r"(?m)^\.ends", f"xtub n5 n9 VSS isolbox w={w}u l={l}u\n.ends", text, count=1)
+        line = (f"xtub n5 n9 VSS isolbox w={RING[0]}u l={RING[1]}u aw={HOLE[0] * HOLE[1]}p "
+                f"pw={2 * sum(HOLE)}u ab={WELL[0] * WELL[1]}p pb={2 * sum(WELL)}u")
+        text = re.sub(r"(?m)^\.ends", line + "\n.ends", text, count=1)
     path = folder / f"driver_{gate}.spice"
     path.write_text(text)
     return path
@@ -314,13 +360,16 @@ def test_rising_delay_and_dip_against_the_hand_deck(typical_driver, tmp_path):
     hand = figures["hand"]
     # tplh and tphl of the bench lie about 7 ps apart, so 2 ps tells the edges apart
     assert typical_driver["tplh_ps"] == pytest.approx(hand["tplh"] * 1e12, abs=2.0)
+    assert typical_driver["tphl_ps"] == pytest.approx(hand["tphl"] * 1e12, abs=2.0)
     assert typical_driver["boost_v"] == pytest.approx(-hand["n5_low"], abs=0.005)
+    # the bench takes the larger of the two edges' charge, the hand deck the rising one
+    assert typical_driver["cin_up_ff"] == pytest.approx(-hand["qup"] / 1.2 * 1e15, rel=0.03)
 
 
 def _isolbox_ff(w, l, volts):
-    """Kit's dpwdnw area and sidewall capacitance at a reverse bias, in fF."""
-    area = (w - 2.1) * (l - 2.1)
-    side = (w + l) * 2 - 8 * 1.05 - 3
+    """Kit's dpwdnw area and sidewall capacitance of a w x l opening at a reverse bias, in fF."""
+    area = w * l
+    side = (w + l) * 2 - 3
     return 0.9672 * area / (1 + volts / 0.7312) ** 0.3436 + 0.436 * side / (1 + volts / 0.7036) ** 0.3234
 
 
@@ -331,8 +380,8 @@ def test_cboot_against_cb_oxide_and_isolbox_junction(tmp_path, monkeypatch):
     # Cb: four fingers of 1 x 0.5 um, toxo 2.2404 nm of sg13_lv_nmos
     oxide = 3.9 * 8.854e-12 / 2.2404e-9 * 1e15 / 1e12
     cb = oxide * 4 * 1.0 * 0.5
-    junction = _isolbox_ff(*TUB_UM, 1.2)
-    assert cb == pytest.approx(30.8, abs=0.1) and junction == pytest.approx(30.7, abs=0.1)
+    junction = _isolbox_ff(*HOLE, 1.2)
+    assert cb == pytest.approx(30.8, abs=0.1) and junction == pytest.approx(35.7, abs=0.1)
     # the pass devices' junctions and the wiring add a few fF; the channel
     # charge sits below the oxide, so Cb reads under its oxide figure
     assert 0.9 < clean / (cb + junction) < 1.2
@@ -357,18 +406,21 @@ def test_tables_list_corners_supplies_and_loads_in_order(tmp_path):
                             "cboot_ff"], 1.0)
     for corner in ("fast_1p32V_m40C", "typ_1p20V_25C"):
         _record(tmp_path, "driver", corner, driver)
-    spot = {"device": "X1", "schematic": "M3", "what": "sb (VDD against n5)", "time_ns": 1.0, "value": 1.0}
+    spot = {"device": "X1", "schematic": "M3", "what": "VDD against n5", "time_ns": 1.0,
+            "edge": "UP rise 1", "after_ns": 0.16, "value": 1.0}
     where = dict.fromkeys(["vmax_v", "n9_peak_v", "n5_trough_v", "n5_n9_v"], spot)
-    where["forward_v"] = {"device": "X0.sb", "schematic": "M0", "what": "VDD over n9", "time_ns": 1.0,
-                          "value": 1.0}
-    values = dict.fromkeys(["vmax_v", "n9_peak_v", "n5_trough_v", "n5_n9_v", "forward_v"], 1.0)
+    where["forward_v"] = {"device": "X0", "schematic": "M0", "what": "VDD over n9", "time_ns": 1.0,
+                          "edge": "DN fall 2", "after_ns": 0.2, "value": 1.0}
+    values = dict.fromkeys(["vmax_v", "n9_peak_v", "n5_trough_v", "n5_n9_v", "forward_v",
+                            "restore_ps"], 1.0)
     for vdd, cload in (("1.32", "1f"), ("1.08", "4p"), ("1.08", "1p")):
         _record(tmp_path, "stress", "typ_1p20V_25C", values, vdd, cload, where)
     text = benches.tables(tmp_path)
     assert text.index("typ_1p20V_25C ") < text.index("fast_1p32V_m40C ")
     rows = [line.split()[1:3] for line in text.split("\n") if line.startswith("typ_1p20V_25C 1.")]
     assert rows == [["1.08", "1pF"], ["1.08", "4pF"], ["1.32", "1fF"]]
-    assert "M3 VDD against n5" in text and "M0 sb (VDD over n9)" in text
+    assert "M3 VDD-n5" in text and "UPrise1+160ps" in text
+    assert "M0 VDD>n9" in text and "DNfall2+200ps" in text
     assert "driver 4 s in 2 runs, stress 6 s in 3 runs" in text
 
 

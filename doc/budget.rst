@@ -258,27 +258,27 @@ measured in their own landings against the table in 1.1.
 1.7 J-driver benches
 --------------------
 
-Run O is signoff's spec and faults checks alone (``signoff run
-signoff/sg13dp.toml --only spec,faults``) at commit 08fc7d1 on the 8-core
-machine, with the build of the working tree in place. It took 99 s of wall
-time, the spec check 56 s and the faults check 42 s. The bench runner
+Run Q is signoff's spec and faults checks alone (``signoff run
+signoff/sg13dp.toml --only spec,faults``) at commit 1aa70b3 on the 8-core
+machine, with the build of the working tree in place. It took 162 s of wall
+time, the spec check 103 s and the faults check 58 s. The bench runner
 records the CPU time of its ngspice runs in each run's folder, and the
 benches took the times below.
 
 ============================== ===== ============ ============
 Bench                          Runs  CPU          Per run
 ============================== ===== ============ ============
-driver (driver.sp, cboot.sp)   3     56 s         19 s
-stress                         45    320 s        7.1 s
-total                          48    376 s        7.8 s
+driver (driver.sp, cboot.sp)   3     81 s         27 s
+stress                         45    600 s        13.3 s
+total                          48    681 s        14.2 s
 ============================== ===== ============ ============
 
-The 6.3 CPU-minutes are over the 3.5 of the projection in section 1.4,
-because every stress run holds t_rest = 3.5 ns before each of its four
-pulses and after the last, and the driver bench simulates two drivers, the second on the bus
-line. The faults check builds and extracts the driver_cap_cut copy and runs
-the driver bench on it at the typical corner only, about 20 CPU-s of
-ngspice. The tests of the benches (``tests/test_benches.py``) run the driver
-deck, the hand-written deck, two bootstrap capacitance decks and the
-two-device stress case, about 35 CPU-s.
-
+The 11.4 CPU-minutes are over the 3.5 of the projection in section 1.4,
+because every stress run holds t_rest = 5 ns before each of its four pulses
+and after the last, at reltol 1e-5, and the driver bench simulates two
+drivers, the second on the bus line. The faults check builds and extracts
+the driver_cap_cut copy and runs the driver bench on it at the typical
+corner only, about 27 CPU-s of ngspice. The tests of the benches
+(``tests/test_benches.py``) run the driver deck, the hand-written deck, two
+bootstrap capacitance decks and the two-device stress case, which took 46 s
+of wall time in one process at commit 1aa70b3.

@@ -69,7 +69,7 @@ section 4.3), not of runs in this project.
        n5 - n9 are measured and reported. The driver study adds a safe-ties
        copy and a plain buffer.
      - Stretch rows driver_forward, driver_n9_peak, driver_n5_trough of the
-       stress bench (run O, ``doc/jdriver.rst`` section 1.7). The junction
+       stress bench (run Q, ``doc/jdriver.rst`` section 1.7). The junction
        currents and the driver study are not built (pending).
    * - 6
      - A -0.45 V trough row let 1.72 V onto the oxide at 1.32 V.
@@ -77,16 +77,16 @@ section 4.3), not of runs in this project.
      - Trough row at -0.33 V and Cb sized for a 0.2 to 0.33 V dip. The
        stress row binds at every supply and load.
      - Spec row driver_stress and stretch row driver_n5_trough of the stress
-       bench. Both are missed at the starting widths (1.804 V, -0.484 V in
-       run O), and driver_stress is pending with its figure.
+       bench. Both are missed at the starting widths (1.797 V, -0.477 V in
+       run Q), and driver_stress is pending with its figure.
    * - 7
      - A sum bit changing while EN is high starts a pull-up with Cb half
        restored.
      - serious
      - Strobe protocol: SB changes only while EN is low, EN low for t_rest
        before each strobe, delay rows after exactly t_rest.
-     - The driver bench's held time, t_rest = 3.5 ns, with a check that Cb
-       is restored within it (``doc/jdriver.rst`` section 1.6). The slice
+     - The benches' held time, t_rest = 5 ns, with a check that Cb is
+       restored within every held state (``doc/jdriver.rst`` section 1.6). The slice
        bench's toggle case is not built (pending). See also case 1 of 1.2.
    * - 8
      - The abstract step wrote lef/ in place, so the rebuilt check compared a
@@ -166,7 +166,7 @@ estimates given with the cases. The cases are listed below.
        Otherwise Y's max_capacitance in the driver's Liberty is the largest
        load the stress bench met.
      - The stress bench runs 3 and 4 pF in the stretch row
-       driver_stress_heavy and misses 1.65 V there (1.821 V in run O). The
+       driver_stress_heavy and misses 1.65 V there (1.822 V in run Q). The
        driver's Liberty is not written, so release1:case:stress_load stays
        listed.
    * - 3
@@ -289,9 +289,9 @@ row gives the test or run of this project that covers it.
        row driver_cboot holds the n5 to n9 capacitance of the held state
        half way between the clean and the cut driver. driver_cap_cut fails
        that row.
-     - Run O: 65.7 fF clean, 39.6 fF cut, minimum 52.7 fF, and the faults
-       check catches driver_cap_cut on it. Run O-cut: the cut copy still
-       dips 0.258 to 0.333 V, over the boost row. ``tests/test_benches.py``
+     - Run Q: 70.8 fF clean, 44.7 fF cut, minimum 57.7 fF, and the faults
+       check catches driver_cap_cut on it. Run Q-cut: the cut copy still
+       dips 0.257 to 0.323 V, over the boost row. ``tests/test_benches.py``
        for the isolbox lines and the hand figure of the capacitance.
    * - 15
      - With stress run at the Liberty's load points only, a 4 pF index has
@@ -302,7 +302,7 @@ row gives the test or run of this project that covers it.
        run as well. max_capacitance follows only the heavier loads and never
        drops below 2 pF.
      - The spec row driver_stress at the locked loads and the stretch row
-       driver_stress_heavy at 3 and 4 pF (run O, ``doc/jdriver.rst``
+       driver_stress_heavy at 3 and 4 pF (run Q, ``doc/jdriver.rst``
        section 1.7). The driver's Liberty is not written
        (release1:liberty).
    * - 16
@@ -321,7 +321,7 @@ row gives the test or run of this project that covers it.
      - minor
      - Slice benches are budgeted as a count times one measured slice
        transient, and the unshielded study runs at the typical corner only.
-     - The driver's benches in ``doc/budget.rst`` (run O). The slice's
+     - The driver's benches in ``doc/budget.rst`` (run Q). The slice's
        transient waits for the slice.
    * - 18
      - Taken at the driver's pin, rise and fall arrive within 5.8 ps, but at
@@ -330,7 +330,100 @@ row gives the test or run of this project that covers it.
      - serious
      - Skew is taken at the far end of each line, so the driver is sized
        for equal output resistance as well as equal delay.
-     - The driver bench's far-end spread, 16.1 ps typical against 7.3 ps at
-       the pin (run O). The slice's skew rows wait for the slice
+     - The driver bench's far-end spread, 16.0 ps typical against 7.6 ps at
+       the pin (run Q). The slice's skew rows wait for the slice
        (sg13dp:spec:slice_*).
+
+1.5 Review of the driver's benches
+----------------------------------
+
+The driver's benches, the stress finder and their tests (commit 08fc7d1)
+were reviewed by one reviewer who had no part in them, before their figures
+went into the datasheet. The reviewer read the diff, the kit's isolbox model
+and the driver's datasheet, and ran the decks again with other tolerances,
+pulses and loads. The findings and their state are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 47
+
+   * - No.
+     - Failing case
+     - Severity
+     - State
+   * - 1
+     - The isolbox took the tub's nBuLay as w and l, which the kit reads as
+       the ring's outer box, and the rest of the n9 NWell had no junction to
+       the substrate (30.6 fF between n5 and n9 against 35.7 fF drawn, and
+       20.6 fF from n9 to the substrate against 39.4 fF).
+     - serious
+     - Done in 1aa70b3. w and l are the ring's outer box, the opening and
+       the whole n9 NWell are passed as drawn, and driver_cboot was set
+       again from run Q.
+   * - 2
+     - At reltol 1e-4 the stress extremes read 2 to 5 mV low, and one point
+       (fast corner, 1.2 V, 2 pF) read 1.6491 V against 1.6511 V.
+     - serious
+     - Done in 1aa70b3. Both benches run at reltol 1e-5.
+   * - 3
+     - The stress deck's check that every edge moved Y was printed and
+       gated nothing.
+     - serious
+     - Done in 1aa70b3. The runner refuses the run.
+   * - 4
+     - Cb's restore was checked after the 2 ns pulses of the 1 pF bench
+       only, not after the power-up clear, not in the stress bench and not
+       for shorter strobes, and it was timed at the last solver point
+       outside the band.
+     - serious
+     - Done in 1aa70b3 for every held state of both benches, with the
+       crossing interpolated. t_rest is 5 ns from runs with 0.5 ns pulses
+       up to 4 pF. The restore at the least strobe t_en waits for the
+       slice (release1:case:en_min_high).
+   * - 5
+     - The datasheet put every worst value in the first set, which is false
+       at 1 fF and for the n9 peak.
+     - minor
+     - Done. The stress table names the input edge before each worst value.
+   * - 6
+     - The datasheet gave the n5 dip's cause the wrong way round.
+     - minor
+     - Done, from the waves of a rerun.
+   * - 7
+     - The junction column used the extractor's drain and source letters,
+       which may be swapped against the schematic.
+     - minor
+     - Done in 1aa70b3. Worst values are named by their nets.
+   * - 8
+     - The bus line put each section's whole capacitance after its
+       resistor, 110 ps of Elmore delay against 100 ps.
+     - minor
+     - Done in 1aa70b3 with pi sections.
+   * - 9
+     - The datasheet said the cut fault moved the delays by under 1 ps,
+       which held at the pin only.
+     - minor
+     - Done.
+   * - 10
+     - Some tests could not fail or passed on any error, and none covered
+       tphl, the input capacitance or the edge check.
+     - minor
+     - Done in 1aa70b3, except the far-end line, which has no second
+       figure.
+   * - 11
+     - The runner missed drivers with parameters after the cell name, ports
+       on continuation lines and resistive extraction, and did not check the
+       isolbox's size.
+     - minor
+     - Done in 1aa70b3 and the commit after it. Each is refused.
+   * - 12
+     - The stress bench fell back to 1 pF without a load.
+     - minor
+     - Done in 1c75bb4.
+
+The reviewer found the edges, windows and source-current signs of the
+driver bench, the boost window, the isolbox's terminal order, the junction
+senses of the stress finder and the bootstrap capacitance's matrix method
+sound, and did not check the junction currents, the extraction mode or the
+layout of the faulted copy.
 

@@ -214,9 +214,8 @@ extract``. signoff runs them as commands (``python -m sg13dp.benches driver``
 and ``stress``), because the extracted driver has no device for its tub's
 junctions and a deck cannot place one on its inner nets. The runner copies
 the driver's subcircuit with its labelled nets n5 and n9 added to the ports,
-and every deck joins them to VSS through the kit's ``isolbox`` diode at the
-size of the tub's nBuLay, read from the generator (15.84 um x 4.36 um).
-The benches are listed below.
+and every deck joins them to VSS through the kit's ``isolbox`` diode. The
+benches are listed below.
 
 ======================= ===================================================
 Deck                    Figures
@@ -229,21 +228,39 @@ Deck                    Figures
                         held state, at 10 MHz
 ``benches/stress.sp``   the largest voltage between two terminals of any
                         sg13_lv device, the peak of n9, the trough of n5,
-                        n5 - n9 and the largest forward bias of any junction
+                        n5 - n9, the largest forward bias of any junction and
+                        the restore time of Cb
 ======================= ===================================================
 
+The isolbox takes its sizes from the generator. Its w and l are the tub
+ring's outer box (16.64 um x 5.16 um), as the kit reads them. The kit's
+formulas for the iso-PWell junction assume a 1.05 um ring, while the drawn
+ring is 1.25 um wide, so the opening inside the ring is passed as drawn
+(14.14 um x 2.66 um, aw and pw). The n9 NWell spans M0 and the right region
+as well as the tub, and the extracted netlist has no well diode, so the
+junction of n9 to the substrate (ab and pb) takes the whole n9 NWell box
+(34.17 um x 5.76 um), with the tub's nBuLay under the opening. At 1.2 V of
+reverse bias this gives 35.7 fF between n5 and n9 and about 39 fF from n9
+to the substrate.
+
 UP and DN are driven by 100 ps ramps from 0 to VDD. Every edge of the delay
-and stress benches starts after exactly t_rest = 3.5 ns in the held state
-(UP low, DN high). t_rest is the restore time of Cb at the slow corner,
-3.18 ns in run O, rounded up. The restore time is taken on the voltage
-across Cb (n9 - n5), from the end of the input edge that starts the held
-state to the last moment it lies more than 1 % of VDD from VDD, after a set
-and after a clear, and the bench fails if Cb is not restored within t_rest.
-The input capacitance is the charge drawn from the UP or DN source over
-its edge and the following held or active time, divided by VDD, the larger
-of the two edges. The far-end spread is taken on a second driver whose Y
-drives 200 ohm in ten sections of 0.1 pF to ground (0.08 pF, and 0.01 pF to
-each grounded shield), measured at the far end from the same input edges.
+and stress benches starts after exactly t_rest = 5 ns in the held state (UP
+low, DN high). The restore time is taken on the voltage across Cb (n9 -
+n5), from the end of the input edge that starts a held state to the moment
+it last enters the band of 1 % of VDD about VDD, over every held state of
+both benches, including the first one after the power-up clear. A bench
+fails if Cb is not restored within its held state. The restore time grows
+as the strobe before it shortens and as the load grows. At the slow corner
+and 1.08 V, runs outside the benches (with t_rest at 10 ns and 0.5 ns
+pulses) gave 3.94 ns at 1 pF and 4.27 ns at 4 pF, against 3.53 ns with the
+driver bench's 2 ns pulse, so t_rest is set at 5 ns. It must be taken again
+at the least strobe width t_en, which the slice bench will give.
+
+The input capacitance is the charge drawn from the UP or DN source over its
+edge and the time that follows it, divided by VDD, the larger of the two
+edges. The far-end spread is taken on a second driver, fed by its own UP and
+DN sources with the same edges, whose Y drives 200 ohm in ten pi sections of
+0.1 pF to ground (0.08 pF, and 0.01 pF to each grounded shield).
 
 The bootstrap capacitance is measured by an AC current into n5 and then into
 n9. The two runs give the two-node impedance matrix, whose inverse holds
@@ -251,19 +268,20 @@ n9. The two runs give the two-node impedance matrix, whose inverse holds
 junctions of M7 and M8 and the wiring between n5 and n9, and nothing that
 couples either node to a rail. The stress bench sets Y and then sets it
 again, clears it and clears it again, each after t_rest, with 1.5 ns + 0.5
-ns/pF of pulse. ``sg13dp/stress.py`` reads its raw file and finds, for every
-device of the extracted netlist, the largest magnitude between each pair of
-its four terminals, and the forward bias of every source, drain and well
-junction (the tub's iso-PWell against its ring, the n9 and VDD NWells
-against the substrate), with the device, terminals and time of each worst
-value. Extracted devices are named after the schematic device with the same
-kind, size and nets.
+ns/pF of pulse, and fails if an edge does not move Y. ``sg13dp/stress.py``
+reads its raw file and finds, for every device of the extracted netlist, the
+largest magnitude between each pair of its four terminals, and the forward
+bias of every source, drain and well junction (the tub's iso-PWell against
+its ring, the n9 and VDD NWells against the substrate), with the device,
+nets and time of each worst value and the input edge before it. Extracted
+devices are named after the schematic device with the same kind, size and
+nets.
 
 1.7 Measured figures
 --------------------
 
-The figures below are those of run O, signoff's spec and faults checks at
-commit 08fc7d1 on eight cores, written by ``python -m sg13dp.benches tables
+The figures below are those of run Q, signoff's spec and faults checks at
+commit 1aa70b3 on eight cores, written by ``python -m sg13dp.benches tables
 build/signoff/sg13dp/spec``. The driver has its starting widths (section
 1.2). Times are in ps, the boost in V and capacitances in fF. The driver
 bench at each corner and its supply gives the following figures.
@@ -271,130 +289,144 @@ bench at each corner and its supply gives the following figures.
 =============== ===== ===== ======== ======== ======== ========== ===== ====== ====== ======= =====
 Corner          tplh  tphl  Mismatch Far tplh Far tphl Far spread Boost Cin UP Cin DN Restore Cboot
 =============== ===== ===== ======== ======== ======== ========== ===== ====== ====== ======= =====
-typ_1p20V_25C   207.6 200.3 7.3      280.5    264.4    16.1       0.387 5.60   5.60   2033    65.7
-slow_1p08V_125C 318.1 307.2 10.8     388.1    366.5    21.6       0.330 5.38   5.38   3183    66.5
-fast_1p32V_m40C 143.0 138.1 4.9      217.7    207.3    10.5       0.441 5.84   5.85   1321    65.0
+typ_1p20V_25C   207.5 199.9 7.6      274.9    258.9    16.0       0.367 5.60   5.62   2859    70.8
+slow_1p08V_125C 318.2 306.8 11.4     383.7    362.1    21.5       0.320 5.38   5.38   3525    71.9
+fast_1p32V_m40C 142.6 137.6 5.0      211.4    200.9    10.5       0.420 5.86   5.84   1935    69.8
 =============== ===== ===== ======== ======== ======== ========== ===== ====== ====== ======= =====
 
 The typical and slow delays miss their rows (150 ps and 230 ps). Mismatch,
 input capacitance, boost and the bootstrap capacitance meet theirs. The
-far-end spread is 16.1 ps at the typical corner, against 7.3 ps at the pin,
-because the pull-up's output resistance is the higher. The stress bench at
-each corner, supply and load gives the figures below, in V. The largest pair
-names the schematic device and its two nets. The junction column names the
-device, its terminal and body, and the two nets of the junction.
+far-end spread is 16.0 ps at the typical corner, against 7.6 ps at the pin,
+because the pull-up's output resistance is the higher.
 
-=============== ==== ==== ============ ================= ======= ========= ======= ======= =====================
-Corner          VDD  Load Largest pair Device and pair   n9 peak n5 trough n5 - n9 Forward Junction
-=============== ==== ==== ============ ================= ======= ========= ======= ======= =====================
-typ_1p20V_25C   1.08 1fF  1.272        M12 d against upi 1.153   -0.082    -0.698  0.519   M11 db (d over n9)
-typ_1p20V_25C   1.08 1pF  1.428        M3 VDD against n5 1.218   -0.348    -0.375  0.789   M0 sb (VDD over n9)
-typ_1p20V_25C   1.08 2pF  1.468        M3 VDD against n5 1.266   -0.388    -0.277  0.861   M0 sb (VDD over n9)
-typ_1p20V_25C   1.08 3pF  1.482        M3 VDD against n5 1.299   -0.402    -0.216  0.879   M0 sb (VDD over n9)
-typ_1p20V_25C   1.08 4pF  1.490        M3 VDD against n5 1.321   -0.410    -0.171  0.885   M0 sb (VDD over n9)
-typ_1p20V_25C   1.2  1fF  1.420        M12 d against upi 1.278   -0.087    -0.796  0.563   M11 db (d over n9)
-typ_1p20V_25C   1.2  1pF  1.587        M3 VDD against n5 1.350   -0.387    -0.430  0.859   M0 sb (VDD over n9)
-typ_1p20V_25C   1.2  2pF  1.626        M3 VDD against n5 1.407   -0.426    -0.327  0.896   M0 sb (VDD over n9)
-typ_1p20V_25C   1.2  3pF  1.637        M3 VDD against n5 1.445   -0.437    -0.258  0.903   M0 sb (VDD over n9)
-typ_1p20V_25C   1.2  4pF  1.642        M3 VDD against n5 1.471   -0.442    -0.204  0.906   M0 sb (VDD over n9)
-typ_1p20V_25C   1.32 1fF  1.567        M12 d against upi 1.403   -0.097    -0.892  0.608   M11 db (d over n9)
-typ_1p20V_25C   1.32 1pF  1.740        M3 VDD against n5 1.483   -0.420    -0.489  0.895   M0 sb (VDD over n9)
-typ_1p20V_25C   1.32 2pF  1.770        M3 VDD against n5 1.549   -0.450    -0.379  0.911   M0 sb (VDD over n9)
-typ_1p20V_25C   1.32 3pF  1.778        M3 VDD against n5 1.591   -0.458    -0.303  0.915   M0 sb (VDD over n9)
-typ_1p20V_25C   1.32 4pF  1.784        M3 VDD against n5 1.617   -0.464    -0.243  0.917   M0 sb (VDD over n9)
-slow_1p08V_125C 1.08 1fF  1.273        M12 d against upi 1.150   -0.088    -0.794  0.346   M11 db (d over n9)
-slow_1p08V_125C 1.08 1pF  1.408        M3 VDD against n5 1.208   -0.328    -0.409  0.719   M0 sb (VDD over n9)
-slow_1p08V_125C 1.08 2pF  1.430        M3 VDD against n5 1.255   -0.350    -0.323  0.741   M0 sb (VDD over n9)
-slow_1p08V_125C 1.08 3pF  1.437        M3 VDD against n5 1.287   -0.357    -0.266  0.747   M0 sb (VDD over n9)
-slow_1p08V_125C 1.08 4pF  1.441        M3 VDD against n5 1.308   -0.361    -0.223  0.749   M0 sb (VDD over n9)
-slow_1p08V_125C 1.2  1fF  1.421        M12 d against upi 1.275   -0.103    -0.879  0.377   M11 db (d over n9)
-slow_1p08V_125C 1.2  1pF  1.551        M3 VDD against n5 1.338   -0.351    -0.476  0.744   M0 sb (VDD over n9)
-slow_1p08V_125C 1.2  2pF  1.571        M3 VDD against n5 1.396   -0.371    -0.381  0.758   M0 sb (VDD over n9)
-slow_1p08V_125C 1.2  3pF  1.578        M3 VDD against n5 1.430   -0.378    -0.316  0.762   M0 sb (VDD over n9)
-slow_1p08V_125C 1.2  4pF  1.581        M3 VDD against n5 1.447   -0.381    -0.267  0.764   M0 sb (VDD over n9)
-slow_1p08V_125C 1.32 1fF  1.567        M12 d against upi 1.399   -0.117    -0.962  0.405   M11 db (d over n9)
-slow_1p08V_125C 1.32 1pF  1.689        M3 VDD against n5 1.469   -0.369    -0.543  0.761   M0 sb (VDD over n9)
-slow_1p08V_125C 1.32 2pF  1.707        M3 VDD against n5 1.535   -0.387    -0.439  0.770   M0 sb (VDD over n9)
-slow_1p08V_125C 1.32 3pF  1.712        M3 VDD against n5 1.566   -0.392    -0.367  0.774   M0 sb (VDD over n9)
-slow_1p08V_125C 1.32 4pF  1.715        M3 VDD against n5 1.579   -0.395    -0.312  0.787   MNX3 sb (n5 over VSS)
-fast_1p32V_m40C 1.08 1fF  1.266        M12 d against upi 1.156   -0.085    -0.646  0.562   M11 db (d over n9)
-fast_1p32V_m40C 1.08 1pF  1.441        M3 VDD against n5 1.227   -0.361    -0.391  0.791   M0 sb (VDD over n9)
-fast_1p32V_m40C 1.08 2pF  1.482        M3 VDD against n5 1.277   -0.402    -0.295  0.879   M0 sb (VDD over n9)
-fast_1p32V_m40C 1.08 3pF  1.498        M3 VDD against n5 1.311   -0.418    -0.233  0.914   M0 sb (VDD over n9)
-fast_1p32V_m40C 1.08 4pF  1.509        M3 VDD against n5 1.333   -0.429    -0.186  0.929   M0 sb (VDD over n9)
-fast_1p32V_m40C 1.2  1fF  1.412        M12 d against upi 1.282   -0.092    -0.722  0.626   M11 db (d over n9)
-fast_1p32V_m40C 1.2  1pF  1.601        M3 VDD against n5 1.360   -0.401    -0.444  0.872   M0 sb (VDD over n9)
-fast_1p32V_m40C 1.2  2pF  1.649        M3 VDD against n5 1.418   -0.449    -0.342  0.945   M0 sb (VDD over n9)
-fast_1p32V_m40C 1.2  3pF  1.664        M3 VDD against n5 1.457   -0.464    -0.274  0.955   M0 sb (VDD over n9)
-fast_1p32V_m40C 1.2  4pF  1.672        M3 VDD against n5 1.483   -0.472    -0.220  0.959   M0 sb (VDD over n9)
-fast_1p32V_m40C 1.32 1fF  1.556        M12 d against upi 1.406   -0.099    -0.799  0.687   M11 db (d over n9)
-fast_1p32V_m40C 1.32 1pF  1.763        M3 VDD against n5 1.493   -0.443    -0.500  0.939   M0 sb (VDD over n9)
-fast_1p32V_m40C 1.32 2pF  1.804        M3 VDD against n5 1.561   -0.484    -0.392  0.965   M0 sb (VDD over n9)
-fast_1p32V_m40C 1.32 3pF  1.815        M3 VDD against n5 1.604   -0.495    -0.318  0.969   M0 sb (VDD over n9)
-fast_1p32V_m40C 1.32 4pF  1.821        M3 VDD against n5 1.630   -0.501    -0.259  0.971   M0 sb (VDD over n9)
-=============== ==== ==== ============ ================= ======= ========= ======= ======= =====================
+The stress bench at each corner, supply and load gives the figures below,
+in V, with the restore time in ps. The pair and junction columns name the
+schematic device and the two nets (a > b is a junction with a on its p
+side), and the after columns give the input edge before the worst value
+(UPrise1 is the first rise of UP, DNrise1 the end of the power-up clear)
+and the time since its 50 % crossing.
 
-The peak bootstrap voltage is bound by M3, whose drain sits on VDD while its
-body n5 dips, and the limit is 1.65 V between any two terminals of a
-thin-oxide device (SG13G2 Process Specification, sections 2.1 to 2.3, VGS at
-125 C). At 1.32 V every load from 1 pF up is over the limit at every corner,
-up to 1.804 V at the fast corner with 2 pF (n5 at -0.484 V) and 1.821 V with
-4 pF. n9 peaks at 1.630 V at the fast corner, 1.32 V and 4 pF, and stays under
-the 1.65 V stretch row everywhere. n5 - n9 never forward-biases the tub's
-junction (at most -0.171 V). The worst pair, the n5 trough and the largest
-forward bias all come 0.16 to 0.30 ns after UP starts to rise in the first
-set, and the n9 peak comes in the first clear. M0's VDD source is then
-forward-biased against n9 by up to 0.971 V, because n9 is pulled down with
-n5 through Cb. At 1 fF, where the dip is smallest, M11's inner node d
-against n9 binds instead. The junction currents behind these figures are
-not measured yet.
+=============== ==== ==== ===== ========= ============= ======= ========= ======= ======= =========== ============= =======
+Corner          VDD  Load Pair  Device    After         n9 peak n5 trough n5 - n9 Forward Junction    After         Restore
+=============== ==== ==== ===== ========= ============= ======= ========= ======= ======= =========== ============= =======
+typ_1p20V_25C   1.08 1fF  1.272 M12 d-upi DNrise3+124ps 1.143   -0.067    -0.697  0.524   M11 d>n9    DNrise1+124ps 3443
+typ_1p20V_25C   1.08 1pF  1.407 M3 VDD-n5 UPrise1+204ps 1.201   -0.327    -0.415  0.728   M0 VDD>n9   UPrise1+219ps 3434
+typ_1p20V_25C   1.08 2pF  1.458 M3 VDD-n5 UPrise1+208ps 1.245   -0.378    -0.306  0.832   M0 VDD>n9   UPrise1+225ps 3439
+typ_1p20V_25C   1.08 3pF  1.479 M3 VDD-n5 UPrise1+211ps 1.277   -0.399    -0.242  0.864   M0 VDD>n9   UPrise1+227ps 3442
+typ_1p20V_25C   1.08 4pF  1.490 M3 VDD-n5 UPrise1+208ps 1.300   -0.410    -0.195  0.876   M0 VDD>n9   UPrise1+224ps 3443
+typ_1p20V_25C   1.2  1fF  1.420 M12 d-upi DNrise3+103ps 1.267   -0.072    -0.794  0.569   M11 d>n9    DNrise1+104ps 2866
+typ_1p20V_25C   1.2  1pF  1.566 M3 VDD-n5 UPrise1+163ps 1.333   -0.366    -0.466  0.809   M0 VDD>n9   UPrise1+178ps 2858
+typ_1p20V_25C   1.2  2pF  1.620 M3 VDD-n5 UPrise1+167ps 1.385   -0.420    -0.356  0.885   M0 VDD>n9   UPrise1+176ps 2863
+typ_1p20V_25C   1.2  3pF  1.637 M3 VDD-n5 UPrise1+165ps 1.422   -0.437    -0.285  0.897   M0 VDD>n9   UPrise1+175ps 2865
+typ_1p20V_25C   1.2  4pF  1.644 M3 VDD-n5 UPrise1+164ps 1.447   -0.444    -0.231  0.902   M0 VDD>n9   UPrise1+176ps 2866
+typ_1p20V_25C   1.32 1fF  1.567 M12 d-upi DNrise3+92ps  1.391   -0.076    -0.890  0.615   M11 d>n9    DNrise1+89ps  2484
+typ_1p20V_25C   1.32 1pF  1.723 M3 VDD-n5 UPrise1+140ps 1.465   -0.403    -0.523  0.873   M0 VDD>n9   UPrise1+149ps 2478
+typ_1p20V_25C   1.32 2pF  1.768 M3 VDD-n5 UPrise1+137ps 1.525   -0.448    -0.409  0.907   M0 VDD>n9   UPrise1+145ps 2482
+typ_1p20V_25C   1.32 3pF  1.781 M3 VDD-n5 UPrise1+137ps 1.566   -0.461    -0.332  0.913   M0 VDD>n9   UPrise1+145ps 2484
+typ_1p20V_25C   1.32 4pF  1.787 M3 VDD-n5 UPrise1+135ps 1.592   -0.467    -0.271  0.916   M0 VDD>n9   UPrise1+145ps 2485
+slow_1p08V_125C 1.08 1fF  1.273 M12 d-upi DNrise3+152ps 1.141   -0.065    -0.817  0.353   M11 d>n9    DNrise1+152ps 3531
+slow_1p08V_125C 1.08 1pF  1.400 M3 VDD-n5 UPrise1+246ps 1.193   -0.320    -0.437  0.696   M0 VDD>n9   UPrise1+265ps 3525
+slow_1p08V_125C 1.08 2pF  1.434 M3 VDD-n5 UPrise1+243ps 1.238   -0.354    -0.347  0.734   M0 VDD>n9   UPrise1+261ps 3761
+slow_1p08V_125C 1.08 3pF  1.443 M3 VDD-n5 UPrise1+243ps 1.270   -0.363    -0.288  0.742   M0 VDD>n9   UPrise1+261ps 3986
+slow_1p08V_125C 1.08 4pF  1.448 M3 VDD-n5 UPrise1+242ps 1.292   -0.368    -0.244  0.746   M0 VDD>n9   UPrise1+262ps 4142
+slow_1p08V_125C 1.2  1fF  1.421 M12 d-upi DNrise3+124ps 1.266   -0.077    -0.902  0.384   M11 d>n9    DNrise1+124ps 2919
+slow_1p08V_125C 1.2  1pF  1.548 M3 VDD-n5 UPrise1+197ps 1.325   -0.348    -0.504  0.733   M0 VDD>n9   UPrise1+210ps 2924
+slow_1p08V_125C 1.2  2pF  1.575 M3 VDD-n5 UPrise1+192ps 1.378   -0.375    -0.406  0.754   M0 VDD>n9   UPrise1+206ps 3199
+slow_1p08V_125C 1.2  3pF  1.583 M3 VDD-n5 UPrise1+192ps 1.413   -0.383    -0.341  0.760   M0 VDD>n9   UPrise1+208ps 3373
+slow_1p08V_125C 1.2  4pF  1.587 M3 VDD-n5 UPrise1+192ps 1.432   -0.387    -0.291  0.763   M0 VDD>n9   UPrise1+212ps 3498
+slow_1p08V_125C 1.32 1fF  1.568 M12 d-upi DNrise3+108ps 1.390   -0.089    -0.986  0.414   M11 d>n9    DNrise1+108ps 2502
+slow_1p08V_125C 1.32 1pF  1.688 M3 VDD-n5 UPrise1+164ps 1.457   -0.368    -0.572  0.754   M0 VDD>n9   UPrise1+174ps 2576
+slow_1p08V_125C 1.32 2pF  1.710 M3 VDD-n5 UPrise1+161ps 1.518   -0.390    -0.467  0.768   M0 VDD>n9   UPrise1+172ps 2810
+slow_1p08V_125C 1.32 3pF  1.717 M3 VDD-n5 UPrise1+160ps 1.551   -0.397    -0.394  0.773   M0 VDD>n9   UPrise1+177ps 2953
+slow_1p08V_125C 1.32 4pF  1.720 M3 VDD-n5 UPrise1+158ps 1.565   -0.400    -0.339  0.784   MNX3 n5>VSS DNfall1+210ps 3060
+fast_1p32V_m40C 1.08 1fF  1.265 M12 d-upi DNrise3+102ps 1.146   -0.072    -0.644  0.568   M11 d>n9    DNrise1+100ps 2624
+fast_1p32V_m40C 1.08 1pF  1.421 M3 VDD-n5 UPrise1+164ps 1.211   -0.341    -0.428  0.734   M0 VDD>n9   UPrise1+178ps 2619
+fast_1p32V_m40C 1.08 2pF  1.470 M3 VDD-n5 UPrise1+170ps 1.257   -0.390    -0.326  0.838   M0 VDD>n9   UPrise1+184ps 2623
+fast_1p32V_m40C 1.08 3pF  1.491 M3 VDD-n5 UPrise1+170ps 1.290   -0.411    -0.262  0.884   M0 VDD>n9   UPrise1+187ps 2624
+fast_1p32V_m40C 1.08 4pF  1.504 M3 VDD-n5 UPrise1+172ps 1.312   -0.424    -0.213  0.909   M0 VDD>n9   UPrise1+187ps 2625
+fast_1p32V_m40C 1.2  1fF  1.413 M12 d-upi DNrise3+87ps  1.271   -0.077    -0.720  0.633   M11 d>n9    DNrise1+87ps  2216
+fast_1p32V_m40C 1.2  1pF  1.581 M3 VDD-n5 UPrise1+134ps 1.344   -0.381    -0.482  0.815   M0 VDD>n9   UPrise1+146ps 2211
+fast_1p32V_m40C 1.2  2pF  1.636 M3 VDD-n5 UPrise1+139ps 1.397   -0.436    -0.372  0.922   M0 VDD>n9   UPrise1+148ps 2214
+fast_1p32V_m40C 1.2  3pF  1.659 M3 VDD-n5 UPrise1+139ps 1.434   -0.459    -0.303  0.947   M0 VDD>n9   UPrise1+147ps 2216
+fast_1p32V_m40C 1.2  4pF  1.671 M3 VDD-n5 UPrise1+139ps 1.459   -0.471    -0.248  0.954   M0 VDD>n9   UPrise1+146ps 2217
+fast_1p32V_m40C 1.32 1fF  1.558 M12 d-upi DNrise3+78ps  1.395   -0.082    -0.797  0.696   M11 d>n9    DNrise1+75ps  1939
+fast_1p32V_m40C 1.32 1pF  1.740 M3 VDD-n5 UPrise1+114ps 1.476   -0.420    -0.537  0.895   M0 VDD>n9   UPrise1+124ps 1935
+fast_1p32V_m40C 1.32 2pF  1.797 M3 VDD-n5 UPrise1+116ps 1.537   -0.477    -0.423  0.959   M0 VDD>n9   UPrise1+121ps 1938
+fast_1p32V_m40C 1.32 3pF  1.814 M3 VDD-n5 UPrise1+115ps 1.578   -0.494    -0.348  0.966   M0 VDD>n9   UPrise1+120ps 1939
+fast_1p32V_m40C 1.32 4pF  1.822 M3 VDD-n5 UPrise1+114ps 1.606   -0.502    -0.289  0.969   M0 VDD>n9   UPrise1+120ps 1940
+=============== ==== ==== ===== ========= ============= ======= ========= ======= ======= =========== ============= =======
+
+The peak bootstrap voltage is bound by M3, whose VDD terminal stays at VDD
+while its body n5 dips, and the limit is 1.65 V between any two terminals of
+a thin-oxide device (SG13G2 Process Specification, sections 2.1 to 2.3, VGS
+at 125 C). At 1.32 V every load from 1 pF up is over the limit at every
+corner, up to 1.797 V at the fast corner with 2 pF (n5 at -0.477 V) and
+1.822 V with 4 pF. At 1.2 V the fast corner passes 1.65 V from 3 pF up.
+From 1 pF up, the worst pair and the n5 trough come 114 to 246 ps after UP
+first rises, and n9 peaks 111 to 299 ps after DN first falls. The waves of
+the fast corner at 1.32 V and 2 pF, run again with the deck of run Q, show
+why. At the trough UP has turned M8 on, which joins n9 (0.38 V) to Y while
+Y is still at 0.10 V, and n9 takes n5 down to -0.478 V through Cb and the
+tub's junction. M0's VDD source is then forward-biased against n9 by up to
+0.969 V. At the peak DN has turned M7 on, which joins n5 to the high Y, and
+n5 (0.70 V) lifts n9 to 1.539 V. n9 peaks at 1.606 V at most (fast corner,
+1.32 V, 4 pF) and stays under the 1.65 V stretch row everywhere. n5 - n9
+never forward-biases the tub's junction (at most -0.195 V). At 1 fF, where
+n5 hardly dips, M12 binds at the end of a clear, and M11's inner node d
+against n9 at the end of the power-up clear, an edge that follows the
+clear's operating point rather than t_rest in the held state. The junction
+currents behind these figures are not measured yet.
 
 1.8 Bootstrap capacitance and the cut fault
 -------------------------------------------
 
 The fault driver_cap_cut (``tests/faults/driver_cap_cut.patch``) ties Cb's
 gate to n5 in the schematic and the generator of a copy, which keeps LVS
-clean. In run O the clean driver gave 65.7 fF between n5 and n9 at the
-typical corner and the faulted copy 39.6 fF, so the row driver_cboot in
-``signoff/sg13dp.toml`` takes the half-way figure, 52.7 fF, as its minimum,
+clean. In run Q the clean driver gave 70.8 fF between n5 and n9 at the
+typical corner and the faulted copy 44.7 fF, so the row driver_cboot in
+``signoff/sg13dp.toml`` takes the half-way figure, 57.7 fF, as its minimum,
 and the faults check fails the copy on it. This minimum follows the
 starting widths and is to be set again once the driver is sized.
 
 The boost alone would not have caught the fault. The driver bench on the
-faulted copy (run O-cut, ``signoff sim`` of the driver bench at commit
-08fc7d1 with the patch applied) gave the figures below, beside those of the
-clean driver in run O. The tub's junction between n5 and n9 keeps most of
+faulted copy (run Q-cut, ``signoff sim`` of the driver bench at commit
+1aa70b3 with the patch applied) gave the figures below, beside those of the
+clean driver in run Q. The tub's junction between n5 and n9 keeps most of
 the dip with Cb cut.
 
 =============== =============== ============= ============== ============
 Corner          Boost, clean    Boost, cut    Cboot, clean   Cboot, cut
 =============== =============== ============= ============== ============
-typ_1p20V_25C   0.387           0.295         65.7           39.6
-slow_1p08V_125C 0.330           0.258         66.5           41.8
-fast_1p32V_m40C 0.441           0.333         65.0           37.6
+typ_1p20V_25C   0.367           0.287         70.8           44.7
+slow_1p08V_125C 0.320           0.257         71.9           47.2
+fast_1p32V_m40C 0.420           0.323         69.8           42.4
 =============== =============== ============= ============== ============
 
-Every cut figure of the boost is over the 0.2 V row, and the delays moved by
-under 1 ps.
+Every cut figure of the boost is over the 0.2 V row. The delays at the pin
+moved by under 1 ps, and those at the far end of the bus line by under
+1.5 ps.
 
 1.9 Cross-checks
 ----------------
 
 The benches are held against figures made another way by
 ``tests/test_benches.py`` on every test run. The results below are those of
-the runs made while writing it at commit 08fc7d1.
+runs made at commit 1aa70b3 with the test's own decks and code.
 
 ============================ =========================== ================= ================
 Figure                       Second figure               Bench             Other
 ============================ =========================== ================= ================
-tplh, typical, 1 pF          hand-written deck on the    207.6 ps          207.4 ps
+tplh, typical, 1 pF          hand-written deck on the    207.5 ps          207.5 ps
                              extracted driver with the
                              isolbox inside it
-boost, typical, 1 pF         the same deck               0.387 V           0.390 V
-Cboot, typical               Cb's oxide, 4 x 1 x 0.5 um  65.7 fF           61.5 fF
+tphl, typical, 1 pF          the same deck               199.9 ps          199.8 ps
+boost, typical, 1 pF         the same deck               0.367 V           0.367 V
+Cin UP, typical              the same deck, UP's charge  5.60 fF           5.62 fF
+                             on its rising edge
+Cboot, typical               Cb's oxide, 4 x 1 x 0.5 um  70.8 fF           66.6 fF
                              at 2.2404 nm (30.8 fF),
                              and the isolbox's area and
-                             sidewall at 1.2 V (30.7 fF)
+                             sidewall at 1.2 V (35.7 fF)
 Cboot, clean minus cut       Cb's oxide                  24.7 fF           30.8 fF
 stress finder                two kit devices whose       1.7 V, PMOS gate  the same
                              terminals are all driven,   against drain at
@@ -403,14 +435,15 @@ stress finder                two kit devices whose       1.7 V, PMOS gate  the s
                                                          5 ns
 ============================ =========================== ================= ================
 
-The test allows 2 ps on tplh, against the 7 ps that separate tplh from
-tphl, and 5 mV on the boost. It holds the clean bootstrap capacitance within
-0.9 to 1.2 of the hand figure and the share of Cb within 0.7 to 1.05 of its
-oxide figure, because the channel charge lies below the oxide and the pass
-devices' junctions and the wiring add a few fF. The test cuts Cb by moving
-the gates of its four fingers to n5 in a copy of the extracted netlist,
-which keeps the clean layout's wiring, so its cut figure (41.0 fF) is not
-that of the faulted layout (39.6 fF).
+The test allows 2 ps on tplh and tphl, against the 7.6 ps that separate
+them, 5 mV on the boost and 3 % on the input capacitance. It holds the clean
+bootstrap capacitance within 0.9 to 1.2 of the hand figure and the share of
+Cb within 0.7 to 1.05 of its oxide figure, because the channel charge lies
+below the oxide and the pass devices' junctions and the wiring add a few fF.
+The test cuts Cb by moving the gates of its four fingers to n5 in a copy of
+the extracted netlist, which keeps the clean layout's wiring, so its cut
+figure (46.1 fF) is not that of the faulted layout (44.7 fF). The far-end
+line is not checked against a second figure.
 
 ==================================
 2. Rules for the benches and slice
@@ -426,9 +459,10 @@ until its bench runs.
 
 A strobe is a pulse on EN. SB may change only while EN is low, and EN stays
 low for at least t_rest before each strobe, so that Cb is restored to VDD.
-At the starting widths the driver bench restores Cb in 3.18 ns at the slow
-corner with 1 pF on Y, and t_rest is set to 3.5 ns (section 1.6). The
-restore time at the largest load on the resistive bus is not measured yet.
+At the starting widths t_rest is 5 ns (section 1.6), set from the restore
+times of the driver and stress benches at every corner and load up to 4 pF
+with a lumped load. The restore time on the resistive bus and at the least
+strobe t_en is not measured yet.
 EN also stays high for at least t_en, the least strobe width after which Y
 has taken the sum bit and the keeper holds it. Both times are taken at the
 slow corner, at the largest load allowed on Y, with the specification's

@@ -181,6 +181,13 @@ def test_with_probes_refuses_a_driver_without_its_labels():
         benches.with_probes(CASE.replace("sg13dp_jdriver", "other"))
 
 
+def test_with_probes_refuses_ports_on_two_lines_and_resistive_nets():
+    with pytest.raises(CharError, match="second line"):
+        benches.with_probes(CASE.replace("UP DN Y VDD VSS", "UP DN Y\n+ VDD VSS"))
+    with pytest.raises(CharError, match="n9__1"):
+        benches.with_probes(CASE.replace("C1 n5 VSS 1f", "R1 n9 n9__1 10\nC1 n9__1 VSS 1f"))
+
+
 def test_figures_are_read_once_each():
     assert benches.figures("a_ps = 1.5e+02\nb_v = 3\n", ["a_ps", "b_v"]) == {"a_ps": 150.0, "b_v": 3.0}
     for log, message in (("a_ps = 1\na_ps = 2\n", "2 times"), ("", "0 times"),

@@ -232,7 +232,7 @@ def restore(waves, node, vdd, windows):
     that ends outside the band raises, since Cb was not restored within it.
     """
     time = waves["time"]
-    across = stress._difference(waves, node("n9"), node("n5"), len(time))
+    across = stress.difference(waves, node("n9"), node("n5"), len(time))
     band = RESTORE_BAND * vdd
     longest = 0.0
     for start, end in windows:

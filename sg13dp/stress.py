@@ -106,7 +106,7 @@ def _wave(waves, node):
         raise CharError(f"the raw file has no vector {node}") from None
 
 
-def _difference(waves, high, low, count):
+def difference(waves, high, low, count):
     one, two = _wave(waves, high), _wave(waves, low)
     if one is None and two is None:
         return [0.0] * count
@@ -134,7 +134,7 @@ def pair_stress(devices, waves, node):
             nets = [device.nets[TERMINALS.index(letter)] for letter in pair]
             if nets[0] == nets[1]:
                 continue
-            values = [abs(v) for v in _difference(waves, node(nets[0]), node(nets[1]), len(time))]
+            values = [abs(v) for v in difference(waves, node(nets[0]), node(nets[1]), len(time))]
             value, index = _largest(values)
             if worst is None or value > worst.value:
                 worst = Extreme(value, device.name, f"{nets[0]} against {nets[1]}", time[index])
@@ -161,7 +161,7 @@ def forward(junctions, waves, node):
     time = waves["time"]
     worst = None
     for junction in junctions:
-        values = _difference(waves, node(junction.p), node(junction.n), len(time))
+        values = difference(waves, node(junction.p), node(junction.n), len(time))
         value, index = _largest(values)
         if worst is None or value > worst.value:
             worst = Extreme(value, junction.name, f"{junction.p} over {junction.n}", time[index])

@@ -39,6 +39,12 @@ and `verilog/`, and no other step writes into the committed view folders.
 `make comparison RUN="..."` writes `doc/comparison.rst` from the built Liberty
 and the kit's, naming the run given.
 
+The driver's benches in `benches/` run inside signoff's spec check. While
+designing, `signoff sim signoff/sg13dp.toml driver` (or `stress`) prints
+what one bench measures, and `build/venv/bin/python -m sg13dp.benches tables
+build/signoff/sg13dp/spec` writes the datasheet's tables of the driver from
+the last signoff run.
+
 The build also places and routes `block/`, the slice's row-cell logic with
 kit cells standing in for the cells not drawn yet, through
 OpenROAD-flow-scripts on the kit's ihp-sg13g2 platform (`make block`, into

@@ -28,7 +28,7 @@ CELL = "sg13dp_jdriver"
 PROBES = ("n5", "n9")
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / f"{CELL}.spice"
-TIMEOUT_S = 1800
+TIMEOUT_S = 1800                      # a guard against a hung run only
 PROBLEM = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                      r"singular matrix|undefined parameter|unable to open|"
                      r"too (few|many) parameters|could not find|unknown subckt", re.I | re.M)

@@ -6,13 +6,19 @@ import re
 import shutil
 import string
 import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 PROBLEM = re.compile(r"error|failed|too small|aborted|not found|unknown|undefined|"
                      r"could not|no such", re.I)
-TIMEOUT_S = 120
+# Runs share the cores that this process may use, one ngspice each, so a
+# run's time does not depend on how many the tests start together. The
+# time-out only guards against a hung run.
+SLOTS = threading.BoundedSemaphore(max(1, len(os.sched_getaffinity(0))))
+TIMEOUT_S = 1800
 RAMP_PER_SLEW = 1 / 0.6          # 0 to 100 % ramp per 20 to 80 % slew
 
 
@@ -51,7 +57,7 @@ def kit_models():
 
 
 def simulate(folder, deck, netlist, runs, root):
-    """Every run of deck, side by side with one thread each.
+    """Every run of deck, as many at a time as this process has cores, one thread each.
 
     runs maps a run's name to the values that fill the deck's template,
     besides models and netlist. Returns {run: {measure: value}}.
@@ -68,22 +74,27 @@ def simulate(folder, deck, netlist, runs, root):
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
 
     template = string.Template(open(deck).read())
-    processes = {}
+    paths = {}
     for run, fields in runs.items():
-        path = os.path.join(folder, f"{run}.sp")
-        with open(path, "w") as handle:
+        paths[run] = os.path.join(folder, f"{run}.sp")
+        with open(paths[run], "w") as handle:
             handle.write(template.substitute(models=models, netlist=netlist, **fields))
-        with open(os.path.join(folder, f"{run}.log"), "w") as log:
-            processes[run] = subprocess.Popen(["ngspice", "-b", path], cwd=folder, env=environment,
-                                              stdout=log, stderr=subprocess.STDOUT)
-    for run, process in processes.items():
-        try:
-            process.wait(timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            process.kill()
-            raise AssertionError(f"ngspice {run} run took more than {TIMEOUT_S} s") from None
+
+    def one(run):
+        with SLOTS, open(os.path.join(folder, f"{run}.log"), "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", paths[run]], cwd=folder, env=environment,
+                                       stdout=log, stderr=subprocess.STDOUT)
+            try:
+                process.wait(timeout=TIMEOUT_S)
+            except subprocess.TimeoutExpired:
+                process.kill()
+                raise AssertionError(f"ngspice {run} run hung for {TIMEOUT_S} s") from None
         if process.returncode != 0:
             raise AssertionError(f"ngspice {run} run ended with code {process.returncode}")
+
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        for done in [pool.submit(one, run) for run in runs]:
+            done.result()
 
     names = measure_names(deck)
     figures = {}

@@ -239,9 +239,10 @@ ring is 1.25 um wide, so the opening inside the ring is passed as drawn
 (14.14 um x 2.66 um, aw and pw). The n9 NWell spans M0 and the right region
 as well as the tub, and the extracted netlist has no well diode, so the
 junction of n9 to the substrate (ab and pb) takes the whole n9 NWell box
-(34.17 um x 5.76 um), with the tub's nBuLay under the opening. At 1.2 V of
-reverse bias this gives 35.7 fF between n5 and n9 and about 39 fF from n9
-to the substrate.
+(34.17 um x 5.76 um), with the tub's nBuLay under the opening. An ngspice
+AC run of the isolbox alone at these sizes, typical corner, gave 35.7 fF
+between n5 and n9 at 1.2 V of reverse bias and 39.4 fF from n9 to the
+substrate.
 
 UP and DN are driven by 100 ps ramps from 0 to VDD. Every edge of the delay
 and stress benches starts after exactly t_rest = 5 ns in the held state (UP

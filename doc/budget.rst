@@ -35,8 +35,9 @@ The runs below are whole ``.ci/run`` calls on a fresh clone of main with an
 empty HOME, on the 8-core development machine on 2026-12-19 and 20. Runs
 A to F built sg13dp_xor2_1 alone, run H built sg13dp_xnor2_1 and
 sg13dp_fa_1 as well, run I all five row cells, and runs J, K and N the five
-row cells and the J-driver, drawn but without Liberty or benches. Run N has
-the characteriser of section 1.3. Runs A to C came before the characteriser,
+row cells and the J-driver, drawn but without Liberty or benches, and run
+R2 the same with the driver's benches. Runs N and R2 have the characteriser
+of section 1.3. Runs A to C came before the characteriser,
 so the liberty and arcs checks ended at once. Runs A and B had no
 ``../shared/lock`` beside the clone, so their lock check had nothing to
 compare. Runs C to N had a copy of it, as CI has, and ran with CI=true and no
@@ -56,6 +57,7 @@ I    ac36c0a              2 (0, 1)  1,522 s      119.5 s          295 tests, 58.
 J    aeb375c              2 (0, 1)  1,183 s      178.9 s          333 tests, 51.2 s
 K    18c8b7e              2 (0, 1)  994 s        152.1 s          346 tests, 58.2 s
 N    6657732              2 (0, 1)  880 s        157.6 s          1,527 tests, 256.9 s
+R2   db0de0b              2 (0, 1)  1,184 s      455.6 s          1,585 tests, 317.8 s
 ==== ==================== ========= ============ ================ ==============
 
 In run B the signoff run spent 20 s in DRC, 21 s in the logic check and 23 s
@@ -99,6 +101,19 @@ of which the new cross-checks take most: the off-grid cross-check runs 60
 ngspice decks and the full adder's cross-check 15 runs with the other
 output at five loads. Seventeen of its cases are listed misses that fail as
 expected.
+
+Run R2 adds the driver's benches and the fault copy of driver_cap_cut. It ran
+on a clone with no ``../shared`` beside it, so its lock check had nothing to
+compare. Its characterisation took 334 s of wall time and 640 CPU-s of
+ngspice time, the block flow 58 s and pytest 318 s. The signoff run took
+456 s, of which the spec check, which now runs the driver's 48 bench runs,
+took 399 s, the arcs check 289 s, the logic check 176 s and the faults
+check with both fault copies 56 s, side by side. Every check passed but the
+spec rows on the open list. The run before it, R at commit 634b2d8, failed
+in 56 cases of the full adder's cross-check, whose ngspice runs all started
+at once and met a 120 s time-out on two cores. Since db0de0b the cross-check
+runs share the test process's cores and the time-out only guards against a
+hung run.
 
 1.3 Characterisation
 --------------------

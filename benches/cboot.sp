@@ -3,8 +3,8 @@
 * cboot.sp  J-driver bootstrap capacitance bench
 * ------------------------------------------------------------------------
 * Run by sg13dp.benches, which includes the corner's header and the
-* extracted driver with n5 and n9 brought out as ports, and sets tub_w and
-* tub_l. An AC current into n5, then into n9, gives the two-node impedance
+* extracted driver with n5 and n9 brought out as ports, and sets the
+* isolbox's sizes. An AC current into n5, then into n9, gives the two-node impedance
 * matrix, whose inverse holds -j w C between the two nodes.
 
 * ========================================================================

@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------
 * Run by sg13dp.benches, which includes the corner's header and the
 * extracted driver with its labelled nets n5 and n9 brought out as ports,
-* and sets cload, tub_w and tub_l. Every edge starts after exactly trest in
+* and sets cload and the isolbox's sizes. Every edge starts after exactly trest in
 * the held state (UP low, DN high).
 
 .param trest=5n tpulse=2n tramp=100p

@@ -3,8 +3,8 @@
 * stress.sp  J-driver oxide and junction stress bench
 * ------------------------------------------------------------------------
 * Run by sg13dp.benches, which includes the corner's header and the
-* extracted driver with n5 and n9 brought out as ports, sets cload, tub_w
-* and tub_l, and reads the raw file for the extremes. Y is set and cleared
+* extracted driver with n5 and n9 brought out as ports, sets cload and the
+* isolbox's sizes, and reads the raw file for the extremes. Y is set and cleared
 * from both of its values: set, set again, clear and clear again, each
 * after trest in the held state (UP low, DN high).
 

@@ -22,7 +22,7 @@ from pathlib import Path
 
 from sg13dp import stress
 from sg13dp.char import CharError
-from sg13dp.char.measure import read_raw
+from sg13dp.char.measure import crossings, read_raw
 
 CELL = "sg13dp_jdriver"
 PROBES = ("n5", "n9")
@@ -256,19 +256,14 @@ def edges(waves, node, vdd):
     """[(time, name)] of every 50 % crossing of UP and DN, in time order."""
     time, found = waves["time"], []
     for pin in ("UP", "DN"):
-        wave, count = waves[node(pin)], {"rise": 0, "fall": 0}
-        for i in range(1, len(time)):
-            if (wave[i - 1] - vdd / 2) * (wave[i] - vdd / 2) < 0 or wave[i] == vdd / 2 != wave[i - 1]:
-                sense = "rise" if wave[i] > wave[i - 1] else "fall"
-                count[sense] += 1
-                share = (vdd / 2 - wave[i - 1]) / (wave[i] - wave[i - 1])
-                found.append((time[i - 1] + share * (time[i] - time[i - 1]), f"{pin} {sense} {count[sense]}"))
+        for sense in ("rise", "fall"):
+            moments = crossings(time, waves[node(pin)], vdd / 2, sense, time[0], time[-1])
+            found += [(at, f"{pin} {sense} {count}") for count, at in enumerate(moments, 1)]
     return sorted(found)
 
 
-def stress_figures(deck, raw, netlist_text, vdd, instance="xdut"):
-    """Stress figures of one driver and where each binds."""
-    waves = read_raw(raw)
+def stress_figures(deck, waves, netlist_text, vdd, instance="xdut"):
+    """Stress figures of one driver and where each binds, from the raw file's waves."""
     node = node_map(deck, waves, instance)
     extracted = stress.devices(netlist_text, CELL)
     named = stress.names(extracted, stress.devices(SCHEMATIC.read_text(), CELL))
@@ -332,7 +327,7 @@ def run_deck(name, folder, netlist, header, load=None, template=None):
         values["restore_ps"] = restore(waves, node_map(deck, waves, "xdut"), vdd, _held_windows(log)) * 1e12
     if name == "stress":
         moved(values)
-        more, notes = stress_figures(deck, raw, probed, vdd)
+        more, notes = stress_figures(deck, waves, probed, vdd)
         values |= more
     raw.unlink(missing_ok=True)
     return values, notes

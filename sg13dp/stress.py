@@ -122,22 +122,29 @@ def _largest(values):
     return values[index], index
 
 
+def _worst(candidates, waves, node):
+    """Extreme of the largest value over (where, what, high net, low net, magnitude)."""
+    time, worst = waves["time"], None
+    for where, what, high, low, magnitude in candidates:
+        values = difference(waves, node(high), node(low), len(time))
+        value, index = _largest([abs(v) for v in values] if magnitude else values)
+        if worst is None or value > worst.value:
+            worst = Extreme(value, where, what, time[index])
+    return worst
+
+
 def pair_stress(devices, waves, node):
     """Largest |V| between two terminals of any device.
 
     node maps a net to its vector in waves, or to None for ground.
     """
-    time = waves["time"]
-    worst = None
+    candidates = []
     for device in devices:
         for pair in PAIRS:
-            nets = [device.nets[TERMINALS.index(letter)] for letter in pair]
-            if nets[0] == nets[1]:
-                continue
-            values = [abs(v) for v in difference(waves, node(nets[0]), node(nets[1]), len(time))]
-            value, index = _largest(values)
-            if worst is None or value > worst.value:
-                worst = Extreme(value, device.name, f"{nets[0]} against {nets[1]}", time[index])
+            one, two = (device.nets[TERMINALS.index(letter)] for letter in pair)
+            if one != two:
+                candidates.append((device.name, f"{one} against {two}", one, two, True))
+    worst = _worst(candidates, waves, node)
     if worst is None:
         raise CharError("no device has two terminals on different nets")
     return worst
@@ -158,13 +165,8 @@ def junctions(devices, wells):
 
 def forward(junctions, waves, node):
     """Largest forward bias, p side above n side, of any junction."""
-    time = waves["time"]
-    worst = None
-    for junction in junctions:
-        values = difference(waves, node(junction.p), node(junction.n), len(time))
-        value, index = _largest(values)
-        if worst is None or value > worst.value:
-            worst = Extreme(value, junction.name, f"{junction.p} over {junction.n}", time[index])
+    worst = _worst([(junction.name, f"{junction.p} over {junction.n}", junction.p, junction.n, False)
+                    for junction in junctions], waves, node)
     if worst is None:
         raise CharError("no junction to judge")
     return worst

@@ -95,7 +95,8 @@ def test_a_value_just_past_the_limit_is_reported_past_it(tmp_path):
              "v(n5)": [0.0] * 4, "v(n9)": [1.2] * 4, "v(xdut.upi)": [0.0, 1.2, 1.2, 0.0],
              "v(xdut.a)": [0.0] * 4, "v(xdut.n1)": [0.0] * 4}
     deck = "* case\nxdut up dn y vdd 0 n5 n9 sg13dp_jdriver\n"
-    values, where = benches.stress_figures(deck, _raw(tmp_path / "case.raw", waves), CASE, 1.2)
+    values, where = benches.stress_figures(deck, benches.read_raw(_raw(tmp_path / "case.raw", waves)),
+                                           CASE, 1.2)
     assert float(f"{values['vmax_v']:.6g}") > LIMIT_V
     assert (where["vmax_v"]["schematic"], where["vmax_v"]["what"]) == ("M0", "Y against n1")
     assert (where["vmax_v"]["edge"], where["vmax_v"]["after_ns"]) == ("UP rise 1", 1.5)
@@ -135,12 +136,12 @@ def test_a_missing_vector_fails():
 def test_a_missing_or_garbled_raw_file_fails(tmp_path):
     deck = "* case\nxdut up dn y vdd 0 n5 n9 sg13dp_jdriver\n"
     with pytest.raises(CharError, match="cannot read"):
-        benches.stress_figures(deck, tmp_path / "none.raw", CASE, 1.2)
+        benches.stress_figures(deck, benches.read_raw(tmp_path / "none.raw"), CASE, 1.2)
     garbled = tmp_path / "garbled.raw"
     garbled.write_bytes(b"Title: x\nFlags: real\nNo. Variables: 2\nNo. Points: 9\nVariables:\n"
                         b"\t0\ttime\ttime\n\t1\tv(y)\tvoltage\nBinary:\n" + b"\x00" * 40)
     with pytest.raises(CharError, match="holds 40 bytes"):
-        benches.stress_figures(deck, garbled, CASE, 1.2)
+        benches.stress_figures(deck, benches.read_raw(garbled), CASE, 1.2)
 
 
 # ========================================================================

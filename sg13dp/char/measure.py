@@ -135,7 +135,7 @@ def _parabola(time, wave, index, level):
     return (low + high) / 2
 
 
-def _crossings(time, wave, level, direction, after, before, curved=False):
+def crossings(time, wave, level, direction, after, before, curved=False):
     """Times at which wave crosses level in the direction, from after to before."""
     start = max(1, bisect.bisect_left(time, after))
     for index in range(start, len(time)):
@@ -154,7 +154,7 @@ def _crossings(time, wave, level, direction, after, before, curved=False):
 
 
 def _first(time, wave, level, direction, after, what, curved=False):
-    for at in _crossings(time, wave, level, direction, after, time[-1], curved):
+    for at in crossings(time, wave, level, direction, after, time[-1], curved):
         return at
     raise CharError(f"{what} never crosses {level:g} V ({direction}) after {after:.6g} s")
 
@@ -204,7 +204,7 @@ def evaluate(measure, waves):
                       vector in measure.curved)
     if measure.kind == "last":
         vector, level, after, before = args
-        found = list(_crossings(time, wave(vector), level, "cross", after, before,
+        found = list(crossings(time, wave(vector), level, "cross", after, before,
                                 vector in measure.curved))
         if not found:
             raise CharError(f"{vector} of {what} never crosses {level:g} V between "

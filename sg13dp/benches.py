@@ -227,12 +227,13 @@ def node_map(deck, waves, instance):
 def restore(waves, node, vdd, windows):
     """Longest time, over the held windows, until Cb is back within the band of VDD.
 
-    windows holds (start, end) of held states. The time is taken where the
-    voltage across Cb last enters the band, between solver points. A window
-    that ends outside the band raises, since Cb was not restored within it.
+    windows holds (start, end) of held states. The time is taken on the
+    voltage across Cb, from its gate cbg to n5, which trails n9 behind Rb,
+    where it last enters the band, between solver points. A window that
+    ends outside the band raises, since Cb was not restored within it.
     """
     time = waves["time"]
-    across = stress.difference(waves, node("n9"), node("n5"), len(time))
+    across = stress.difference(waves, node("cbg"), node("n5"), len(time))
     band = RESTORE_BAND * vdd
     longest = 0.0
     for start, end in windows:
@@ -270,10 +271,11 @@ def stress_figures(deck, waves, netlist_text, vdd, instance="xdut"):
     pair = stress.pair_stress(extracted, waves, node)
     bias = stress.forward(stress.junctions(extracted, WELLS), waves, node)
     high = stress.peak(waves, node("n9"))
+    gate = stress.peak(waves, node("cbg"))
     low = stress.peak(waves, node("n5"), lowest=True)
     tub = stress.forward([WELLS[0]], waves, node)
-    values = {"vmax_v": pair.value, "n9_peak_v": high.value, "n5_trough_v": low.value,
-              "n5_n9_v": tub.value, "forward_v": bias.value}
+    values = {"vmax_v": pair.value, "n9_peak_v": high.value, "cbg_peak_v": gate.value,
+              "n5_trough_v": low.value, "n5_n9_v": tub.value, "forward_v": bias.value}
     moments = edges(waves, node, vdd)
 
     def label(extreme):
@@ -282,7 +284,8 @@ def stress_figures(deck, waves, netlist_text, vdd, instance="xdut"):
         return {"device": extreme.where, "schematic": named.get(extreme.where, ""),
                 "what": extreme.what, "time_ns": round(extreme.time * 1e9, 4),
                 "edge": edge, "after_ns": round(since * 1e9, 4), "value": round(extreme.value, 5)}
-    where = {"vmax_v": label(pair), "n9_peak_v": label(high), "n5_trough_v": label(low),
+    where = {"vmax_v": label(pair), "n9_peak_v": label(high), "cbg_peak_v": label(gate),
+             "n5_trough_v": label(low),
              "n5_n9_v": label(tub), "forward_v": label(bias)}
     return values, where
 
@@ -388,7 +391,7 @@ def tables(folder):
     rows = [[r["corner"], *(f.format(r["values"][k]) for f, k in zip(formats, keys))] for r in driver]
     stress_runs = sorted(_records(folder, "stress"), key=lambda r: (
         CORNER_ORDER.index(r["corner"]), float(r["vdd"]), LOAD_ORDER.index(r["cload"])))
-    head2 = ["Corner", "VDD", "Load", "Pair", "Device", "After", "n9 peak", "n5 trough",
+    head2 = ["Corner", "VDD", "Load", "Pair", "Device", "After", "n9 peak", "cbg peak", "n5 trough",
              "n5 - n9", "Forward", "Junction", "After", "Restore"]
     rows2 = []
     for r in stress_runs:
@@ -396,6 +399,7 @@ def tables(folder):
         pair, bias = where["vmax_v"], where["forward_v"]
         rows2.append([r["corner"], r["vdd"], r["cload"] + "F", f"{values['vmax_v']:.3f}",
                       _place(pair), _moment(pair), f"{values['n9_peak_v']:.3f}",
+                      f"{values['cbg_peak_v']:.3f}",
                       f"{values['n5_trough_v']:.3f}", f"{values['n5_n9_v']:.3f}",
                       f"{values['forward_v']:.3f}", _place(bias), _moment(bias),
                       f"{values['restore_ps']:.0f}"])

@@ -23,6 +23,9 @@ METAL2_PIN = (10, 2)
 VIA1 = (19, 0)
 METAL3 = (30, 0)
 VIA2 = (29, 0)
+SALBLOCK = (28, 0)
+EXTBLOCK = (111, 0)
+POLYRES = (128, 0)
 PR_BOUNDARY = (189, 4)
 
 # ========================================================================
@@ -65,6 +68,14 @@ RULES = {
     "nmosi.b": 1.24,   # nBuLay enclosure of iso-PWell Activ
     "nmosi.c": 0.39,   # NWell space to iso-PWell Activ
     "nmosi.d": 0.62,   # NWell and nBuLay ring width
+    "Rppd.a":  0.50,   # rppd GatPoly width
+    "Rppd.b":  0.18,   # pSD enclosure of an rppd's GatPoly
+    "Rppd.c":  0.20,   # SalBlock space to Cont, least and most
+    "Rppd.d":  0.18,   # EXTBlock enclosure of an rppd's GatPoly
+    "Rppd.e":  0.50,   # SalBlock length
+    "Sal.c":   0.20,   # SalBlock extension over GatPoly
+    "Sal.d":   0.20,   # SalBlock space to unrelated Activ or GatPoly
+    "EXTB.c":  0.31,   # EXTBlock space to pSD
 }
 
 GRID = 0.005           # drawing grid

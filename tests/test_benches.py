@@ -201,7 +201,7 @@ def test_figures_are_read_once_each():
 # Restore of Cb
 # ========================================================================
 def _across(values):
-    return {"time": [0.0, 1e-9, 2e-9, 3e-9, 4e-9, 5e-9], "v(n9)": values, "v(n5)": [0.0] * 6}
+    return {"time": [0.0, 1e-9, 2e-9, 3e-9, 4e-9, 5e-9], "v(cbg)": values, "v(n5)": [0.0] * 6}
 
 
 @pytest.mark.parametrize("flip", [False, True])
@@ -416,11 +416,11 @@ def test_tables_list_corners_supplies_and_loads_in_order(tmp_path):
         _record(tmp_path, "driver", corner, driver)
     spot = {"device": "X1", "schematic": "M3", "what": "VDD against n5", "time_ns": 1.0,
             "edge": "UP rise 1", "after_ns": 0.16, "value": 1.0}
-    where = dict.fromkeys(["vmax_v", "n9_peak_v", "n5_trough_v", "n5_n9_v"], spot)
+    where = dict.fromkeys(["vmax_v", "n9_peak_v", "cbg_peak_v", "n5_trough_v", "n5_n9_v"], spot)
     where["forward_v"] = {"device": "X0", "schematic": "M0", "what": "VDD over n9", "time_ns": 1.0,
                           "edge": "DN fall 2", "after_ns": 0.2, "value": 1.0}
-    values = dict.fromkeys(["vmax_v", "n9_peak_v", "n5_trough_v", "n5_n9_v", "forward_v",
-                            "restore_ps"], 1.0)
+    values = dict.fromkeys(["vmax_v", "n9_peak_v", "cbg_peak_v", "n5_trough_v", "n5_n9_v",
+                            "forward_v", "restore_ps"], 1.0)
     for vdd, cload in (("1.32", "1f"), ("1.08", "4p"), ("1.08", "1p")):
         _record(tmp_path, "stress", "typ_1p20V_25C", values, vdd, cload, where)
     text = benches.tables(tmp_path)

@@ -14,6 +14,7 @@ import math
 import klayout.db as db
 
 from sg13dp import tech
+from sg13dp.pcells import rppd
 from sg13dp.pcells.mos_stack import RING_TAP_W, WELL_TAP_GAP, WELL_TAP_W, Stack
 from sg13dp.pcells.row import RowCell
 from sg13dp.tech import RULES
@@ -26,30 +27,38 @@ MID = tech.ROW_H
 # ========================================================================
 # fingers, PMOS finger and NMOS finger of each inverter
 INVERTERS = {
-    "BU1": (2,  1.20,  0.60),
-    "BU2": (6,  1.20,  0.60),
-    "BD1": (2,  1.20,  0.60),
-    "BD2": (5,  1.20,  0.60),
-    "X1":  (13, 1.23,  0.46),
-    "X2":  (12, 1.165, 0.415),
+    "BU1": (4,  0.50,  0.825),
+    "BU2": (16, 1.16,  0.30),
+    "BD1": (4,  1.14,  0.36),
+    "BD2": (12, 0.36,  0.84),
+    "X1":  (20, 0.53,  0.925),
+    "X2":  (26, 1.22,  0.305),
 }
 
 # fingers of each device and finger width of each stack; M0 and M1 count
-# gate columns, which hold one finger in either row
+# gate columns, which hold one finger in either row, and M12 M13 counts
+# M12's fingers, beside one of M13
 STACKS = {
-    "M1":       (6, 3.00),
-    "M0":       (14, 2.145),
-    "M5 M6":    (1, 0.80),
-    "M12 M13":  (1, 0.80),
-    "M3 M2 M4": (1, 1.00),
+    "M1":       (10, 3.00),
+    "M0":       (24, 2.145),
+    "M5":       (1, 0.80),
+    "M6":       (8, 0.75),
+    "M12 M13":  (3, 0.80),
+    "M3 M2":    (1, 1.55),
+    "M4":       (6, 1.335),
     "NX3":      (1, 0.50),
     "NX4":      (1, 0.50),
-    "M8":       (8, 1.50),
-    "M7":       (4, 1.50),
+    "M8":       (11, 1.50),
+    "M7":       (4, 1.00),
     "M10 M9":   (1, 1.00),
-    "M11":      (1, 1.00),
+    "M11":      (2, 1.00),
     "PX4 PX3":  (1, 0.80),
 }
+
+# width and length of the rppd between n9 and Cb's gate cbg, um, and the
+# height of its GatPoly's lower end
+RB = (0.50, 3.66)
+RB_Y = 1.70
 
 # fingers, finger width and gate length of the bootstrap capacitor
 CB = (4, 1.00, 0.50)
@@ -70,7 +79,7 @@ ZONE = (2.84, 4.72)                     # iso-PWell Activ, 1.24 inside a 4.36 nB
 
 # Metal3 track centres; Y2 and b_low share a height over separate spans
 TRACK = {"Y2":  0.48, "b_low": 0.48, "upi": 0.92, "n1": 1.36, "n9_low": 1.80, "n3": 2.24,
-         "n3b": 3.12,
+         "cbg": 2.68, "n3b": 3.12,
          "VDD": MID,  "n2":    4.44, "Y":   4.88, "n5": 5.32, "n9": 5.76, "d":   6.20,
          "dni": 6.64, "b":     7.08}
 
@@ -276,26 +285,47 @@ def build(layout, cell):
     # M5 and M6, gate pads above, and beside them M12 and M13, pads below
     # --------------------------------------------------------------------
     x = round(logic_end + 0.70, 3)
-    w5 = STACKS["M5 M6"][1]
-    m56 = d.stack(x, N0_TOP - w5, type="nmos", w=w5, nf=2, nets="VSS b VSS",
-                  strips="0.34 0.38 0.34", gate_contacts="above above",
-                  gate_contact_gap=0.20, gates=("dni", "n3"))
-    d.to_rails(m56, [0, 2])
-    for i, net in ((0, "dni"), (1, "n3")):
-        pad = m56.gate_contact(i)
-        d.stub(net, gate_centre(m56, i), (pad[1] + pad[3]) / 2, flat=True)
-    d.stub("b", column_centre(m56, 1), N0_TOP - 0.30, track="b_low")
+    w5 = STACKS["M5"][1]
+    m5 = d.stack(x, N0_TOP - w5, type="nmos", w=w5, nf=1, nets="VSS b",
+                 gate_contacts="above", gate_contact_gap=0.20, gates=("dni",))
+    d.to_rails(m5, [0])
+    pad = m5.gate_contact(0)
+    d.stub("dni", gate_centre(m5, 0), (pad[1] + pad[3]) / 2, flat=True)
+    d.stub("b", column_centre(m5, 1), N0_TOP - 0.30, track="b_low")
 
-    x = round(m56.x + m56.stack.length + 0.60, 3)
-    w12 = STACKS["M12 M13"][1]
-    m1213 = d.stack(x, P0_MISC, type="pmos", w=w12, nf=2, nets="VDD d VDD",
-                    strips="0.34 0.38 0.34", gate_contacts="below below",
-                    gate_contact_gap=0.20, gates=("upi", "n3"))
-    d.to_rails(m1213, [0, 2])
-    for i, net in ((0, "upi"), (1, "n3")):
-        pad = m1213.gate_contact(i)
-        d.stub(net, gate_centre(m1213, i), (pad[1] + pad[3]) / 2, flat=True, side=-1)
-    d.stub("d", column_centre(m1213, 1), P0_MISC + w12 / 2)
+    # M6, its gate pads joined by Metal1 and one stub to n3
+    nf6, w6 = STACKS["M6"]
+    x = round(m5.x + m5.stack.length + STACK_GAP, 3)
+    m6 = d.stack(x, N0_TOP - w6, type="nmos", w=w6, nf=nf6,
+                 nets=" ".join("VSS" if i % 2 == 0 else "b" for i in range(nf6 + 1)),
+                 gate_contacts=" ".join(["above"] * nf6), gate_contact_gap=0.20)
+    pad = m6.gate_contact(0)
+    pad6 = (pad[1] + pad[3]) / 2
+    d.m1("n3", gate_centre(m6, 0) - 0.13, pad6 - 0.08, gate_centre(m6, nf6 - 1) + 0.13, pad6 + 0.08)
+    d.stub("n3", gate_centre(m6, 1), pad6, flat=True)
+    for i in range(nf6 + 1):
+        if i % 2 == 0:
+            d.to_rails(m6, [i])
+        else:
+            d.stub("b", column_centre(m6, i), N0_TOP - 0.30, track="b_low")
+    x = round(m6.x + m6.stack.length + 0.60, 3)
+    # M12 as three fingers on upi, their pads joined, and M13 as the fourth
+    nf12, w12 = STACKS["M12 M13"]
+    m1213 = d.stack(x, P0_MISC, type="pmos", w=w12, nf=nf12 + 1,
+                    nets=" ".join("VDD" if i % 2 == 0 else "d" for i in range(nf12 + 2)),
+                    gate_contacts=" ".join(["below"] * (nf12 + 1)), gate_contact_gap=0.20,
+                    gates=("upi",) * nf12 + ("n3",))
+    pad = m1213.gate_contact(0)
+    pad12 = (pad[1] + pad[3]) / 2
+    d.m1("upi", gate_centre(m1213, 0) - 0.13, pad12 - 0.08, gate_centre(m1213, nf12 - 1) + 0.13,
+         pad12 + 0.08)
+    d.stub("upi", gate_centre(m1213, 0), pad12, flat=True, side=-1)
+    d.stub("n3", gate_centre(m1213, nf12), pad12, flat=True, side=-1)
+    for i in range(nf12 + 2):
+        if i % 2 == 0:
+            d.to_rails(m1213, [i])
+        else:
+            d.stub("d", column_centre(m1213, i), P0_MISC + w12 / 2)
     misc_end = m1213.x + m1213.stack.length
 
     # VDD NWell and rail of the logic region, and the VDD track above it
@@ -368,17 +398,21 @@ def build(layout, cell):
             _y_column(d, m0_low, m0_high, i, (2.0, 3.0), (5.20, 6.00))
 
     # ====================================================================
-    # Tub: chain M3 M2 M4, NX3, NX4, Cb and M8 in one isolated PWell
+    # Tub: chain M3 M2, M4, NX3, NX4, Cb and M8 in one isolated PWell
     # ====================================================================
     zx = round(m0_end + 0.60 + 1.64, 3)
     zy, ztop = ZONE
     pad_y = zy - 0.20 - 0.08                  # gate contact centres below the zone
 
-    chain = d.stack(zx, zy, type="nmos", w=STACKS["M3 M2 M4"][1], nf=3, nets="VDD a n5 b",
-                    contacts="1 0 1 1", strips="0.34 0.38 0.38 0.34",
-                    gate_contacts="below below below", gate_contact_gap=0.20,
-                    gates=("upi", "n3", "n1"))
+    chain = d.stack(zx, zy, type="nmos", w=STACKS["M3 M2"][1], nf=2, nets="VDD a n5",
+                    contacts="1 0 1", strips="0.34 0.38 0.34",
+                    gate_contacts="below below", gate_contact_gap=0.20, gates=("upi", "n3"))
     x = round(zx + chain.stack.length + STACK_GAP, 3)
+    nf4, w4 = STACKS["M4"]
+    m4 = d.stack(x, zy, type="nmos", w=w4, nf=nf4,
+                 nets=" ".join("n5" if i % 2 == 0 else "b" for i in range(nf4 + 1)),
+                 gate_contacts=" ".join(["below"] * nf4), gate_contact_gap=0.20)
+    x = round(x + m4.stack.length + STACK_GAP, 3)
     nx3 = d.stack(x, zy, type="nmos", w=STACKS["NX3"][1], nf=1, nets="VSS n3",
                   gate_contacts="above", gate_contact_gap=0.20, gates=("Y",))
     x = round(x + nx3.stack.length + STACK_GAP, 3)
@@ -399,12 +433,18 @@ def build(layout, cell):
     iso = m8.stack
 
     # chain gates down to their tracks, strips up
-    for i, net in enumerate(("upi", "n3", "n1")):
+    for i, net in enumerate(("upi", "n3")):
         d.stub(net, gate_centre(chain, i), pad_y, flat=True)
     strip_via = 3.50
     d.stub("VDD", column_centre(chain, 0), strip_via)
     d.stub("n5", column_centre(chain, 2), strip_via)
-    d.stub("b", column_centre(chain, 3), strip_via)
+
+    # M4: gates joined below to n1, strips up to n5 and b
+    d.m1("n1", gate_centre(m4, 0) - 0.13, pad_y - 0.08, gate_centre(m4, nf4 - 1) + 0.13,
+         pad_y + 0.08)
+    d.stub("n1", gate_centre(m4, 0), pad_y, flat=True)
+    for i in range(nf4 + 1):
+        d.stub("n5" if i % 2 == 0 else "b", column_centre(m4, i), strip_via)
 
     # NX3 with its gate up and strips down, NX4 the other way round
     pad = nx3.gate_contact(0)
@@ -419,11 +459,11 @@ def build(layout, cell):
     d.stub("Y", column_centre(nx4, 0), nx_via)
     _to_rail(d, "VSS", column_centre(nx4, 1), nx_via, HEIGHT)
 
-    # Cb: gates joined below, one stub up between the n5 strips, which the
-    # long gates keep 0.44 um apart
-    d.m1("n9", gate_centre(cb, 0) - 0.13, pad_y - 0.08, gate_centre(cb, nfc - 1) + 0.13,
+    # Cb: gates joined below to cbg, one stub up between the n5 strips, which
+    # the long gates keep 0.44 um apart
+    d.m1("cbg", gate_centre(cb, 0) - 0.13, pad_y - 0.08, gate_centre(cb, nfc - 1) + 0.13,
          pad_y + 0.08)
-    d.stub("n9", gate_centre(cb, 1), pad_y, flat=True)
+    d.stub("cbg", gate_centre(cb, 1), pad_y, flat=True)
     for i in range(nfc + 1):
         d.stub("n5", column_centre(cb, i), strip_via)
 
@@ -446,7 +486,7 @@ def build(layout, cell):
     # Contacts on the ring tap's bottom side, tied to n9 below the tub, keep
     # LU.d. Each sits clear of the gate pads and the stubs that pass it.
     ox0, oy0, ox1, _ = m8.shift(iso.ring_tap_outer())
-    busy = [gate_centre(chain, i) for i in range(3)] + [
+    busy = [gate_centre(chain, i) for i in range(2)] + [gate_centre(m4, 0)] + [
         gate_centre(nx4, 0), gate_centre(m8, 0), column_centre(nx3, 0), column_centre(nx3, 1)]
     ring_y = oy0 + RING_TAP_W / 2
     free = [round(ox0 + 0.05 * n, 2) for n in range(int((ox1 - ox0) / 0.05) + 1)]
@@ -466,7 +506,7 @@ def build(layout, cell):
     d.jog(round(m0_end + 0.30, 3), "n9_low", "n9")
 
     # every tub stack inside the isolated PWell's Activ area
-    for placed in (chain, nx3, nx4, cb, m8):
+    for placed in (chain, m4, nx3, nx4, cb, m8):
         if placed.x < zx - 1e-6 or placed.x + placed.stack.length > zone_end + 1e-6 or \
            placed.y < zy - 1e-6 or placed.top() > ztop + 1e-6:
             raise ValueError(f"a tub stack at x = {placed.x} um leaves the isolated PWell")
@@ -498,15 +538,21 @@ def build(layout, cell):
     d.stub("n9", column_centre(c_chain, 2), 3.20)
 
     x = round(x + c_chain.stack.length + 0.60, 3)
-    m11 = d.stack(x, 4.72, type="pmos", w=STACKS["M11"][1], nf=1, nets="n9 d",
-                  gate_contacts="below", gate_contact_gap=0.20, gates=("n2",))
+    nf11, w11 = STACKS["M11"]
+    m11 = d.stack(x, 4.72, type="pmos", w=w11, nf=nf11,
+                  nets=" ".join("n9" if i % 2 == 0 else "d" for i in range(nf11 + 1)),
+                  gate_contacts=" ".join(["below"] * nf11), gate_contact_gap=0.20)
+    pad = m11.gate_contact(0)
+    pad11 = (pad[1] + pad[3]) / 2
+    d.m1("n2", gate_centre(m11, 0) - 0.13, pad11 - 0.08, gate_centre(m11, nf11 - 1) + 0.13,
+         pad11 + 0.08)
     d.stub("n2", gate_centre(m11, 0), 4.44, flat=True)
-    d.stub("n9", column_centre(m11, 0), 5.50)
-    d.stub("d", column_centre(m11, 1), 5.30)
+    for i in range(nf11 + 1):
+        d.stub("n9" if i % 2 == 0 else "d", column_centre(m11, i), 5.50 if i % 2 == 0 else 5.30)
 
     nf7, w7 = STACKS["M7"]
     x7 = round(m11.x + m11.stack.length + 0.60, 3)
-    m7 = d.stack(x7, 4.26, type="pmos", w=w7, nf=nf7,
+    m7 = d.stack(x7, round(5.76 - w7, 3), type="pmos", w=w7, nf=nf7,
                  nets=" ".join("n5" if i % 2 == 0 else "Y" for i in range(nf7 + 1)),
                  gate_contacts=" ".join(["above"] * nf7), gate_contact_gap=0.20)
     top = m7.gate_contact(0)
@@ -517,7 +563,18 @@ def build(layout, cell):
 
     right_end = m7.x + m7.stack.length
     d._box("PSD", x34.x - 0.18, 2.22, right_end + 0.18, 6.06)
-    jog_x = round(right_end + 0.45, 3)
+
+    # Rb, the rppd between n9 and Cb's gate, standing in the n9 NWell with
+    # its implants EXTB.c clear of the PMOS pSD; cbg leaves from its lower
+    # head, n9 from its upper one
+    res = rppd.Rppd(*RB)
+    rx = round(right_end + 0.18 + RULES["EXTB.c"] + rppd.MARGIN, 3)
+    low, high = rppd.draw(cell, res, rx, RB_Y)
+    for net, pad in (("cbg", low), ("n9", high)):
+        d.metal.append((net, pad))
+        d.stub(net, round((pad[0] + pad[2]) / 2, 3), round((pad[1] + pad[3]) / 2, 3))
+    res_label = (round((low[0] + low[2]) / 2, 3), round((low[1] + low[3]) / 2, 3))
+    jog_x = round(rx + res.w + 0.45, 3)
     d.jog(jog_x, "n3", "n3b")
     y_x = round(jog_x + 0.50, 3)
     d.jog(y_x, "Y2", "Y")
@@ -558,7 +615,7 @@ def build(layout, cell):
     _frame(d, width, labels={"UP": (bu1[2] - 0.30, GAP0), "DN": (bd1[2] - 0.30, GAP1),
                              "Y": (y_x, 2.8)},
            inner={"n5": ((tap[0] + tap[2]) / 2, (tap[1] + tap[3]) / 2),
-                  "n9": (xn9, ring_high + 0.15)})
+                  "n9": (xn9, ring_high + 0.15), "cbg": res_label})
     return d
 
 

@@ -19,12 +19,19 @@ xtub n5 n9 0 isolbox w={tub_w} l={tub_l}
 cload y 0 {cload}
 i5 0 n5 dc 0 ac 1
 i9 0 n9 dc 0 ac 0
-.nodeset v(y)=0
+* the held state has a second solution, with Y high, and the solver can
+* leave n5 and n9 at no held value at all, so every node that sets it is
+* guessed, and the operating point is printed for the runner to check
+.nodeset v(y)=0 v(n5)=0 v(n9)={vdd} v(xdut.n3)={vdd}
 
 * ========================================================================
 * Two AC runs at 10 MHz
 * ========================================================================
 .control
+op
+let held_v = v(n9) - v(n5)
+let y_held_v = v(y)
+print held_v y_held_v
 ac lin 1 10meg 10meg
 let z55 = v(n5)
 let z95 = v(n9)

@@ -20,7 +20,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from sg13dp import stress
+from sg13dp import junctions, stress
 from sg13dp.char import CharError
 from sg13dp.char.measure import crossings, read_raw
 
@@ -40,7 +40,7 @@ FIGURES = {
     "driver": ["tplh_ps", "tphl_ps", "mismatch_ps", "tplh_far_ps", "tphl_far_ps",
                "far_mismatch_ps", "boost_v", "cin_up_ff", "cin_dn_ff"],
     "stress": ["y_set_ok", "y_clear_ok"],
-    "cboot":  ["cboot_ff"],
+    "cboot":  ["cboot_ff", "held_v", "y_held_v"],
 }
 # load on Y where signoff gives none; the stress bench always takes its own
 FIXED_LOAD = {"driver": "1p", "cboot": "1p", "stress": None}
@@ -290,6 +290,38 @@ def stress_figures(deck, waves, netlist_text, vdd, instance="xdut"):
     return values, where
 
 
+def junction_figures(folder, header, deck, waves, netlist_text, vdd, instance="xdut"):
+    """Peak forward current and largest charge per edge of the driver's junctions.
+
+    Every group goes to junctions.json in folder, largest peak first; the
+    figures are those of the group with the largest peak and of the group
+    with the largest charge.
+    """
+    node = node_map(deck, waves, instance)
+    lines = junctions.device_lines(netlist_text, CELL)
+    found = junctions.junctions(lines)
+    curves = junctions.sweep(folder, Path(header).resolve(), lines, found)
+    named = stress.names(stress.devices(netlist_text, CELL), stress.devices(SCHEMATIC.read_text(), CELL))
+    moments = edges(waves, node, vdd)
+    table = junctions.groups(waves, node, found, curves, named, [t for t, _ in moments])
+    (Path(folder) / "junctions.json").write_text(json.dumps(
+        [{"group": g.name, "peak_ua": g.peak * 1e6, "peak_ns": g.peak_time * 1e9,
+          "charge_fc": g.charge * 1e15, "span_ns": g.charge_start * 1e9} for g in table], indent=1))
+    high = table[0]
+    most = max(table, key=lambda group: group.charge)
+
+    def label(group, value, at):
+        before = [(t, name) for t, name in moments if t <= at]
+        edge, since = (before[-1][1], at - before[-1][0]) if before else ("start", at)
+        return {"device": group.name, "schematic": "", "what": "forward current",
+                "time_ns": round(at * 1e9, 4), "edge": edge, "after_ns": round(since * 1e9, 4),
+                "value": round(value, 5)}
+    values = {"junction_peak_ua": high.peak * 1e6, "junction_charge_fc": most.charge * 1e15}
+    where = {"junction_peak_ua": label(high, high.peak * 1e6, high.peak_time),
+             "junction_charge_fc": label(most, most.charge * 1e15, most.charge_start)}
+    return values, where
+
+
 def run(bench, folder, netlist, header, load=None):
     """Figures of one bench at one corner, as {name: value}, and notes."""
     if bench not in BENCHES:
@@ -328,12 +360,33 @@ def run_deck(name, folder, netlist, header, load=None, template=None):
         vdd = float(re.search(r"(?im)^\.param\s+vdd\s*=\s*(\S+)", Path(header).read_text())[1])
         waves = read_raw(raw)
         values["restore_ps"] = restore(waves, node_map(deck, waves, "xdut"), vdd, _held_windows(log)) * 1e12
+    if name == "cboot":
+        vdd = float(re.search(r"(?im)^\.param\s+vdd\s*=\s*(\S+)", Path(header).read_text())[1])
+        held(values, vdd)
     if name == "stress":
         moved(values)
         more, notes = stress_figures(deck, waves, probed, vdd)
         values |= more
+        more, where = junction_figures(folder, header, deck, waves, probed, vdd)
+        values |= more
+        notes |= where
     raw.unlink(missing_ok=True)
     return values, notes
+
+
+def held(values, vdd):
+    """Takes the AC bench's operating point, and refuses one that is not the held state.
+
+    The bench is meant for Y low with Cb at VDD; a point with n9 - n5 off
+    VDD by more than the restore band, or Y above a tenth of VDD, is another
+    solution, whose capacitance is not the row's.
+    """
+    across, y = values.pop("held_v"), values.pop("y_held_v")
+    if abs(across - vdd) > RESTORE_BAND * vdd:
+        raise CharError(f"the AC bench's operating point holds {across:.4f} V across n9 and n5, "
+                        f"not VDD ({vdd} V)")
+    if abs(y) > vdd / 10:
+        raise CharError(f"the AC bench's operating point has Y at {y:.4f} V, not low")
 
 
 def moved(values):
@@ -365,7 +418,7 @@ def _records(folder, bench):
     found = []
     for path in sorted(Path(folder, bench).glob(f"*/{bench}.json")):
         try:
-            found.append(json.loads(path.read_text()))
+            found.append(json.loads(path.read_text()) | {"folder": str(path.parent)})
         except (OSError, ValueError) as error:
             raise CharError(f"cannot read {path}: {error}") from None
     if not found:
@@ -406,8 +459,58 @@ def tables(folder):
     cpu = {bench: sum(r["cpu_s"] for r in records) for bench, records in
            (("driver", driver), ("stress", stress_runs))}
     return _grid(head, rows) + "\n\n" + _grid(head2, rows2) + "\n\n" + \
+        junction_tables(stress_runs) + "\n\n" + \
         f"CPU time: driver {cpu['driver']:.0f} s in {len(driver)} runs, " \
         f"stress {cpu['stress']:.0f} s in {len(stress_runs)} runs\n"
+
+
+JUNCTION_FLOOR_UA = 0.01               # groups below this peak are left out of the table
+WATCHED = ("M0 VDD>n9", "M4 n5>b")      # the two junctions of design review finding 21
+
+
+def _junction_records(runs):
+    found = []
+    for r in runs:
+        path = Path(r["folder"], "junctions.json")
+        try:
+            found.append((r, json.loads(path.read_text())))
+        except (OSError, ValueError) as error:
+            raise CharError(f"cannot read {path}: {error}") from None
+    return found
+
+
+def junction_tables(runs):
+    """Slow corner's conducting junctions, and the watched two at every corner."""
+    records = _junction_records(runs)
+    worst = {}
+    for r, table in records:
+        if r["corner"] != "slow_1p08V_125C":
+            continue
+        for g in table:
+            if g["peak_ua"] >= JUNCTION_FLOOR_UA and g["peak_ua"] > worst.get(g["group"], ({},))[0].get("peak_ua", -1):
+                worst[g["group"]] = (g, r)
+    rows = [[name, f"{g['peak_ua']:.3g}", r["vdd"], r["cload"] + "F", f"{g['charge_fc']:.3g}"]
+            for name, (g, r) in sorted(worst.items(), key=lambda item: -item[1][0]["peak_ua"])]
+    if not rows:
+        raise CharError("the slow corner's stress runs hold no conducting junction")
+    first = _grid(["Junction", "Peak uA", "VDD", "Load", "Charge fC"], rows)
+    rows = []
+    for corner in CORNER_ORDER:
+        row = [corner]
+        for name in WATCHED:
+            best = None
+            for r, table in records:
+                for g in table:
+                    if r["corner"] == corner and g["group"] == name and \
+                            (best is None or g["peak_ua"] > best[0]["peak_ua"]):
+                        best = (g, r)
+            if best is None:
+                raise CharError(f"no stress run at {corner} reports the junction {name}")
+            g, r = best
+            row += [f"{g['peak_ua']:.3g}", f"{g['charge_fc']:.3g}", f"{r['vdd']} {r['cload']}F"]
+        rows.append(row)
+    head = ["Corner"] + [f"{name} {what}" for name in WATCHED for what in ("uA", "fC", "at")]
+    return first + "\n\n" + _grid(head, rows)
 
 
 def _place(where):

@@ -19,9 +19,9 @@ EXTRACTED = ROOT / "build" / "extracted" / "sg13dp_jdriver.spice"
 CASES     = ROOT / "tests" / "cases"
 DECKS     = ("driver", "stress", "cboot")
 # the datasheet's tub ring, NWell opening and n9 NWell, um
-RING      = (16.64, 5.16)
-HOLE      = (14.14, 2.66)
-WELL      = (34.17, 5.76)
+RING      = (21.32, 5.16)
+HOLE      = (18.82, 2.66)
+WELL      = (45.63, 5.76)
 LIMIT_V   = 1.65
 
 
@@ -93,7 +93,7 @@ def test_a_value_just_past_the_limit_is_reported_past_it(tmp_path):
     waves = {"time": times, "v(up)": [0.0, 1.2, 1.2, 0.0], "v(dn)": [1.2] * 4,
              "v(y)": [0.0, 1.2, LIMIT_V + 1e-4, 1.2], "v(vdd)": [1.2] * 4,
              "v(n5)": [0.0] * 4, "v(n9)": [1.2] * 4, "v(xdut.upi)": [0.0, 1.2, 1.2, 0.0],
-             "v(xdut.a)": [0.0] * 4, "v(xdut.n1)": [0.0] * 4}
+             "v(xdut.a)": [0.0] * 4, "v(xdut.n1)": [0.0] * 4, "v(xdut.cbg)": [1.2] * 4}
     deck = "* case\nxdut up dn y vdd 0 n5 n9 sg13dp_jdriver\n"
     values, where = benches.stress_figures(deck, benches.read_raw(_raw(tmp_path / "case.raw", waves)),
                                            CASE, 1.2)
@@ -244,7 +244,7 @@ def test_every_driver_of_every_deck_has_its_isolbox(name):
     assert len(tubs) == len(drivers) >= 1
     for nodes in drivers.values():
         assert (nodes[-2], nodes[-1], "0") in [joined for joined, _ in tubs]
-    assert ".param cload=1p tub_w=16.640u tub_l=5.160u tub_aw=37.6124p" in deck
+    assert ".param cload=1p tub_w=21.320u tub_l=5.160u tub_aw=50.0612p" in deck
 
 
 @pytest.mark.parametrize("change, message", [
@@ -343,11 +343,13 @@ def typical_driver(tmp_path_factory):
             return error
 
 
-def _hand_netlist(folder, gate="n9", tub=True):
+def _hand_netlist(folder, gate="cbg", tub=True):
     """The extracted driver, Cb's gate on gate, with the isolbox inside if tub."""
     text = EXTRACTED.read_text()
-    if gate != "n9":
-        text = re.sub(r"(?m)^(X\d+ n5) n9 (n5 n5 sg13_lv_nmos .* w=1u l=0.5u)", rf"\1 {gate} \2", text)
+    if gate != "cbg":
+        text, count = re.subn(r"(?m)^(X\d+ n5) cbg (n5 n5 sg13_lv_nmos .* w=1u l=0.5u)",
+                              rf"\1 {gate} \2", text)
+        assert count == 4, "Cb's four fingers not found in the extracted driver"
     if tub:
         line = (f"xtub n5 n9 VSS isolbox w={RING[0]}u l={RING[1]}u aw={HOLE[0] * HOLE[1]}p "
                 f"pw={2 * sum(HOLE)}u ab={WELL[0] * WELL[1]}p pb={2 * sum(WELL)}u")
@@ -363,7 +365,8 @@ def test_rising_delay_and_dip_against_the_hand_deck(typical_driver, tmp_path):
     models, _ = spicerun.kit_models()
     figures = spicerun.simulate(str(tmp_path), str(CASES / "driver_hand.sp"),
                                 str(_hand_netlist(tmp_path)),
-                                {"hand": {"diodes": str(Path(models).with_name("cornerDIO.lib"))}},
+                                {"hand": {"diodes": str(Path(models).with_name("cornerDIO.lib")),
+                                          "resistors": str(Path(models).with_name("cornerRES.lib"))}},
                                 str(ROOT))
     hand = figures["hand"]
     # tplh and tphl of the bench lie about 7 ps apart, so 2 ps tells the edges apart
@@ -389,7 +392,7 @@ def test_cboot_against_cb_oxide_and_isolbox_junction(tmp_path, monkeypatch):
     oxide = 3.9 * 8.854e-12 / 2.2404e-9 * 1e15 / 1e12
     cb = oxide * 4 * 1.0 * 0.5
     junction = _isolbox_ff(*HOLE, 1.2)
-    assert cb == pytest.approx(30.8, abs=0.1) and junction == pytest.approx(35.7, abs=0.1)
+    assert cb == pytest.approx(30.8, abs=0.1) and junction == pytest.approx(47.3, abs=0.1)
     # the pass devices' junctions and the wiring add a few fF; the channel
     # charge sits below the oxide, so Cb reads under its oxide figure
     assert 0.9 < clean / (cb + junction) < 1.2
@@ -397,15 +400,31 @@ def test_cboot_against_cb_oxide_and_isolbox_junction(tmp_path, monkeypatch):
     assert 1.0 < cut / junction < 1.4
 
 
+def test_cboot_does_not_see_rb_at_its_frequency(tmp_path, monkeypatch):
+    # Rb (about 2 kohm) and Cb (about 25 fF) corner near 3 GHz, so at the
+    # bench's 10 MHz a short in Rb's place must give the same capacitance
+    header = _corner_folder(tmp_path, monkeypatch)
+    clean = benches.run_deck("cboot", tmp_path, EXTRACTED, header)[0]["cboot_ff"]
+    text, count = re.subn(r"(?m)^X\d+ n9 cbg n9 rppd .*$", "Rshort n9 cbg 1m", EXTRACTED.read_text())
+    assert count == 1
+    shorted = tmp_path / "shorted.spice"
+    shorted.write_text(text)
+    assert benches.run_deck("cboot", tmp_path, shorted, header)[0]["cboot_ff"] == pytest.approx(clean, rel=1e-3)
+
+
 # ========================================================================
 # Datasheet tables
 # ========================================================================
-def _record(folder, bench, corner, values, vdd="", cload="", where=None):
+def _record(folder, bench, corner, values, vdd="", cload="", where=None, groups=None):
     place = folder / bench / f"{corner}_{vdd}_{cload}"
     place.mkdir(parents=True)
     (place / f"{bench}.json").write_text(json.dumps(
         {"bench": bench, "corner": corner, "vdd": vdd, "cload": cload, "cpu_s": 2.0,
          "values": values, "where": where or {}}))
+    if groups is not None:
+        (place / "junctions.json").write_text(json.dumps(
+            [{"group": name, "peak_ua": peak, "peak_ns": 1.0, "charge_fc": peak / 10, "span_ns": 0.5}
+             for name, peak in groups]))
 
 
 def test_tables_list_corners_supplies_and_loads_in_order(tmp_path):
@@ -421,15 +440,53 @@ def test_tables_list_corners_supplies_and_loads_in_order(tmp_path):
                           "edge": "DN fall 2", "after_ns": 0.2, "value": 1.0}
     values = dict.fromkeys(["vmax_v", "n9_peak_v", "cbg_peak_v", "n5_trough_v", "n5_n9_v",
                             "forward_v", "restore_ps"], 1.0)
-    for vdd, cload in (("1.32", "1f"), ("1.08", "4p"), ("1.08", "1p")):
-        _record(tmp_path, "stress", "typ_1p20V_25C", values, vdd, cload, where)
+    groups = [("M0 VDD>n9", 5.0), ("M4 n5>b", 0.5)]
+    for corner in benches.CORNER_ORDER:
+        for vdd, cload in (("1.32", "1f"), ("1.08", "4p"), ("1.08", "1p")):
+            _record(tmp_path, "stress", corner, values, vdd, cload, where, groups)
     text = benches.tables(tmp_path)
     assert text.index("typ_1p20V_25C ") < text.index("fast_1p32V_m40C ")
-    rows = [line.split()[1:3] for line in text.split("\n") if line.startswith("typ_1p20V_25C 1.")]
+    rows = [line.split()[1:3] for line in text.split("\n")
+            if line.split()[:1] == ["typ_1p20V_25C"] and line.split()[2].endswith("F")]
     assert rows == [["1.08", "1pF"], ["1.08", "4pF"], ["1.32", "1fF"]]
     assert "M3 VDD-n5" in text and "UPrise1+160ps" in text
     assert "M0 VDD>n9" in text and "DNfall2+200ps" in text
-    assert "driver 4 s in 2 runs, stress 6 s in 3 runs" in text
+    assert "driver 4 s in 2 runs, stress 18 s in 9 runs" in text
+
+
+def _junction_run(folder, corner, vdd, cload, groups):
+    place = folder / f"{corner}_{vdd}_{cload}"
+    place.mkdir(parents=True)
+    (place / "junctions.json").write_text(json.dumps(
+        [{"group": name, "peak_ua": peak, "peak_ns": 1.0, "charge_fc": charge, "span_ns": 0.5}
+         for name, peak, charge in groups]))
+    return {"corner": corner, "vdd": vdd, "cload": cload, "folder": str(place)}
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_junction_tables_take_the_larger_peak_in_either_order(tmp_path, flip):
+    runs = [_junction_run(tmp_path, corner, vdd, cload, [
+                ("M0 VDD>n9", peak, peak / 10), ("M4 n5>b", peak / 100, 0.2), ("M9 c>n9", 0.001, 0.0)])
+            for corner in benches.CORNER_ORDER
+            for vdd, cload, peak in (("1.08", "1p", 10.0), ("1.32", "2p", 30.0))]
+    runs = runs[::-1] if flip else runs
+    text = benches.junction_tables(runs)
+    slow, watched = ([line.split() for line in part.split("\n") if not line.startswith("=")][1:]
+                     for part in text.split("\n\n"))
+    # the slow corner's M0 peaks at 1.32 V and 2 pF; M9, under 0.01 uA, is left out
+    assert slow == [["M0", "VDD>n9", "30", "1.32", "2pF", "3"], ["M4", "n5>b", "0.3", "1.32", "2pF", "0.2"]]
+    assert [row[0] for row in watched] == list(benches.CORNER_ORDER)
+    assert all(row[1:] == ["30", "3", "1.32", "2pF", "0.3", "0.2", "1.32", "2pF"] for row in watched)
+
+
+def test_junction_tables_refuse_a_missing_watched_junction(tmp_path):
+    runs = [_junction_run(tmp_path, corner, "1.2", "1p", [("M0 VDD>n9", 1.0, 0.1)])
+            for corner in benches.CORNER_ORDER]
+    with pytest.raises(CharError, match="reports the junction M4 n5>b"):
+        benches.junction_tables(runs)
+    runs[1]["folder"] = str(tmp_path / "nowhere")
+    with pytest.raises(CharError, match="cannot read"):
+        benches.junction_tables(runs)
 
 
 def test_tables_refuse_a_missing_or_garbled_record(tmp_path):

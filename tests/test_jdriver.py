@@ -46,7 +46,7 @@ def generator_sizes():
         sizes[prefix[1]] = (nf, wp, round(nf * wp, 3), 0.13)
     for group, (nf, w) in jdriver.STACKS.items():
         for name in group.split():
-            fingers = 2 * nf if name in ("M0", "M1") else nf
+            fingers = 2 * nf if name in ("M0", "M1") else 1 if name == "M13" else nf
             key = {"NX3": "MNX3", "NX4": "MNX4", "PX3": "MPX3", "PX4": "MPX4"}.get(name, name)
             sizes[key] = (fingers, w, round(fingers * w, 3), 0.13)
     nf, w, length = jdriver.CB
@@ -83,6 +83,15 @@ def test_schematic_holds_the_generator_sizes():
     generated = generator_sizes()
     drawn = {name: (nf, total, length) for name, (nf, _, total, length) in generated.items()}
     assert {name: device[5:] for name, device in schematic_devices().items()} == drawn
+
+
+def test_schematic_holds_the_generators_resistor():
+    lines = [line.split() for line in open(os.path.join(rowcells.ROOT, "cells", f"{CELL}.spice"))
+             if line.startswith("X")]
+    assert len(lines) == 1
+    keys = dict(field.split("=") for field in lines[0][5:])
+    assert lines[0][1:5] == ["n9", "cbg", "n9", "rppd"]
+    assert (float(keys["w"].rstrip("u")), float(keys["l"].rstrip("u"))) == jdriver.RB
 
 
 def test_datasheet_devices_equal_the_generator_and_schematic():
@@ -155,9 +164,9 @@ def test_inner_labels_carry_no_pin(driver_gds):
     for shape in cell.shapes(layout.layer(*tech.METAL1_TEXT)).each():
         if shape.is_text():
             found.setdefault(shape.text_string, []).append(shape.text.position())
-    assert set(found) == {"UP", "DN", "Y", "VDD", "VSS", "n5", "n9"}
+    assert set(found) == {"UP", "DN", "Y", "VDD", "VSS", "n5", "n9", "cbg"}
     assert len(found["VSS"]) == 2
-    for name in ("n5", "n9"):
+    for name in ("n5", "n9", "cbg"):
         point = found[name][0]
         probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
         assert pins.interacting(probe).is_empty(), name

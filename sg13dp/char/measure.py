@@ -66,8 +66,12 @@ class Measure:
     curved: tuple = ()
 
 
-def read_raw(path):
-    """{vector: array of values} of a binary ngspice raw file of real data."""
+def read_raw(path, axis="time"):
+    """{vector: array of values} of a binary ngspice raw file of real data.
+
+    axis names the rising vector that the run stepped: time, or a DC
+    sweep's v(v-sweep).
+    """
     try:
         with open(path, "rb") as handle:
             data = handle.read()
@@ -96,9 +100,9 @@ def read_raw(path):
     if sys.byteorder != "little":
         values.byteswap()
     waves = {name.lower(): values[position::count] for position, (_, name) in enumerate(names)}
-    time = waves.get("time")
-    if time is None or any(later < earlier for earlier, later in zip(time, time[1:])):
-        raise CharError(f"{path} has no rising time vector")
+    steps = waves.get(axis)
+    if steps is None or any(later < earlier for earlier, later in zip(steps, steps[1:])):
+        raise CharError(f"{path} has no rising {axis} vector")
     return waves
 
 

@@ -7,6 +7,7 @@
 * lasts 5 ns before UP rises at 6.1 ns and again before DN falls at 13.3 ns.
 .lib $models mos_tt
 .lib $diodes dio_tt
+.lib $resistors res_typ
 .include $netlist
 .temp 25
 

@@ -19,19 +19,25 @@ xtub n5 n9 0 isolbox w={tub_w} l={tub_l}
 cload y 0 {cload}
 i5 0 n5 dc 0 ac 1
 i9 0 n9 dc 0 ac 0
-* the held state has a second solution, with Y high, and the solver can
-* leave n5 and n9 at no held value at all, so every node that sets it is
-* guessed, and the operating point is printed for the runner to check
-.nodeset v(y)=0 v(n5)=0 v(n9)={vdd} v(xdut.n3)={vdd}
+* the keeper holds Y either way and has a balanced point between, so the
+* held state of Y low is guessed on every node that sets it
+.nodeset v(y)=0 v(xdut.n3)={vdd} v(n5)=0 v(n9)={vdd} v(xdut.cbg)={vdd}
+
+* ngspice's default tolerance can stop the operating point at n9 far above
+* VDD, with the currents into n9 unbalanced, so the bench takes the other
+* benches' tolerance and prints the point for the runner to check
+.options reltol=1e-5
 
 * ========================================================================
 * Two AC runs at 10 MHz
 * ========================================================================
 .control
 op
-let held_v = v(n9) - v(n5)
+let n5_held_v = v(n5)
+let n9_held_v = v(n9)
+let cbg_held_v = v(xdut.cbg)
 let y_held_v = v(y)
-print held_v y_held_v
+print n5_held_v n9_held_v cbg_held_v y_held_v
 ac lin 1 10meg 10meg
 let z55 = v(n5)
 let z95 = v(n9)

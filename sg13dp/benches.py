@@ -40,7 +40,7 @@ FIGURES = {
     "driver": ["tplh_ps", "tphl_ps", "mismatch_ps", "tplh_far_ps", "tphl_far_ps",
                "far_mismatch_ps", "boost_v", "cin_up_ff", "cin_dn_ff"],
     "stress": ["y_set_ok", "y_clear_ok"],
-    "cboot":  ["cboot_ff", "held_v", "y_held_v"],
+    "cboot":  ["cboot_ff", "n5_held_v", "n9_held_v", "cbg_held_v", "y_held_v"],
 }
 # load on Y where signoff gives none; the stress bench always takes its own
 FIXED_LOAD = {"driver": "1p", "cboot": "1p", "stress": None}
@@ -293,9 +293,10 @@ def stress_figures(deck, waves, netlist_text, vdd, instance="xdut"):
 def junction_figures(folder, header, deck, waves, netlist_text, vdd, instance="xdut"):
     """Peak forward current and largest charge per edge of the driver's junctions.
 
-    Every group goes to junctions.json in folder, largest peak first; the
-    figures are those of the group with the largest peak and of the group
-    with the largest charge.
+    Every group goes to junctions.json in folder, largest peak first. The
+    figures are those of the group with the largest peak, of the group with
+    the largest charge, and the current that both emitters of the tub's PNPN
+    carry at one moment.
     """
     node = node_map(deck, waves, instance)
     lines = junctions.device_lines(netlist_text, CELL)
@@ -303,7 +304,9 @@ def junction_figures(folder, header, deck, waves, netlist_text, vdd, instance="x
     curves = junctions.sweep(folder, Path(header).resolve(), lines, found)
     named = stress.names(stress.devices(netlist_text, CELL), stress.devices(SCHEMATIC.read_text(), CELL))
     moments = edges(waves, node, vdd)
-    table = junctions.groups(waves, node, found, curves, named, [t for t, _ in moments])
+    amps = junctions.conduction(waves, node, found, curves)
+    table = junctions.groups(waves["time"], found, amps, named, [t for t, _ in moments])
+    both, both_time = junctions.coincident(waves["time"], found, amps)
     (Path(folder) / "junctions.json").write_text(json.dumps(
         [{"group": g.name, "peak_ua": g.peak * 1e6, "peak_ns": g.peak_time * 1e9,
           "charge_fc": g.charge * 1e15, "span_ns": g.charge_start * 1e9} for g in table], indent=1))
@@ -316,9 +319,12 @@ def junction_figures(folder, header, deck, waves, netlist_text, vdd, instance="x
         return {"device": group.name, "schematic": "", "what": "forward current",
                 "time_ns": round(at * 1e9, 4), "edge": edge, "after_ns": round(since * 1e9, 4),
                 "value": round(value, 5)}
-    values = {"junction_peak_ua": high.peak * 1e6, "junction_charge_fc": most.charge * 1e15}
+    values = {"junction_peak_ua": high.peak * 1e6, "junction_charge_fc": most.charge * 1e15,
+              "pnpn_ua": both * 1e6}
+    tub = junctions.Group("n9 and n5 emitters", both, both_time, 0.0, 0.0)
     where = {"junction_peak_ua": label(high, high.peak * 1e6, high.peak_time),
-             "junction_charge_fc": label(most, most.charge * 1e15, most.charge_start)}
+             "junction_charge_fc": label(most, most.charge * 1e15, most.charge_start),
+             "pnpn_ua": label(tub, both * 1e6, both_time)}
     return values, where
 
 
@@ -377,14 +383,17 @@ def run_deck(name, folder, netlist, header, load=None, template=None):
 def held(values, vdd):
     """Takes the AC bench's operating point, and refuses one that is not the held state.
 
-    The bench is meant for Y low with Cb at VDD; a point with n9 - n5 off
-    VDD by more than the restore band, or Y above a tenth of VDD, is another
-    solution, whose capacitance is not the row's.
+    The bench is meant for Y low with n5 at VSS and n9 and cbg at VDD. A
+    node off its value by more than the restore band, or Y above a tenth of
+    VDD, is another point, whose capacitance is not the row's.
     """
-    across, y = values.pop("held_v"), values.pop("y_held_v")
-    if abs(across - vdd) > RESTORE_BAND * vdd:
-        raise CharError(f"the AC bench's operating point holds {across:.4f} V across n9 and n5, "
-                        f"not VDD ({vdd} V)")
+    held_nodes = {"n5": (values.pop("n5_held_v"), 0.0), "n9": (values.pop("n9_held_v"), vdd),
+                  "cbg": (values.pop("cbg_held_v"), vdd)}
+    for net, (volts, meant) in held_nodes.items():
+        if abs(volts - meant) > RESTORE_BAND * vdd:
+            raise CharError(f"the AC bench's operating point has {net} at {volts:.4f} V, "
+                            f"not {meant} V")
+    y = values.pop("y_held_v")
     if abs(y) > vdd / 10:
         raise CharError(f"the AC bench's operating point has Y at {y:.4f} V, not low")
 
@@ -508,8 +517,11 @@ def junction_tables(runs):
                 raise CharError(f"no stress run at {corner} reports the junction {name}")
             g, r = best
             row += [f"{g['peak_ua']:.3g}", f"{g['charge_fc']:.3g}", f"{r['vdd']} {r['cload']}F"]
-        rows.append(row)
-    head = ["Corner"] + [f"{name} {what}" for name in WATCHED for what in ("uA", "fC", "at")]
+        both = [(r["values"]["pnpn_ua"], r) for r, _ in records if r["corner"] == corner]
+        value, r = max(both, key=lambda pair: pair[0])
+        rows.append(row + [f"{value:.3g}", f"{r['vdd']} {r['cload']}F"])
+    head = ["Corner"] + [f"{name} {what}" for name in WATCHED for what in ("uA", "fC", "at")] + \
+        ["PNPN uA", "at"]
     return first + "\n\n" + _grid(head, rows)
 
 

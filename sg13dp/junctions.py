@@ -79,7 +79,7 @@ def junctions(lines):
     found = []
     for name, kind, (d, _, s, b), _ in lines:
         for terminal, net in (("d", d), ("s", s)):
-            if net == b or (terminal == "s" and s == d):
+            if net == b:
                 continue
             p, n = (b, net) if kind == "nmos" else (net, b)
             found.append(Junction(name, terminal, p, n, kind))
@@ -160,33 +160,60 @@ def current(curve, volts):
     return math.exp(a + share * (b - a))
 
 
-def groups(waves, node, found, curves, named, edges):
-    """Group figures, largest peak first, of every device that conducts at all.
-
-    named maps an extracted device to its schematic name, and edges holds
-    the times of the input edges, which bound the spans of the charge.
-    """
+def conduction(waves, node, found, curves):
+    """Current of each junction at each solver point of the waves."""
     time = waves["time"]
-    sums = {}
+    amps = []
     for index, junction in enumerate(found):
         across = stress.difference(waves, node(junction.p), node(junction.n), len(time))
+        amps.append([current(curves[index], volts) for volts in across])
+    return amps
+
+
+def groups(time, found, amps, named, edges):
+    """Group figures, largest peak first, of every device that conducts at all.
+
+    amps holds each junction's current over time, named maps an extracted
+    device to its schematic name, and edges holds the times of the input
+    edges, which bound the spans of the charge.
+    """
+    sums = {}
+    for junction, wave in zip(found, amps):
         key = f"{named.get(junction.device) or junction.device} {junction.p}>{junction.n}"
         total = sums.setdefault(key, [0.0] * len(time))
-        for i, volts in enumerate(across):
-            total[i] += current(curves[index], volts)
+        for i, value in enumerate(wave):
+            total[i] += value
     bounds = [time[0]] + sorted(t for t in edges if time[0] < t < time[-1]) + [time[-1]]
     found_groups = []
-    for key, amps in sums.items():
-        peak = max(range(len(amps)), key=amps.__getitem__)
-        if amps[peak] <= 0:
+    for key, total in sums.items():
+        peak = max(range(len(total)), key=total.__getitem__)
+        if total[peak] <= 0:
             continue
         charge, start = 0.0, bounds[0]
         for low, high in zip(bounds, bounds[1:]):
             inside = [i for i, t in enumerate(time) if low <= t <= high]
-            q = sum((time[j] - time[i]) * (amps[i] + amps[j]) / 2 for i, j in zip(inside, inside[1:]))
+            q = sum((time[j] - time[i]) * (total[i] + total[j]) / 2 for i, j in zip(inside, inside[1:]))
             if q > charge:
                 charge, start = q, low
-        found_groups.append(Group(key, amps[peak], time[peak], charge, start))
+        found_groups.append(Group(key, total[peak], time[peak], charge, start))
     if not found_groups:
         raise CharError("no junction of the driver conducts at all, which the sweep cannot give")
     return sorted(found_groups, key=lambda group: -group.peak)
+
+
+def coincident(time, found, amps, well="n9", tub="n5"):
+    """Largest current that both emitters of the tub's PNPN carry at one moment.
+
+    The p emitters are every P+ junction into the n9 NWell and the n
+    emitters every N+ junction out of the n5 PWell. The thyristor needs
+    both to conduct at once, so the figure at each moment is the smaller
+    of the two sums. Returns (current, time).
+    """
+    holes = [wave for junction, wave in zip(found, amps) if junction.n == well]
+    electrons = [wave for junction, wave in zip(found, amps) if junction.p == tub]
+    if not holes or not electrons:
+        raise CharError(f"the driver has no junction into {well} or none out of {tub}")
+    both = [min(sum(wave[i] for wave in holes), sum(wave[i] for wave in electrons))
+            for i in range(len(time))]
+    peak = max(range(len(both)), key=both.__getitem__)
+    return both[peak], time[peak]

@@ -273,6 +273,29 @@ def test_a_stress_edge_that_does_not_move_y_fails(flags):
     assert values == {"vmax_v": 1.0}
 
 
+def _held(**change):
+    values = {"cboot_ff": 80.0, "n5_held_v": 0.0, "n9_held_v": 1.2, "cbg_held_v": 1.2, "y_held_v": 0.0}
+    return values | change
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"n5_held_v": 0.0121}, "n5 at 0.0121"), ({"n5_held_v": -0.0121}, "n5 at -0.0121"),
+    ({"n9_held_v": 1.2121}, "n9 at 1.2121"), ({"n9_held_v": 3.99}, "n9 at 3.99"),
+    ({"cbg_held_v": 1.1879}, "cbg at 1.1879"), ({"y_held_v": 0.61}, "Y at 0.6100"),
+])
+def test_the_ac_bench_refuses_a_point_off_the_held_state(change, message):
+    with pytest.raises(CharError, match=message):
+        benches.held(_held(**change), 1.2)
+
+
+def test_the_ac_bench_keeps_a_held_point_just_inside_the_band():
+    values = _held(n5_held_v=0.0119, n9_held_v=1.1881, cbg_held_v=1.2119, y_held_v=0.119)
+    benches.held(values, 1.2)
+    assert values == {"cboot_ff": 80.0}
+    with pytest.raises(KeyError):
+        benches.held({"cboot_ff": 80.0}, 1.2)
+
+
 def test_edges_are_named_in_time_order():
     waves = {"time": [0.0, 1e-9, 2e-9, 3e-9, 4e-9], "v(up)": [0.0, 1.2, 0.0, 0.0, 1.2],
              "v(dn)": [1.2, 1.2, 1.2, 0.0, 0.0]}
@@ -439,7 +462,7 @@ def test_tables_list_corners_supplies_and_loads_in_order(tmp_path):
     where["forward_v"] = {"device": "X0", "schematic": "M0", "what": "VDD over n9", "time_ns": 1.0,
                           "edge": "DN fall 2", "after_ns": 0.2, "value": 1.0}
     values = dict.fromkeys(["vmax_v", "n9_peak_v", "cbg_peak_v", "n5_trough_v", "n5_n9_v",
-                            "forward_v", "restore_ps"], 1.0)
+                            "forward_v", "restore_ps", "pnpn_ua"], 1.0)
     groups = [("M0 VDD>n9", 5.0), ("M4 n5>b", 0.5)]
     for corner in benches.CORNER_ORDER:
         for vdd, cload in (("1.32", "1f"), ("1.08", "4p"), ("1.08", "1p")):
@@ -454,19 +477,21 @@ def test_tables_list_corners_supplies_and_loads_in_order(tmp_path):
     assert "driver 4 s in 2 runs, stress 18 s in 9 runs" in text
 
 
-def _junction_run(folder, corner, vdd, cload, groups):
+def _junction_run(folder, corner, vdd, cload, groups, pnpn=0.1):
     place = folder / f"{corner}_{vdd}_{cload}"
     place.mkdir(parents=True)
     (place / "junctions.json").write_text(json.dumps(
         [{"group": name, "peak_ua": peak, "peak_ns": 1.0, "charge_fc": charge, "span_ns": 0.5}
          for name, peak, charge in groups]))
-    return {"corner": corner, "vdd": vdd, "cload": cload, "folder": str(place)}
+    return {"corner": corner, "vdd": vdd, "cload": cload, "folder": str(place),
+            "values": {"pnpn_ua": pnpn}}
 
 
 @pytest.mark.parametrize("flip", [False, True])
 def test_junction_tables_take_the_larger_peak_in_either_order(tmp_path, flip):
     runs = [_junction_run(tmp_path, corner, vdd, cload, [
-                ("M0 VDD>n9", peak, peak / 10), ("M4 n5>b", peak / 100, 0.2), ("M9 c>n9", 0.001, 0.0)])
+                ("M0 VDD>n9", peak, peak / 10), ("M4 n5>b", peak / 100, 0.2), ("M9 c>n9", 0.001, 0.0)],
+                pnpn=peak / 1000)
             for corner in benches.CORNER_ORDER
             for vdd, cload, peak in (("1.08", "1p", 10.0), ("1.32", "2p", 30.0))]
     runs = runs[::-1] if flip else runs
@@ -476,7 +501,8 @@ def test_junction_tables_take_the_larger_peak_in_either_order(tmp_path, flip):
     # the slow corner's M0 peaks at 1.32 V and 2 pF; M9, under 0.01 uA, is left out
     assert slow == [["M0", "VDD>n9", "30", "1.32", "2pF", "3"], ["M4", "n5>b", "0.3", "1.32", "2pF", "0.2"]]
     assert [row[0] for row in watched] == list(benches.CORNER_ORDER)
-    assert all(row[1:] == ["30", "3", "1.32", "2pF", "0.3", "0.2", "1.32", "2pF"] for row in watched)
+    assert all(row[1:] == ["30", "3", "1.32", "2pF", "0.3", "0.2", "1.32", "2pF", "0.03", "1.32", "2pF"]
+               for row in watched)
 
 
 def test_junction_tables_refuse_a_missing_watched_junction(tmp_path):

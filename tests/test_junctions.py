@@ -39,11 +39,14 @@ def test_a_bias_just_past_the_sweep_fails():
 def test_junction_sides_follow_the_device_kind():
     lines = [("X1", "nmos", ("a", "g", "VSS", "n5"), "w=1u l=0.13u"),
              ("X2", "pmos", ("Y", "g", "VDD", "n9"), "w=1u l=0.13u"),
-             ("X3", "pmos", ("c", "g", "n9", "n9"), "w=1u l=0.13u")]
+             ("X3", "pmos", ("c", "g", "n9", "n9"), "w=1u l=0.13u"),
+             ("X4", "nmos", ("e", "g", "e", "VSS"), "w=1u l=0.13u")]
     found = junctions.junctions(lines)
+    # X4's source and drain share a net but are two junctions of their own
     assert [(j.device, j.terminal, j.p, j.n) for j in found] == [
         ("X1", "d", "n5", "a"), ("X1", "s", "n5", "VSS"),
-        ("X2", "d", "Y", "n9"), ("X2", "s", "VDD", "n9"), ("X3", "d", "c", "n9")]
+        ("X2", "d", "Y", "n9"), ("X2", "s", "VDD", "n9"), ("X3", "d", "c", "n9"),
+        ("X4", "d", "VSS", "e"), ("X4", "s", "VSS", "e")]
 
 
 def _waves():
@@ -60,7 +63,9 @@ def test_groups_pick_the_larger_peak_and_span_in_either_order(flip):
     found = found[::-1] if flip else found
     curves = {index: CURVE for index in range(2)}
     named = {"XA": "MA", "XB": "MB"}
-    table = junctions.groups(_waves(), _node, found, curves, named, [2.5e-9])
+    waves = _waves()
+    amps = junctions.conduction(waves, _node, found, curves)
+    table = junctions.groups(waves["time"], found, amps, named, [2.5e-9])
     assert [g.name for g in table] == ["MA a>0", "MB b>0"]
     a, b = table
     assert a.peak == pytest.approx(1e-6) and a.peak_time == pytest.approx(3e-9)
@@ -75,15 +80,38 @@ def test_groups_pick_the_larger_peak_and_span_in_either_order(flip):
 def test_groups_sum_the_fingers_of_one_device():
     found = [junctions.Junction("XA", "s", "a", "0", "pmos"),
              junctions.Junction("XB", "s", "a", "0", "pmos")]
-    table = junctions.groups(_waves(), _node, found, {0: CURVE, 1: CURVE}, {"XA": "M0", "XB": "M0"}, [])
+    waves = _waves()
+    amps = junctions.conduction(waves, _node, found, {0: CURVE, 1: CURVE})
+    table = junctions.groups(waves["time"], found, amps, {"XA": "M0", "XB": "M0"}, [])
     assert len(table) == 1 and table[0].peak == pytest.approx(2e-6)
 
 
 def test_groups_fail_when_nothing_conducts():
     waves = {"time": [0.0, 1e-9], "v(a)": [0.0, -0.5]}
+    found = [junctions.Junction("XA", "s", "a", "0", "pmos")]
+    amps = junctions.conduction(waves, _node, found, {0: CURVE})
     with pytest.raises(CharError, match="conducts at all"):
-        junctions.groups(waves, _node, [junctions.Junction("XA", "s", "a", "0", "pmos")],
-                         {0: CURVE}, {}, [])
+        junctions.groups(waves["time"], found, amps, {}, [])
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_coincident_takes_the_smaller_emitter_at_each_moment(flip):
+    # holes into n9 peak at 1 ns, electrons out of n5 at 3 ns; at 2 ns both
+    # carry 1 uA, more than the smaller of the two at either peak
+    time = [0.0, 1e-9, 2e-9, 3e-9]
+    found = [junctions.Junction("XP", "s", "VDD", "n9", "pmos"),
+             junctions.Junction("XN", "s", "n5", "VSS", "nmos"),
+             junctions.Junction("XY", "d", "Y", "VSS", "nmos")]
+    amps = [[0.0, 5e-6, 1e-6, 0.0], [0.0, 0.5e-6, 1e-6, 5e-6], [9e-6] * 4]
+    if flip:
+        found, amps = found[::-1], amps[::-1]
+    assert junctions.coincident(time, found, amps) == (pytest.approx(1e-6), 2e-9)
+
+
+def test_coincident_needs_both_emitters():
+    found = [junctions.Junction("XP", "s", "VDD", "n9", "pmos")]
+    with pytest.raises(CharError, match="none out of n5"):
+        junctions.coincident([0.0, 1e-9], found, [[0.0, 1e-6]])
 
 
 def test_a_garbled_device_line_fails():
@@ -145,7 +173,7 @@ def test_quasi_static_current_against_a_held_transient(tmp_path, monkeypatch, ki
     lines = [("X1", kind, nets, DEVICES[kind])]
     found = [j for j in junctions.junctions(lines) if j.terminal == "s"]
     curves = junctions.sweep(tmp_path, tmp_path / "header.spice", lines, found)
-    table = junctions.groups(waves, _node, found, curves, {}, [])
+    table = junctions.groups(waves["time"], found, junctions.conduction(waves, _node, found, curves), {}, [])
     # 0.75 V at 125 C: hundreds of uA, far above any leakage
     assert sensed > 1e-5
     assert table[0].peak == pytest.approx(sensed, rel=0.02)

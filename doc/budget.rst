@@ -297,3 +297,21 @@ corner only, about 27 CPU-s of ngspice. The tests of the benches
 (``tests/test_benches.py``) run the driver deck, the hand-written deck, two
 bootstrap capacitance decks and the two-device stress case, which took 46 s
 of wall time in one process at commit 1aa70b3.
+
+Run T is the same two checks at commit 10e0112, with the driver sized and
+the stress bench sweeping every source and drain junction at its corner.
+It took 201 s for the spec check and 137 s for the faults check on eight
+cores, and the benches took the times below.
+
+============================== ===== ============ ============
+Bench                          Runs  CPU          Per run
+============================== ===== ============ ============
+driver (driver.sp, cboot.sp)   3     190 s        63 s
+stress                         45    1148 s       25.5 s
+total                          48    1338 s       27.9 s
+============================== ===== ============ ============
+
+The sized driver has 280 extracted devices against 150, which nearly
+doubles the time of one transient, and the junction sweep adds one DC run
+of 345 junctions to each stress run.
+

@@ -427,3 +427,79 @@ senses of the stress finder and the bootstrap capacitance's matrix method
 sound, and did not check the junction currents, the extraction mode or the
 layout of the faulted copy.
 
+
+1.6 Review of the driver's sizing
+---------------------------------
+
+The sizing of the driver, Rb, the junction conduction of the stress bench
+and the AC bench's operating point check (commits 18839fd to 847b4da) were
+reviewed by one reviewer who had no part in them, after they were built and
+before their figures went into the datasheet. The resistor between n9 and
+Cb's gate was the plan's own proposal (findings 20 to 24 of the plan's
+review), so the architecture itself was not changed. The reviewer read the
+diff, the plan's sections 4.3 to 4.6 and its findings 14 to 24, and ran the
+benches and hand decks again on a copy of the extracted driver. The findings
+and their state are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 47
+
+   * - No.
+     - Failing case
+     - Severity
+     - State
+   * - 1
+     - The datasheet still gave the starting widths, 59.04 um, no Rb or
+       cbg, the restore on n9 - n5, junction currents as not measured and
+       the old cboot row.
+     - serious
+     - Done. The driver's datasheet gives the sized driver from run T.
+   * - 2
+     - The AC bench's operating point at ngspice's default tolerance had
+       n9 at 2.0 V (fast corner) or 3.99 V with the currents into n9
+       unbalanced, which read 105.4 fF. Nodesets on n5 and n9 hid it
+       without curing it.
+     - serious
+     - Done in 10e0112. The bench runs at reltol 1e-5, as the transient
+       benches do, and the runner checks n5, n9, cbg and Y at its operating
+       point. The characterisation decks of the driver, not written yet,
+       must run at the same tolerance (release1:liberty).
+   * - 3
+     - The transient benches start from the power-up clear, whose
+       operating point leaves n9 between 0.86 and 1.12 V, and the first
+       held window sets the fast corner's restore time.
+     - minor
+     - Open. The first held window after the clear is measured like the
+       others, and the datasheet says so. Its operating point is not
+       checked.
+   * - 4
+     - The largest junction current (M0 at 1.38 mA, slow corner, 1.32 V,
+       2 pF) does not show whether the tub's PNPN can fire, which needs
+       both of its emitters to conduct at once.
+     - minor
+     - Done in 10e0112 in part. The stress bench reports the smaller of the
+       two emitter sums at each moment (pnpn_ua, 0.065 uA at that point).
+       No limit is set on it, because none follows from the layout rules.
+   * - 5
+     - A device whose source and drain share a net other than its body
+       counted its drain junction only.
+     - minor
+     - Done in 10e0112, with a test. No device of the driver has that form.
+   * - 6
+     - The sized driver keeps small margins (9.45 fF against 10 fF, 0.211 V
+       against 0.2 V, 1.627 V against 1.65 V), and its 2 pF
+       max_capacitance stands only on the pending list.
+     - minor
+     - Done for the datasheet, which states the margins (section 1.10 of
+       the driver). The Liberty that carries max_capacitance is
+       release1:liberty.
+
+The reviewer found the DC sweep's channel held off for both device kinds
+(the body current moved by under one part in 10^5 with the gate 0.4 V
+further off), every extracted device named, the net pairs labelled right,
+Cb's gate stress inside the pair search, Rb balanced and inside the n9
+NWell that the isolbox takes, the cut copy caught, and the restore with
+0.5 ns strobes (2.93 ns at 2 pF) inside t_rest. The reviewer did not run
+most of the 27 stress points, the 3 and 4 pF loads, DRC and LVS, or the
+fault patch on the real layout.

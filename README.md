@@ -21,7 +21,7 @@ slice.
 | sg13dp_fa_1 | mirror full adder | 18 | drawn, DRC, LVS, LEF and abutment clean, Liberty and timing Verilog at three corners, routed in the block |
 | sg13dp_gp_1 | carry generate/propagate | 8 | drawn, DRC, LVS, LEF and abutment clean, Liberty and timing Verilog at three corners, routed in the block |
 | sg13dp_updn_1 | strobe gate | 13 | drawn, DRC, LVS, LEF and abutment clean, Liberty and timing Verilog at three corners, routed in the block |
-| sg13dp_jdriver | latched bus driver (block of two rows) | 123 | drawn, DRC, LVS and LEF clean, logic checked at three corners, benches at three corners (delay and stress rows missed), no Liberty yet |
+| sg13dp_jdriver | latched bus driver (block of two rows) | 189 | drawn, DRC, LVS and LEF clean, logic checked at three corners, every driver row met at three corners, Y limited to 2 pF, no Liberty yet |
 | sg13dp_slice8 | 8-bit slice (block) | | not drawn |
 
 ## Use

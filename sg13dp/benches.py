@@ -362,12 +362,11 @@ def run_deck(name, folder, netlist, header, load=None, template=None):
     log, raw = simulate(folder, deck, name)
     values = figures(log, FIGURES[name])
     notes = {}
+    vdd = float(re.search(r"(?im)^\.param\s+vdd\s*=\s*(\S+)", Path(header).read_text())[1])
     if name in ("driver", "stress"):
-        vdd = float(re.search(r"(?im)^\.param\s+vdd\s*=\s*(\S+)", Path(header).read_text())[1])
         waves = read_raw(raw)
         values["restore_ps"] = restore(waves, node_map(deck, waves, "xdut"), vdd, _held_windows(log)) * 1e12
     if name == "cboot":
-        vdd = float(re.search(r"(?im)^\.param\s+vdd\s*=\s*(\S+)", Path(header).read_text())[1])
         held(values, vdd)
     if name == "stress":
         moved(values)
@@ -496,7 +495,8 @@ def junction_tables(runs):
         if r["corner"] != "slow_1p08V_125C":
             continue
         for g in table:
-            if g["peak_ua"] >= JUNCTION_FLOOR_UA and g["peak_ua"] > worst.get(g["group"], ({},))[0].get("peak_ua", -1):
+            kept = worst.get(g["group"])
+            if g["peak_ua"] >= JUNCTION_FLOOR_UA and (kept is None or g["peak_ua"] > kept[0]["peak_ua"]):
                 worst[g["group"]] = (g, r)
     rows = [[name, f"{g['peak_ua']:.3g}", r["vdd"], r["cload"] + "F", f"{g['charge_fc']:.3g}"]
             for name, (g, r) in sorted(worst.items(), key=lambda item: -item[1][0]["peak_ua"])]

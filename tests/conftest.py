@@ -2,6 +2,7 @@
 # conftest.py  shared fixtures of the sg13dp tests
 # ------------------------------------------------------------------------
 import os
+import subprocess
 import sys
 
 import pytest
@@ -15,3 +16,9 @@ sys.path.insert(0, os.path.join(ROOT, "tests"))
 def xor2_gds(tmp_path_factory):
     import rowcells
     return rowcells.write_gds(tmp_path_factory, "sg13dp_xor2_1")
+
+
+def run_signoff(*args):
+    """signoff on the project's root, its output captured."""
+    return subprocess.run(["signoff", *args], cwd=ROOT, capture_output=True, text=True, timeout=600)
+

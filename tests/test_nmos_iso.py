@@ -3,12 +3,11 @@
 # ------------------------------------------------------------------------
 import os
 import re
-import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_signoff
 
 sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
 import iso_case  # noqa: E402
@@ -26,13 +25,8 @@ def case_gds():
     return iso_case.build(path)
 
 
-def _run(*args):
-    return subprocess.run(["signoff", *args], cwd=ROOT, capture_output=True, text=True,
-                          timeout=600)
-
-
 def test_magic_puts_the_body_on_the_isolated_pwell(case_gds):
-    result = _run("extract", CONFIG, iso_case.NAME, "--out", "build/cases/extract")
+    result = run_signoff("extract", CONFIG, iso_case.NAME, "--out", "build/cases/extract")
     assert result.returncode == 0, result.stdout + result.stderr
     bodies = {}
     for line in open(NETLIST):
@@ -43,7 +37,7 @@ def test_magic_puts_the_body_on_the_isolated_pwell(case_gds):
 
 
 def test_tub_passes_the_kit_drc_and_lvs(case_gds):
-    result = _run("run", CONFIG, "--only", "drc,lvs")
+    result = run_signoff("run", CONFIG, "--only", "drc,lvs")
     found = re.findall(r"^(PASS|FAIL)\s+(drc|lvs)\b", result.stdout, re.M)
     verdicts = {check: verdict for verdict, check in found}
     assert verdicts == {"drc": "PASS", "lvs": "PASS"}, result.stdout + result.stderr

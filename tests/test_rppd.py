@@ -3,12 +3,11 @@
 # ------------------------------------------------------------------------
 import os
 import re
-import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_signoff
 from sg13dp.pcells import rppd
 
 sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
@@ -27,13 +26,8 @@ def case_gds():
     return rppd_case.build(path)
 
 
-def _run(*args):
-    return subprocess.run(["signoff", *args], cwd=ROOT, capture_output=True, text=True,
-                          timeout=600)
-
-
 def test_magic_extracts_one_rppd_at_the_drawn_size(case_gds):
-    result = _run("extract", CONFIG, rppd_case.NAME, "--out", "build/cases/extract")
+    result = run_signoff("extract", CONFIG, rppd_case.NAME, "--out", "build/cases/extract")
     assert result.returncode == 0, result.stdout + result.stderr
     found = [line.split() for line in open(NETLIST) if line[:1] in "XR" and "rppd" in line]
     assert len(found) == 1
@@ -44,7 +38,7 @@ def test_magic_extracts_one_rppd_at_the_drawn_size(case_gds):
 
 
 def test_resistor_passes_the_kit_drc_and_lvs(case_gds):
-    result = _run("run", CONFIG, "--only", "drc,lvs")
+    result = run_signoff("run", CONFIG, "--only", "drc,lvs")
     found = re.findall(r"^(PASS|FAIL)\s+(drc|lvs)\b", result.stdout, re.M)
     assert dict((check, verdict) for verdict, check in found) == {"drc": "PASS", "lvs": "PASS"}, \
         result.stdout + result.stderr

@@ -16,7 +16,7 @@ NAME = "case_nmos_iso"
 PLAIN_X = 3.5        # substrate NMOS, NBL.e clear of the tub's nBuLay
 
 
-def _box(cell, spec, box):
+def shape(cell, spec, box):
     cell.shapes(cell.layout().layer(*spec)).insert(
         db.Box(*(tech.to_dbu(v) for v in box)))
 
@@ -25,8 +25,8 @@ def _shift(box, dx):
     return (box[0] + dx, box[1], box[2] + dx, box[3])
 
 
-def _port(cell, net, box):
-    _box(cell, tech.METAL1_PIN, box)
+def pin(cell, net, box):
+    shape(cell, tech.METAL1_PIN, box)
     x, y = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
     cell.shapes(cell.layout().layer(*tech.METAL1_TEXT)).insert(
         db.Text(net, db.Trans(db.Vector(tech.to_dbu(x), tech.to_dbu(y)))))
@@ -54,20 +54,20 @@ def build(path):
 
     # substrate tap strap and the source down to it
     tap = (PLAIN_X, -0.33 - tech.TAP_H, PLAIN_X + plain.length, -0.33)
-    _box(top, tech.METAL1, tap)
+    shape(top, tech.METAL1, tap)
     source = _shift(plain.column_box(0), PLAIN_X)
-    _box(top, tech.METAL1, (source[0], tap[1], source[2], source[3]))
+    shape(top, tech.METAL1, (source[0], tap[1], source[2], source[3]))
 
-    _port(top, "D1", iso.column_box(1))
-    _box(top, tech.METAL1, _pad(iso.gate_contact_box(0)))
-    _box(top, tech.METAL1, _pad(_shift(plain.gate_contact_box(0), PLAIN_X)))
-    _port(top, "G1", _pad(iso.gate_contact_box(0)))
-    _port(top, "S1", iso.column_box(0))
-    _port(top, "WELL", iso.well_tap_column())
-    _port(top, "RING", iso.ring_metal()[0])
-    _port(top, "D2", _shift(plain.column_box(1), PLAIN_X))
-    _port(top, "G2", _pad(_shift(plain.gate_contact_box(0), PLAIN_X)))
-    _port(top, "VSS", tap)
+    pin(top, "D1", iso.column_box(1))
+    shape(top, tech.METAL1, _pad(iso.gate_contact_box(0)))
+    shape(top, tech.METAL1, _pad(_shift(plain.gate_contact_box(0), PLAIN_X)))
+    pin(top, "G1", _pad(iso.gate_contact_box(0)))
+    pin(top, "S1", iso.column_box(0))
+    pin(top, "WELL", iso.well_tap_column())
+    pin(top, "RING", iso.ring_metal()[0])
+    pin(top, "D2", _shift(plain.column_box(1), PLAIN_X))
+    pin(top, "G2", _pad(_shift(plain.gate_contact_box(0), PLAIN_X)))
+    pin(top, "VSS", tap)
     layout.write(path)
     return path
 

@@ -35,8 +35,8 @@ The runs below are whole ``.ci/run`` calls on a fresh clone of main with an
 empty HOME, on the 8-core development machine on 2026-12-19 and 20. Runs
 A to F built sg13dp_xor2_1 alone, run H built sg13dp_xnor2_1 and
 sg13dp_fa_1 as well, run I all five row cells, and runs J, K and N the five
-row cells and the J-driver, drawn but without Liberty or benches, and run
-R2 the same with the driver's benches. Runs N and R2 have the characteriser
+row cells and the J-driver, drawn but without Liberty or benches, run
+R2 the same with the driver's benches, and run U the driver as sized. Runs N and R2 have the characteriser
 of section 1.3. Runs A to C came before the characteriser,
 so the liberty and arcs checks ended at once. Runs A and B had no
 ``../shared/lock`` beside the clone, so their lock check had nothing to
@@ -58,6 +58,7 @@ J    aeb375c              2 (0, 1)  1,183 s      178.9 s          333 tests, 51.
 K    18c8b7e              2 (0, 1)  994 s        152.1 s          346 tests, 58.2 s
 N    6657732              2 (0, 1)  880 s        157.6 s          1,527 tests, 256.9 s
 R2   db0de0b              2 (0, 1)  1,184 s      455.6 s          1,585 tests, 317.8 s
+U    0f966fb              8         818 s        335.5 s          1,617 tests, 230.9 s
 ==== ==================== ========= ============ ================ ==============
 
 In run B the signoff run spent 20 s in DRC, 21 s in the logic check and 23 s
@@ -114,6 +115,13 @@ in 56 cases of the full adder's cross-check, whose ngspice runs all started
 at once and met a 120 s time-out on two cores. Since db0de0b the cross-check
 runs share the test process's cores and the time-out only guards against a
 hung run.
+
+Run U has the sized driver, whose benches now sweep every junction, on
+eight cores and with no ``../shared`` beside the clone. Its signoff run
+took 336 s, of which the spec check took 260 s, the arcs check 118 s, the
+logic check 111 s and the faults check 74 s. Every check passed but the
+slice's spec rows on the open list. Its pytest took 231 s with the
+resistor's test cell and the junction cross-check added.
 
 1.3 Characterisation
 --------------------

@@ -540,10 +540,11 @@ far-end line is not checked against a second figure.
 
 The driver was sized on its extracted netlist, with the isolbox of the tub
 as drawn, from the widths of the plan's second schematic search (sg13dp
-Architecture, section 4.3). Each attempt was drawn, extracted and run on the
-benches of the current code at commit 10e0112 (runs outside signoff, with
-the bench runner and each attempt's own tub). The attempts are listed below,
-with the figures that decided them.
+Architecture, section 4.3). Each attempt was drawn and extracted, and its
+netlist run with the bench runner of commit 847b4da and the isolbox of its
+own tub (runs outside signoff). Attempt 1 was drawn without Rb, which was
+added to its extracted netlist. The attempts' final figures are those of
+run T. The attempts are listed below, with the figures that decided them.
 
 ======= ================================================ ============= ============ ============ =========
 Attempt Change                                           tplh / tphl   Boost, slow  Stress, fast Restore,
@@ -578,15 +579,17 @@ final   13.0 / 0.13     212 / 3.20      1380 / 37.5     1.86 / 1.62
 
 At the fast corner M4 stayed under 0.001 uA and at the typical corner under
 0.08 uA in every attempt. The changes from the paper are the input buffers
-(section 1.2) and Rb. Without Rb the dip depends more on the edge rate, so
-the fast corner's heavy loads dip furthest while the slow corner's 1 pF dips
-least, and every width tried in the plan's search kept the ratio of the two
-near 1.6. Rb filters the fast edges before they reach Cb. On the final
-layout, runs with Rb replaced by 1 ohm gave a boost of 0.230 V at the slow
-corner and 1.671 V at the fast corner, 1.32 V and 2 pF (n5 at -0.351 V),
-against 0.211 V and 1.627 V with Rb. So Rb takes 44 mV off the dip that
-binds the stress row and 19 mV off the one that binds the boost row. The
-forward bias of M0 is 0.829 V there without Rb and 0.859 V with it.
+(section 1.2) and Rb. The dip is deepest at the fast corner's heavy loads
+and shallowest at the slow corner's 1 pF, and Rb filters the fast edges
+before they reach Cb, which narrows that spread. On the final layout, runs
+with Rb replaced by 1 ohm (outside signoff, with the bench runner of commit
+10e0112) gave a boost of 0.230 V at the slow corner and
+1.671 V at the fast corner, 1.32 V and 2 pF (n5 at -0.351 V), against
+0.211 V and 1.627 V with Rb. So Rb takes 44 mV off the dip that binds the
+stress row and 19 mV off the one that binds the boost row, and the ratio of
+the two dips falls from 1.53 to 1.46, under the 1.65 that the two rows
+allow. The forward bias of M0 is 0.829 V there without Rb and 0.859 V with
+it.
 
 The margins that remain are small and are stated here for a user of the
 driver: 6.1 ps on tphl at the typical corner, 0.55 fF on the input

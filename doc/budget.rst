@@ -36,7 +36,8 @@ empty HOME, on the 8-core development machine on 2026-12-19 and 20. Runs
 A to F built sg13dp_xor2_1 alone, run H built sg13dp_xnor2_1 and
 sg13dp_fa_1 as well, run I all five row cells, and runs J, K and N the five
 row cells and the J-driver, drawn but without Liberty or benches, run
-R2 the same with the driver's benches, and run U the driver as sized. Runs N and R2 have the characteriser
+R2 the same with the driver's benches, and runs U and V the driver as
+sized. Runs N and R2 have the characteriser
 of section 1.3. Runs A to C came before the characteriser,
 so the liberty and arcs checks ended at once. Runs A and B had no
 ``../shared/lock`` beside the clone, so their lock check had nothing to
@@ -59,6 +60,7 @@ K    18c8b7e              2 (0, 1)  994 s        152.1 s          346 tests, 58.
 N    6657732              2 (0, 1)  880 s        157.6 s          1,527 tests, 256.9 s
 R2   db0de0b              2 (0, 1)  1,184 s      455.6 s          1,585 tests, 317.8 s
 U    0f966fb              8         818 s        335.5 s          1,617 tests, 230.9 s
+V    8ddbc94              2 (0, 1)  1,955 s      1,088.3 s        1,617 tests, 412.0 s
 ==== ==================== ========= ============ ================ ==============
 
 In run B the signoff run spent 20 s in DRC, 21 s in the logic check and 23 s
@@ -122,6 +124,15 @@ took 336 s, of which the spec check took 260 s, the arcs check 118 s, the
 logic check 111 s and the faults check 74 s. Every check passed but the
 slice's spec rows on the open list. Its pytest took 231 s with the
 resistor's test cell and the junction cross-check added.
+
+Run V is the same build pinned to two cores with CI=true, again with no
+``../shared`` beside the clone. It took 1,955 s, within the 60 minutes that
+CI is allowed. Its signoff run took 1,088 s, of which the spec check, whose 48
+bench runs come to about 22 CPU-minutes, took 916 s, the arcs check 475 s,
+the logic check 290 s and the faults check 171 s, side by side. pytest took
+412 s and the block flow 58 s. The slice's benches are still to come on top
+of this, so their count of slice transients must fit in the 27 minutes that
+remain.
 
 1.3 Characterisation
 --------------------

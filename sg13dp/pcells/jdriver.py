@@ -308,8 +308,9 @@ def build(layout, cell):
             d.to_rails(m6, [i])
         else:
             d.stub("b", column_centre(m6, i), N0_TOP - 0.30, track="b_low")
-    x = round(m6.x + m6.stack.length + 0.60, 3)
+
     # M12 as three fingers on upi, their pads joined, and M13 as the fourth
+    x = round(m6.x + m6.stack.length + 0.60, 3)
     nf12, w12 = STACKS["M12 M13"]
     m1213 = d.stack(x, P0_MISC, type="pmos", w=w12, nf=nf12 + 1,
                     nets=" ".join("VDD" if i % 2 == 0 else "d" for i in range(nf12 + 2)),

@@ -90,8 +90,10 @@ M7     pmos n5    dni  Y      n9   4       1           4.00       n9 NWell
 MCB    nmos n5    cbg  n5     n5   4       1           4.00       tub, L = 0.50
 ====== ==== ===== ==== ====== ==== ======= =========== ========== =============
 
-Rb (XRB) is the kit's rppd, 0.5 um wide and 3.66 um long, between n9 and cbg,
-about 2 kohm at the typical corner. It stands over the n9 NWell, so its third
+Rb (XRB) is the kit's rppd, 0.5 um wide and 3.66 um long, between n9 and cbg.
+DC runs of the resistor alone gave 1.998 kohm at the typical corner, 2.213
+kohm at the slow corner (res_wcs, 125 C) and 1.806 kohm at the fast corner
+(res_bcs, -40 C). It stands over the n9 NWell, so its third
 terminal is n9. ``sg13dp/pcells/rppd.py`` draws it from the layout rules'
 device recognition (GatPoly under SalBlock, with pSD and EXTBlock around
 it), because mos_stack draws no resistor. The resistor's own test cell
@@ -259,7 +261,8 @@ ring is 1.25 um wide, so the opening inside the ring is passed as drawn
 as well as the tub, and the extracted netlist has no well diode, so the
 junction of n9 to the substrate (ab and pb) takes the whole n9 NWell box
 (45.63 um x 5.76 um), with the tub's nBuLay under the opening. An ngspice
-AC run of the isolbox alone at these sizes, typical corner, gave 47.3 fF
+AC run of the isolbox alone at the sizes of commit 10e0112, typical corner,
+gave 47.3 fF
 between n5 and n9 at 1.2 V of reverse bias and 49.9 fF from n9 to the
 substrate.
 
@@ -483,8 +486,8 @@ fast_1p32V_m40C 0.248           0.236         82.0           55.4
 With Rb in series, Cb follows n9 only after a delay, so most of the dip comes
 from the tub's junction and M8's drain, and cutting Cb takes 12 to 16 mV
 off it. The delays at the pin and at the far end of the bus line moved by
-under 0.5 ps. AC runs of the sized driver with Rb replaced by 1 mohm gave
-83.563 fF against 83.562 fF, so the series resistor does not reach the AC
+under 0.5 ps. The AC bench on the sized driver with Rb replaced by 1 mohm
+gave 83.563 fF against 83.562 fF (the test of section 1.9), so the series resistor does not reach the AC
 bench at 10 MHz.
 
 1.9 Cross-checks
@@ -612,9 +615,10 @@ until its bench runs.
 A strobe is a pulse on EN. SB may change only while EN is low, and EN stays
 low for at least t_rest before each strobe, so that Cb is restored to VDD.
 t_rest is 5 ns. In run T the restore took 2.7 ns at most on the benches
-(slow corner, 1.08 V, 4 pF), and runs outside the benches with 0.5 ns
-strobes at the slow corner gave 2.73 ns at 1 pF, 2.92 ns at 2 pF and
-3.07 ns at 4 pF (1.08 V), and 2.79 ns with a 0.3 ns strobe at 1 pF. The
+(slow corner, 1.08 V, 4 pF). Runs of the stress deck outside signoff at
+commit 10e0112, with t_rest at 10 ns and 0.5 ns strobes at the slow corner
+and 1.08 V, gave 2.73 ns at 1 pF, 2.92 ns at 2 pF and 3.07 ns at 4 pF, and a
+0.3 ns strobe at 1 pF gave 2.79 ns. The
 restore time on the resistive bus and at the least strobe t_en is not
 measured yet.
 EN also stays high for at least t_en, the least strobe width after which Y

@@ -17,8 +17,6 @@ input edges.  Reverse bias counts as no current, and a forward bias past
 the sweep fails, since the curve is not extrapolated.
 """
 import math
-import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -29,7 +27,6 @@ from sg13dp.char.measure import read_raw
 SWEEP_TOP = 1.30        # V of forward bias, past the 1.32 V supply's junctions
 SWEEP_STEP = 0.01
 FLOOR = 1e-18           # A, the smallest current the interpolation takes a log of
-TIMEOUT_S = 600         # a guard against a hung run only
 
 
 @dataclass(frozen=True)
@@ -116,21 +113,9 @@ def sweep_deck(title, header, lines, found):
 
 def sweep(folder, header, lines, found):
     """{index: (volts, amps)} of each junction, from one ngspice run in folder."""
-    folder = Path(folder)
-    (folder / "sweep.sp").write_text(sweep_deck("junction sweep", header, lines, found))
-    raw = folder / "sweep.raw"
-    raw.unlink(missing_ok=True)
-    try:
-        done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True,
-                              text=True, timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        raise CharError("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise CharError(f"ngspice ran past {TIMEOUT_S} s on the junction sweep") from None
-    log = done.stdout + done.stderr
-    (folder / "sweep.log").write_text(log)
-    if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b|unknown subckt|could not find", log):
-        raise CharError(f"ngspice failed on the junction sweep in {folder}")
+    from sg13dp.benches import simulate          # benches imports this module
+
+    _, raw = simulate(Path(folder), sweep_deck("junction sweep", header, lines, found), "sweep")
     waves = read_raw(raw, axis="v(v-sweep)")
     raw.unlink()
     curves = {}

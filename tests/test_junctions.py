@@ -125,7 +125,7 @@ def test_a_garbled_device_line_fails():
 def test_a_sweep_that_cannot_run_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     lines = [("X1", "pmos", ("a", "g", "VDD", "n9"), "w=1u l=0.13u")]
-    with pytest.raises(CharError, match="failed on the junction sweep"):
+    with pytest.raises(CharError, match="ngspice failed on .*sweep.sp"):
         junctions.sweep(tmp_path, tmp_path / "nokit.lib", lines, junctions.junctions(lines))
 
 

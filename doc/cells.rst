@@ -448,8 +448,8 @@ kept small so that DN follows UP on both edges. In both series stacks the
 strobe device sits at the output (enb in the NOR2 pull-up, EN in the NAND2
 pull-down), because SB has settled before EN moves and the inner nodes are
 then already charged. The NAND2's widths were set in 0.01 um steps on the
-netlist that ``signoff extract`` writes, with 10 fF on each output (the
-driver's input pin) and a 100 ps EN ramp.
+netlist that ``signoff extract`` writes, with 10 fF on each output,
+standing in for the driver's input pin, and a 100 ps EN ramp.
 
 5.3 Balance of UP and DN
 ------------------------
@@ -469,6 +469,9 @@ Corner              EN rise   EN rise   Spread  EN fall   EN fall   Spread
 typ_1p20V_25C       88.5      88.0      +0.5    87.5      88.0      -0.5
 slow_1p08V_125C     130.1     131.9     -1.8    126.5     124.9     +1.6
 =================== ========= ========= ======= ========= ========= =======
+
+With the driver's own pins as the load instead of 10 fF, the spread is
+larger than these shares at both corners.
 
 The balance holds for the EN slew and the load it was set at, because the
 one-stage path waits on the EN ramp longer than the inverter does. At the

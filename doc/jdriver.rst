@@ -466,9 +466,9 @@ The fault driver_cap_cut (``tests/faults/driver_cap_cut.patch``) ties Cb's
 gate to n5 in the schematic and the generator of a copy, which keeps LVS
 clean, and leaves Rb on a cbg that joins nothing else. The AC bench gave
 83.56 fF between n5 and n9 for the sized driver at the typical corner and
-58.34 fF for the faulted copy, so the row driver_cboot in
-``signoff/sg13dp.toml`` takes the half-way figure, 70.95 fF, as its minimum,
-and in run T the faults check failed the copy on it.
+58.34 fF for the faulted copy, so the row driver_cboot of the locked
+limits takes the half-way figure, 70.95 fF, as its minimum, and in run T the
+faults check failed the copy on it.
 
 The boost alone would not catch the fault at the typical and fast corners.
 The driver bench on the faulted copy (run T-cut, ``signoff sim`` of the
@@ -597,8 +597,11 @@ it.
 The margins that remain are small and are stated here for a user of the
 driver: 6.1 ps on tphl at the typical corner, 0.55 fF on the input
 capacitance at the fast corner, 11 mV on the boost at the slow corner and
-23 mV on the stress at the fast corner, 1.32 V and 2 pF. The driver is
-90.72 um wide, against 59.04 um at the starting widths.
+23 mV on the stress at the fast corner, 1.32 V and 2 pF. The delay margins
+hold for 100 ps ramps on UP and DN. Driven directly by sg13dp_updn_1, the
+driver misses 150 ps on tphl at the typical corner and 230 ps on both edges
+at the slow corner. The driver is 90.72 um wide, against 59.04 um at the
+starting widths.
 
 ==================================
 2. Rules for the benches and slice

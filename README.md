@@ -9,10 +9,9 @@ CoreSite rows.
 ## Cells
 
 The first release holds the cells below. The five row cells are drawn and
-characterised. The driver is drawn and measured by its benches at its
-starting widths, where it misses its delay and stress rows. It has no Liberty
-yet, and what it lacks stands on the open list, `signoff/pending`, with the
-slice.
+characterised. The driver is drawn and sized, and meets its rows on its
+benches. It has no Liberty yet, and what it lacks stands on the open list,
+`signoff/pending`, with the slice.
 
 | Cell | Function | Sites | State |
 |---|---|---|---|
